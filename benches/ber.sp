@@ -1,0 +1,110 @@
+novcorr 64-bit BPSK pattern through the whole macro
+
+.param gain=3
+.param amplitude={0.08/pow(2, gain)}
+.param tau=0.56n
+.param tstart=2n
+.param dvga=0.25n
+.param tcentre={tstart + 2n - dvga}
+
+.options method=gear reltol=1e-4
+.include $ROOT/spice/novcorr.spice
+
+* SUPPLY AND PINS
+vsupply vdd 0 {vdd}
+vgain1 gain1 0 {gain >= 2 ? vdd : 0}
+vgain0 gain0 0 {(gain == 1 || gain == 3) ? vdd : 0}
+vtrim4 trim4 0 {vdd}
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+vtrim_en trim_en 0 0
+
+* CLOCKS (50 ohm, 40 ps edges)
+vp1 p1s 0 PULSE(0 {vdd} {tstart - 25p} 50p 50p 450p 10n)
+vp2 p2s 0 PULSE(0 {vdd} {tstart + 0.5n - 25p} 50p 50p 450p 10n)
+vp3 p3s 0 PULSE(0 {vdd} {tstart + 1.0n - 25p} 50p 50p 450p 10n)
+vp4 p4s 0 PULSE(0 {vdd} {tstart + 1.5n - 25p} 50p 50p 450p 10n)
+vp5 p5s 0 PULSE(0 {vdd} {tstart + 2.0n - 25p} 50p 50p 450p 10n)
+vp6 p6s 0 PULSE(0 {vdd} {tstart + 2.5n - 25p} 50p 50p 450p 10n)
+vp7 p7s 0 PULSE(0 {vdd} {tstart + 3.0n - 25p} 50p 50p 450p 10n)
+vpr prs 0 PULSE(0 {vdd} {tstart + 4.5n - 25p} 50p 50p 4.45n 10n)
+rp1 p1s phi1 50
+rp2 p2s phi2 50
+rp3 p3s phi3 50
+rp4 p4s phi4 50
+rp5 p5s phi5 50
+rp6 p6s phi6 50
+rp7 p7s phi7 50
+rpr prs phir 50
+
+* PULSE SOURCE (100 ohm)
+.include $ROOT/benches/prbs64.inc
+bfold fold 0 v = (time - {tcentre}) - 10n*floor((time - {tcentre} + 5n)/10n)
+bsource emf 0 v = v(sign) * (abs(v(fold)) < 2n ? -{amplitude}*(v(fold)/{tau})*exp((1 - (v(fold)/{tau})**2)/2) : 0)
+rsource emf rf_in 100
+
+* MACRO
+xdut vdd 0 rf_in phi1 phi2 phi3 phi4 phi5 phi6 phi7 phir gain1 gain0
++ trim4 trim3 trim2 trim1 trim0 trim_en data late novcorr
+cdata data 0 20f
+clate late 0 20f
+
+* frame timing handed to .control
+vtstart ptstart 0 {tstart}
+vtcentre ptcentre 0 {tcentre}
+
+.control
+set num_threads=1
+save v(data) v(sign) v(vdd) i(vsupply) v(ptstart) v(ptcentre) v(xdut.vcor1) v(xdut.vref)
+tran 5p 695n
+let vdd_level = v(vdd)[0]
+let t_start = v(ptstart)[0]
+let t_centre = v(ptcentre)[0]
+
+* bits 5 to 68; data is read at phir + 4 ns of its frame
+let errors = 0
+let sign_errors = 0
+let counted = 0
+let failed = 0
+let k = 5
+while k < 69
+  let t_bit = t_centre + k*10e-9
+  let t_read = t_start + k*10e-9 + 8.5e-9
+  let t_share = t_start + k*10e-9 + 5.4e-9
+  let bit_sign = 0
+  let data_level = -1
+  meas tran bit_sign find v(sign) at=$&t_bit
+  meas tran data_level find v(data) at=$&t_read
+  if bit_sign = 0 or data_level < -0.5
+    let failed = failed + 1
+  end
+  meas tran vcor_level find v(xdut.vcor1) at=$&t_share
+  meas tran vref_level find v(xdut.vref) at=$&t_share
+  let expected = bit_sign > 0
+  let seen = data_level > vdd_level/2
+  if expected ne seen
+    let errors = errors + 1
+  end
+  if (vcor_level > vref_level) ne expected
+    let sign_errors = sign_errors + 1
+  end
+  let counted = counted + 1
+  let k = k + 1
+end
+
+let t_from = t_start + 50e-9
+let t_to = t_start + 690e-9
+meas tran supply_current avg i(vsupply) from=$&t_from to=$&t_to
+let power = -supply_current*vdd_level*1000
+
+if counted = 64 and failed = 0
+  echo "bit_errors = $&errors"
+  echo "vcor1_sign_errors = $&sign_errors"
+  echo "power_mw = $&power"
+else
+  echo "error: $&counted bits read, $&failed reads failed"
+end
+.endc
+.end

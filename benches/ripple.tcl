@@ -1,0 +1,53 @@
+#!/usr/bin/env tclsh
+# Shift of the decision crossing under 20 mVpp, 100 MHz ripple on VDD.
+
+set root [pwd]
+source [file join $root tcl sweep.tcl]
+
+set dir [frames::env SIGNOFF_DIR]
+set base [dict create header [frames::env SIGNOFF_HEADER] netlist [frames::env SIGNOFF_NETLIST] \
+    vdd [frames::env SIGNOFF_VDD] gain 3 amplitude 0.01]
+
+# The ripple runs at the frame rate, so each ripple phase gives a fixed error
+# and the shift goes as D cos(phase - phase0). Shifts at 0 and 90 degrees give
+# D and phase0, and one run at phase0 confirms it. Each search spans +-100 ps
+# around the crossing without ripple and fails when the decision never changes.
+if {[catch {
+    set code [sweep::trim $dir $base]
+    set options [dict merge $base [dict create trim [sweep::bits $code]]]
+    set quiet [sweep::decision $dir $options quiet]
+
+    set shifts [dict create]
+    foreach phase {0 90} {
+        set found [sweep::search $dir [dict merge $options [dict create ripple_pp 0.02 ripple_phase $phase]] \
+            ripple$phase [dict get $quiet one] [dict get $quiet zero] 100e-12]
+        foreach polarity {one zero} {
+            dict set shifts $polarity $phase [expr {([dict get $found $polarity] - [dict get $quiet $polarity]) * 1e12}]
+        }
+    }
+
+    set worst 0
+    foreach polarity {one zero} {
+        lassign [measure::ripple_peak [dict get $shifts $polarity 0] [dict get $shifts $polarity 90]] peak phase
+        set found [sweep::search $dir [dict merge $options [dict create ripple_pp 0.02 ripple_phase $phase]] \
+            confirm_$polarity [dict get $quiet one] [dict get $quiet zero] 100e-12]
+        set confirmed [expr {([dict get $found $polarity] - [dict get $quiet $polarity]) * 1e12}]
+        dict set shifts $polarity peak $peak
+        dict set shifts $polarity phase $phase
+        dict set shifts $polarity confirmed $confirmed
+        set worst [expr {max($worst, $peak, abs($confirmed))}]
+    }
+} message]} {
+    puts stderr "ripple: $message"
+    exit 1
+}
+
+puts "code = $code"
+foreach polarity {one zero} {
+    puts "shift_${polarity}_0_ps = [format %.1f [dict get $shifts $polarity 0]]"
+    puts "shift_${polarity}_90_ps = [format %.1f [dict get $shifts $polarity 90]]"
+    puts "shift_${polarity}_peak_ps = [format %.1f [dict get $shifts $polarity peak]]"
+    puts "worst_phase_${polarity}_deg = [format %.0f [dict get $shifts $polarity phase]]"
+    puts "shift_${polarity}_confirmed_ps = [format %.1f [dict get $shifts $polarity confirmed]]"
+}
+puts "shift_ps = [format %.1f $worst]"
