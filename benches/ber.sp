@@ -7,7 +7,7 @@ novcorr 64-bit BPSK pattern through the whole macro
 .param dvga=0.25n
 .param tcentre={tstart + 2n - dvga}
 
-.options method=gear reltol=1e-4
+.options method=gear maxord=2
 .include $ROOT/spice/novcorr.spice
 
 * SUPPLY AND PINS
@@ -58,7 +58,7 @@ vtcentre ptcentre 0 {tcentre}
 .control
 set num_threads=1
 save v(data) v(sign) v(vdd) i(vsupply) v(ptstart) v(ptcentre) v(xdut.vcor1) v(xdut.vref)
-tran 5p 695n
+tran 10p 695n 0 100p
 let vdd_level = v(vdd)[0]
 let t_start = v(ptstart)[0]
 let t_centre = v(ptcentre)[0]

@@ -39,15 +39,17 @@ proc frames::env {name} {
 
 # DECK
 
-# Options (dict): header netlist vdd gain amplitude signs delays trim trim_en
-# ripple_pp ripple_phase. signs and delays hold one value a frame; trim is a
-# list of five bits, trim4 first, or a list of {frame code} changes.
+# Options (dict): header netlist vdd gain amplitude signs delays trim pins
+# ripple_pp ripple_phase. signs and delays hold one value a frame (sign 0 for
+# no pulse); trim is a static code as five bits, trim4 first; pins, when
+# given, replaces it with a list of {frame {pin level ...}} changes of the
+# trim and trim_en pins.
 proc frames::deck {options} {
     variable root
     variable tau
     variable tstart
     variable dvga
-    set defaults [dict create gain 3 amplitude 0.01 trim {{0 16}} trim_en 0 \
+    set defaults [dict create gain 3 amplitude 0.01 trim {1 0 0 0 0} \
         ripple_pp 0 ripple_phase 0 dvga $dvga]
     set options [dict merge $defaults $options]
     foreach key {header netlist vdd signs delays} {
@@ -63,7 +65,7 @@ proc frames::deck {options} {
     set centre [expr {$tstart + 2e-9 - $dvga}]
     set stop [expr {$tstart + $count * 10e-9}]
 
-    set lines [list "novcorr frame bench" ".options method=gear reltol=1e-4"]
+    set lines [list "novcorr frame bench" ".options method=gear maxord=2"]
     lappend lines ".include $header" ".include $netlist" ".include [file join $root spice novcorr.spice]"
 
     # supply, with ripple at the frame rate when asked
@@ -73,8 +75,11 @@ proc frames::deck {options} {
     # gain and trim pins
     lappend lines "vgain1 gain1 0 [expr {$gain >= 2 ? $vdd : 0}]"
     lappend lines "vgain0 gain0 0 [expr {$gain % 2 ? $vdd : 0}]"
-    lappend lines "vtrim_en trim_en 0 [expr {$trim_en ? $vdd : 0}]"
-    lappend lines {*}[trim_sources $trim $vdd]
+    if {![dict exists $options pins]} {
+        set pins [list [list 0 [dict create trim4 [lindex $trim 0] trim3 [lindex $trim 1] \
+            trim2 [lindex $trim 2] trim1 [lindex $trim 3] trim0 [lindex $trim 4] trim_en 0]]]
+    }
+    lappend lines {*}[pin_sources $pins $vdd]
 
     # clocks through 50 ohm, 40 ps edges
     for {set k 1} {$k <= 7} {incr k} {
@@ -96,7 +101,7 @@ proc frames::deck {options} {
     # one sample line a frame: decisions late in the frame, buses before the comparators fire
     lappend lines ".control" "set num_threads=1"
     lappend lines "save v(data) v(late) v(xdut.vcor1) v(xdut.vcor2) v(xdut.vref) i(vsupply)"
-    lappend lines "tran 5p $stop"
+    lappend lines "tran 10p $stop 0 100p"
     for {set k 0} {$k < $count} {incr k} {
         set share [expr {$tstart + $k * 10e-9 + 5.4e-9}]
         set read [expr {$tstart + $k * 10e-9 + 8.5e-9}]
@@ -109,40 +114,103 @@ proc frames::deck {options} {
     return [join $lines \n]
 }
 
-# Trim pin sources: a static five-bit code, or {frame code} changes.
-proc frames::trim_sources {trim vdd} {
+# Digital pin sources from {frame {pin level ...}} changes; a change takes
+# effect 0.5 ns before its frame starts, and a pin never named stays low.
+proc frames::pin_sources {changes vdd} {
     variable tstart
     set lines {}
-    set changes $trim
-    if {[llength $trim] == 5 && [llength [lindex $trim 0]] == 1} {
-        set changes [list [list 0 [code_value $trim]]]
-    }
-    for {set bit 4} {$bit >= 0} {incr bit -1} {
-        set points {}
+    foreach pin {trim4 trim3 trim2 trim1 trim0 trim_en} {
+        set points [list 0 0]
         foreach change $changes {
-            lassign $change frame code
-            if {$code < 0 || $code > 31} {
-                error "trim_sources: code $code out of range"
+            lassign $change frame levels
+            if {![dict exists $levels $pin]} {
+                continue
             }
-            set level [expr {(($code >> $bit) & 1) ? $vdd : 0}]
-            set time [expr {$frame == 0 ? 0 : $tstart + $frame * 10e-9 - 0.5e-9}]
-            if {[llength $points]} {
-                lappend points [format %.6g $time] [lindex $points end]
-                set time [expr {$time + 50e-12}]
+            set level [dict get $levels $pin]
+            if {$level ni {0 1}} {
+                error "pin_sources: $pin level '$level' is not 0 or 1"
             }
-            lappend points [format %.6g $time] $level
+            set level [expr {$level ? $vdd : 0}]
+            if {$frame == 0} {
+                set points [list 0 $level]
+                continue
+            }
+            set time [expr {$tstart + $frame * 10e-9 - 0.5e-9}]
+            lappend points [format %.6g $time] [lindex $points end]
+            lappend points [format %.6g [expr {$time + 50e-12}]] $level
         }
-        lappend lines "vtrim$bit trim$bit 0 PWL([join $points])"
+        lappend lines "v$pin $pin 0 PWL([join $points])"
     }
     return $lines
 }
 
-proc frames::code_value {bits} {
-    set code 0
-    foreach bit $bits {
-        set code [expr {2 * $code + $bit}]
+# TESTER
+
+# The trim procedure's tester on the whole macro: each read simulates from
+# the operating point, with the pin history so far and the input at rest.
+# The supply is up from the start, so uptime is infinite.
+namespace eval frames::tester {
+    variable state
+}
+
+proc frames::tester::create {dir options} {
+    variable state
+    set handle tester[array size state]
+    set state($handle) [dict create dir $dir options $options changes {} frame 0 reads 0]
+    return [list frames::tester::call $handle]
+}
+
+proc frames::tester::call {handle command args} {
+    variable state
+    set tester $state($handle)
+    switch -- $command {
+        set_pins {
+            set levels [lindex $args 0]
+            dict for {pin level} $levels {
+                if {$pin ni {trim4 trim3 trim2 trim1 trim0 trim_en}} {
+                    error "tester: no pin $pin on the macro"
+                }
+            }
+            dict lappend tester changes [list [dict get $tester frame] $levels]
+        }
+        wait_frames {
+            set count [lindex $args 0]
+            if {![string is integer -strict $count] || $count < 1} {
+                error "tester: wait of '$count' frames"
+            }
+            dict incr tester frame $count
+        }
+        read_pin {
+            if {[lindex $args 0] ne "late"} {
+                error "tester: cannot read [lindex $args 0]"
+            }
+            set count [dict get $tester frame]
+            if {$count < 1} {
+                error "tester: read before any frame"
+            }
+            set zeros [lrepeat $count 0]
+            set options [dict merge [dict get $tester options] \
+                [dict create signs $zeros delays $zeros pins [dict get $tester changes]]]
+            dict incr tester reads
+            set name trim_read[dict get $tester reads]
+            set samples [frames::run [dict get $tester dir] $name [frames::deck $options]]
+            set state($handle) $tester
+            set vdd [dict get $options vdd]
+            return [expr {[dict get [lindex $samples end] late] > $vdd / 2}]
+        }
+        uptime {
+            return inf
+        }
+        restart {
+            dict set tester changes {}
+            dict set tester frame 0
+        }
+        default {
+            error "tester: unknown call $command"
+        }
     }
-    return $code
+    set state($handle) $tester
+    return
 }
 
 # RUNS

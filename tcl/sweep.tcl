@@ -1,12 +1,18 @@
 # Decision crossing against pulse delay on the whole macro, and the trim search.
 
 source [file join [file dirname [info script]] frames.tcl]
+source [file join [file dirname [info script]] trim.tcl]
 
 namespace eval sweep {
     variable coarse_step 20e-12
     variable coarse_span 200e-12
     variable fine_step 4e-12
     variable fine_span 20e-12
+}
+
+# Production trim search on the whole macro; returns the code
+proc sweep::trim {dir options} {
+    return [::trim::search [frames::tester::create $dir $options]]
 }
 
 proc sweep::bits {code} {

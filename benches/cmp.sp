@@ -1,0 +1,131 @@
+comparator offset, decision time, kickback and power
+
+.param vcm={0.3*vdd}
+.param stair=1
+.param alternate=0
+.param vstart=-30m
+.param vstep=1m
+.param vbias=0
+
+.options method=gear reltol=1e-4
+
+* SUPPLY AND CLOCK
+vsupply vdd 0 {vdd}
+vpr prs 0 PULSE(0 {vdd} 4.475n 50p 50p 4.45n 10n)
+rpr prs phir 50
+
+* INPUTS
+* inm comes from a decoupled reference, inp from a floating bus stand-in of 1.5 pF
+* behind 1 kohm. The staircase steps once a frame. The decision frames alternate
+* 1 mV either side of the measured offset so that every frame changes the output.
+valt alt 0 PWL(0 -1m 10n -1m 10.01n 1m 20n 1m 20.01n -1m 30n -1m 30.01n 1m)
+bsrc sp 0 v = {vcm} + {alternate}*(v(alt) + {vbias}) + {stair}*({vstart} + {vstep}*floor(time*1e8))
+rsp sp inp 1k
+xcbus inp 0 cap_cmim w=31.6e-6 l=31.6e-6 m=1
+vref sm 0 {vcm}
+rsm sm inm 200
+cref inm 0 10p
+
+* DEVICE
+xdut vdd 0 inp inm phir out comparator
+cout out 0 20f
+
+.control
+set num_threads=1
+save v(inp) v(inm) v(out) v(phir) i(vsupply)
+
+* OFFSET, COARSE STAIRCASE (1 mV a frame from -30 mV)
+tran 20p 610n
+meas tran vdd_max max v(phir) from=5n to=8n
+let half = vdd_max/2
+set half = "$&half"
+let k = 0
+let found = -1
+while k < 61
+  let tdone = k*10n + 9.8n
+  meas tran ostate find v(out) at=$&tdone
+  if found < 0 & ostate > $half
+    let found = k
+  end
+  let k = k + 1
+end
+if found < 1
+  echo "offset outside the coarse staircase"
+  quit 1
+end
+let tfire = found*10n + 4.4n
+meas tran vp find v(inp) at=$&tfire
+meas tran vm find v(inm) at=$&tfire
+let dhi = vp - vm
+let fine_start = dhi - 2m
+set fine_start = "$&fine_start"
+
+* OFFSET, FINE STAIRCASE (0.1 mV a frame)
+alterparam vstart=$fine_start
+alterparam vstep=0.1m
+reset
+tran 20p 410n
+let k = 0
+let found = -1
+while k < 41
+  let tdone = k*10n + 9.8n
+  meas tran ostate find v(out) at=$&tdone
+  if found < 0 & ostate > $half
+    let found = k
+  end
+  let k = k + 1
+end
+if found < 1
+  echo "offset outside the fine staircase"
+  quit 1
+end
+let tfire = found*10n + 4.4n
+meas tran vp find v(inp) at=$&tfire
+meas tran vm find v(inm) at=$&tfire
+let dhi = vp - vm
+let tfire = (found - 1)*10n + 4.4n
+meas tran vp find v(inp) at=$&tfire
+meas tran vm find v(inm) at=$&tfire
+let dlo = vp - vm
+let offset = (dhi + dlo)/2
+let offset_mv = offset*1e3
+echo "offset_mv = $&offset_mv"
+set offset = "$&offset"
+
+* DECISION, KICKBACK AND POWER (offset +-1 mV, alternating)
+alterparam stair=0
+alterparam alternate=1
+alterparam vbias=$offset
+reset
+tran 10p 40n
+meas tran tclk1 when v(phir)=$half rise=2
+meas tran tout1 when v(out)=$half rise=1 from=10n to=20n
+meas tran tclk2 when v(phir)=$half rise=3
+meas tran tout2 when v(out)=$half fall=1 from=20n to=30n
+let decision_rise = tout1 - tclk1
+let decision_fall = tout2 - tclk2
+let decision = decision_rise
+if decision_fall > decision_rise
+  let decision = decision_fall
+end
+if decision_rise > 0 & decision_fall > 0
+  let decision_ns = decision*1e9
+  echo "decision_ns = $&decision_ns"
+end
+let t_pre = tclk1 - 0.1n
+let t_post = tclk1 + 2.5n
+meas tran vin_pre find v(inp) at=$&t_pre
+meas tran vin_max max v(inp) from=$&t_pre to=$&t_post
+meas tran vin_min min v(inp) from=$&t_pre to=$&t_post
+let kick = vin_max - vin_pre
+if vin_pre - vin_min > kick
+  let kick = vin_pre - vin_min
+end
+let kickback_mv = kick*1e3
+echo "kickback_mv = $&kickback_mv"
+meas tran iavg avg i(vsupply) from=10n to=40n
+let power_uw = -iavg*2*$half*1e6
+echo "power_uw = $&power_uw"
+.endc
+
+.end

@@ -1,0 +1,166 @@
+correlator frames: Vcor1 and Vcor2 at lock, late and early, reset residual, bus capacitance
+.param amp=0.16 tf0=1n
+
+* BIT PULSE
+* 1 bit for amp > 0; the zero crossing lies 2.025 ns after td
+.subckt bitpulse p m amp=0.16 td=0
+V1 p m PWL(
++ 0 0 0.025n {amp*0.01001} 0.05n {amp*0.01158} 0.075n {amp*0.01337} 0.1n {amp*0.01540} 0.125n {amp*0.01770} 0.15n {amp*0.02031} 0.175n {amp*0.02324}
++ 0.2n {amp*0.02655} 0.225n {amp*0.03025} 0.25n {amp*0.03440} 0.275n {amp*0.03903} 0.3n {amp*0.04419} 0.325n {amp*0.04992} 0.35n {amp*0.05627} 0.375n {amp*0.06328}
++ 0.4n {amp*0.07102} 0.425n {amp*0.07951} 0.45n {amp*0.08883} 0.475n {amp*0.09902} 0.5n {amp*0.11013} 0.525n {amp*0.12220} 0.55n {amp*0.13529} 0.575n {amp*0.14945}
++ 0.6n {amp*0.16470} 0.625n {amp*0.18110} 0.65n {amp*0.19867} 0.675n {amp*0.21744} 0.7n {amp*0.23742} 0.725n {amp*0.25864} 0.75n {amp*0.28108} 0.775n {amp*0.30475}
++ 0.8n {amp*0.32962} 0.825n {amp*0.35566} 0.85n {amp*0.38283} 0.875n {amp*0.41107} 0.9n {amp*0.44030} 0.925n {amp*0.47044} 0.95n {amp*0.50139} 0.975n {amp*0.53302}
++ 1n {amp*0.56519} 1.025n {amp*0.59776} 1.05n {amp*0.63055} 1.075n {amp*0.66338} 1.1n {amp*0.69604} 1.125n {amp*0.72833} 1.15n {amp*0.76002} 1.175n {amp*0.79085}
++ 1.2n {amp*0.82059} 1.225n {amp*0.84897} 1.25n {amp*0.87573} 1.275n {amp*0.90059} 1.3n {amp*0.92329} 1.325n {amp*0.94355} 1.35n {amp*0.96111} 1.375n {amp*0.97571}
++ 1.4n {amp*0.98709} 1.425n {amp*0.99503} 1.45n {amp*0.99929} 1.475n {amp*0.99968} 1.5n {amp*0.99602} 1.525n {amp*0.98815} 1.55n {amp*0.97594} 1.575n {amp*0.95930}
++ 1.6n {amp*0.93816} 1.625n {amp*0.91249} 1.65n {amp*0.88230} 1.675n {amp*0.84763} 1.7n {amp*0.80855} 1.725n {amp*0.76518} 1.75n {amp*0.71767} 1.775n {amp*0.66623}
++ 1.8n {amp*0.61106} 1.825n {amp*0.55245} 1.85n {amp*0.49067} 1.875n {amp*0.42606} 1.9n {amp*0.35896} 1.925n {amp*0.28976} 1.95n {amp*0.21884} 1.975n {amp*0.14662}
++ 2n {amp*0.07353} 2.025n {amp*-0.00000} 2.05n {amp*-0.07353} 2.075n {amp*-0.14662} 2.1n {amp*-0.21884} 2.125n {amp*-0.28976} 2.15n {amp*-0.35896} 2.175n {amp*-0.42606}
++ 2.2n {amp*-0.49067} 2.225n {amp*-0.55245} 2.25n {amp*-0.61106} 2.275n {amp*-0.66623} 2.3n {amp*-0.71767} 2.325n {amp*-0.76518} 2.35n {amp*-0.80855} 2.375n {amp*-0.84763}
++ 2.4n {amp*-0.88230} 2.425n {amp*-0.91249} 2.45n {amp*-0.93816} 2.475n {amp*-0.95930} 2.5n {amp*-0.97594} 2.525n {amp*-0.98815} 2.55n {amp*-0.99602} 2.575n {amp*-0.99968}
++ 2.6n {amp*-0.99929} 2.625n {amp*-0.99503} 2.65n {amp*-0.98709} 2.675n {amp*-0.97571} 2.7n {amp*-0.96111} 2.725n {amp*-0.94355} 2.75n {amp*-0.92329} 2.775n {amp*-0.90059}
++ 2.8n {amp*-0.87573} 2.825n {amp*-0.84897} 2.85n {amp*-0.82059} 2.875n {amp*-0.79085} 2.9n {amp*-0.76002} 2.925n {amp*-0.72833} 2.95n {amp*-0.69604} 2.975n {amp*-0.66338}
++ 3n {amp*-0.63055} 3.025n {amp*-0.59776} 3.05n {amp*-0.56519} 3.075n {amp*-0.53302} 3.1n {amp*-0.50139} 3.125n {amp*-0.47044} 3.15n {amp*-0.44030} 3.175n {amp*-0.41107}
++ 3.2n {amp*-0.38283} 3.225n {amp*-0.35566} 3.25n {amp*-0.32962} 3.275n {amp*-0.30475} 3.3n {amp*-0.28108} 3.325n {amp*-0.25864} 3.35n {amp*-0.23742} 3.375n {amp*-0.21744}
++ 3.4n {amp*-0.19867} 3.425n {amp*-0.18110} 3.45n {amp*-0.16470} 3.475n {amp*-0.14945} 3.5n {amp*-0.13529} 3.525n {amp*-0.12220} 3.55n {amp*-0.11013} 3.575n {amp*-0.09902}
++ 3.6n {amp*-0.08883} 3.625n {amp*-0.07951} 3.65n {amp*-0.07102} 3.675n {amp*-0.06328} 3.7n {amp*-0.05627} 3.725n {amp*-0.04992} 3.75n {amp*-0.04419} 3.775n {amp*-0.03903}
++ 3.8n {amp*-0.03440} 3.825n {amp*-0.03025} 3.85n {amp*-0.02655} 3.875n {amp*-0.02324} 3.9n {amp*-0.02031} 3.925n {amp*-0.01770} 3.95n {amp*-0.01540} 3.975n {amp*-0.01337}
++ 4n {amp*-0.01158} 4.025n {amp*-0.01001} 4.05n 0
++ ) td={td}
+.ends
+
+* SUPPLIES AND REFERENCES
+Vdd vdd 0 {vdd}
+Vrefs vrefs 0 {0.3*vdd}
+Rref vrefs vref 10
+Cref vref 0 10p
+Vbs vbs 0 {0.1*vdd}
+Rvb vbs vb 10
+Cvb vb 0 10p
+
+* CLOCKS
+Vp1 p1s 0 PULSE(0 {vdd} 0.975n 50p 50p 450p 10n)
+Vp2 p2s 0 PULSE(0 {vdd} 1.475n 50p 50p 450p 10n)
+Vp3 p3s 0 PULSE(0 {vdd} 1.975n 50p 50p 450p 10n)
+Vp4 p4s 0 PULSE(0 {vdd} 2.475n 50p 50p 450p 10n)
+Vp5 p5s 0 PULSE(0 {vdd} 2.975n 50p 50p 450p 10n)
+Vp6 p6s 0 PULSE(0 {vdd} 3.475n 50p 50p 450p 10n)
+Vp7 p7s 0 PULSE(0 {vdd} 3.975n 50p 50p 450p 10n)
+Vpr prs 0 PULSE(0 {vdd} 5.475n 50p 50p 4.45n 10n)
+Rp1 p1s phi1 50
+Rp2 p2s phi2 50
+Rp3 p3s phi3 50
+Rp4 p4s phi4 50
+Rp5 p5s phi5 50
+Rp6 p6s phi6 50
+Rp7 p7s phi7 50
+Rpr prs phir 50
+Vte trim_en 0 0
+
+* INPUT
+* frames 0 to 8: 1 lock, 0 lock, 1 lock, 0 lock, 1 late, 0 lock, 1 early, 1 lock, 0 late
+* frame 9 is quiet, frame 10 holds a step on vga_out for the division at Cc
+* frame 11 centres a 1 bit in phir, when no phase loads cin, to read A
+X0 s0 0 bitpulse amp={amp} td={tf0-25p}
+X1 s1 s0 bitpulse amp={-amp} td={tf0+10n-25p}
+X2 s2 s1 bitpulse amp={amp} td={tf0+20n-25p}
+X3 s3 s2 bitpulse amp={-amp} td={tf0+30n-25p}
+X4 s4 s3 bitpulse amp={amp} td={tf0+40n+75p}
+X5 s5 s4 bitpulse amp={-amp} td={tf0+50n-25p}
+X6 s6 s5 bitpulse amp={amp} td={tf0+60n-125p}
+X7 s7 s6 bitpulse amp={amp} td={tf0+70n-25p}
+X8 s8 s7 bitpulse amp={-amp} td={tf0+80n+75p}
+X11 s11 s8 bitpulse amp={amp} td={tf0+110n+4.725n}
+Vstep src s11 PWL(0 0 100.475n 0 100.525n 0.1 108.675n 0.1 108.725n 0)
+Rsrc src vga_out 150
+
+* CORRELATORS
+Xauto vdd 0 cin vb vref phi1 phi2 phi3 phi5 phi6 phi7 phir vcor1 autocorr
+Xcross vdd 0 vga_out cin vb vref phi1 phi2 phi3 phi4 phi5 phi6 phi7 phir trim_en vcor2 crosscorr
+
+* COMPARATOR INPUTS
+Xcmp1 vcor1 0 cap_cmim w=2.55e-6 l=2.55e-6
+Xcmp2 vcor2 0 cap_cmim w=2.55e-6 l=2.55e-6
+
+* BUS CAPACITANCE PROBE
+* 5 fF stepped by 1 V in frame 9 after the comparators have fired
+Vinj inj 0 PWL(0 0 96.975n 0 97.025n 1 98.675n 1 98.725n 0)
+Cinj inj vcor2 5f
+
+.options method=gear reltol=1e-4 rshunt=1e12
+.tran 50p 121n
+
+.control
+set num_threads=1
+save v(cin) v(vga_out) v(vcor1) v(vcor2) v(vref) v(vb) v(xcross.gb2) v(xcross.gb3)
+run
+
+let vcor1 = v(vcor1) - v(vref)
+let vcor2 = v(vcor2) - v(vref)
+
+* LEVELS BEFORE THE COMPARATORS FIRE
+let ok = 1
+meas tran c1_lock find vcor1 at=26.45n
+meas tran c2_lock find vcor2 at=26.45n
+meas tran c2_late find vcor2 at=46.45n
+meas tran c2_early find vcor2 at=66.45n
+meas tran c2_late0 find vcor2 at=86.45n
+meas tran c1_late0 find vcor1 at=86.45n
+meas tran cb_before find vcor2 at=96.9n
+meas tran cb_after find vcor2 at=97.9n
+meas tran tq_before when v(xcross.gb2)=0.6 fall=10
+meas tran tq_after when v(xcross.gb3)=0.6 fall=10
+meas tran ts_before when v(xcross.gb2)=0.6 fall=11
+meas tran ts_after when v(xcross.gb3)=0.6 fall=11
+meas tran q_before find v(cin) at=$&tq_before
+meas tran q_after find v(cin) at=$&tq_after
+meas tran s_before find v(cin) at=$&ts_before
+meas tran s_after find v(cin) at=$&ts_after
+meas tran a_base find v(cin) at=115.5n
+meas tran a_peak max v(cin) from=115.5n to=117.5n
+
+* RESET RESIDUAL
+* worst of both buses just before phir falls, frames 1 to 10
+let residual = 0
+let k = 1
+while k < 11
+  let t_end = 9.95e-9 + k*10e-9
+  meas tran r1 find vcor1 at=$&t_end
+  meas tran r2 find vcor2 at=$&t_end
+  if abs(r1) > residual
+    let residual = abs(r1)
+  end
+  if abs(r2) > residual
+    let residual = abs(r2)
+  end
+  let k = k + 1
+end
+
+* FIGURES
+let amp_cin = a_peak - a_base
+let vcor1_mv = 1000*c1_lock
+let vcor1_ratio = c1_lock/(0.775*amp_cin)
+let vcor2_lock_mv = 1000*c2_lock
+let vcor2_late_mv = 1000*c2_late
+let vcor2_early_mv = 1000*c2_early
+let vcor2_late0_mv = 1000*c2_late0
+let slope_mv_per_ps = (vcor2_early_mv - vcor2_late_mv)/200
+let reset_residual_mv = 1000*residual
+let division = (s_after - q_after)/(s_before - q_before)
+let cbus_ff = 5*(1/(cb_after - cb_before) - 1)
+let amp_cin_mv = 1000*amp_cin
+let signs_ok = (c2_late lt 0)*(c2_late0 gt 0)*(c1_lock gt 0)*(c1_late0 lt 0)
+echo "amp_cin_mv = $&amp_cin_mv"
+echo "vcor1_mv = $&vcor1_mv"
+echo "vcor1_ratio = $&vcor1_ratio"
+echo "vcor2_lock_mv = $&vcor2_lock_mv"
+echo "vcor2_late_mv = $&vcor2_late_mv"
+echo "vcor2_early_mv = $&vcor2_early_mv"
+echo "vcor2_late0_mv = $&vcor2_late0_mv"
+echo "slope_mv_per_ps = $&slope_mv_per_ps"
+echo "reset_residual_mv = $&reset_residual_mv"
+echo "division = $&division"
+echo "cbus_ff = $&cbus_ff"
+echo "signs_ok = $&signs_ok"
+.endc
+.end

@@ -1,0 +1,68 @@
+tracking of the heaviest phase at the top of the swing
+.param top=0.21 width=450p
+
+* SUPPLIES AND REFERENCES
+Vdd vdd 0 {vdd}
+Vrefs vrefs 0 {0.3*vdd}
+Rref vrefs vref 10
+Cref vref 0 10p
+Vbs vbs 0 {0.1*vdd}
+Rvb vbs vb 10
+Cvb vb 0 10p
+
+* CLOCKS
+* phir once to empty the templates, then phi3 alone
+Vp3 p3s 0 PULSE(0 {vdd} 6.975n 50p 50p {width} 40n)
+Vpr prs 0 PULSE(0 {vdd} 0.475n 50p 50p 4.45n 40n)
+Rp3 p3s phi3 50
+Rpr prs phir 50
+Vlow low 0 0
+
+* INPUT
+* vga_out steps by A + 30 mV (A = 180 mV) 1 ns before phi3
+Vsrc src 0 PWL(0 0 5.975n 0 6.025n {top})
+Rsrc src vga_out 150
+
+* CORRELATORS
+Xauto vdd 0 cin vb vref low low phi3 low low low phir vcor1 autocorr
+Xcross vdd 0 vga_out cin vb vref low low phi3 low low low low phir low vcor2 crosscorr
+Xcmp1 vcor1 0 cap_cmim w=2.55e-6 l=2.55e-6
+Xcmp2 vcor2 0 cap_cmim w=2.55e-6 l=2.55e-6
+
+.options method=gear reltol=1e-4 rshunt=1e12
+.tran 10p 10n
+
+.control
+set num_threads=1
+save v(cin) v(vb) v(xauto.a3) v(xauto.b3) v(xauto.gb3)
+
+* SHORT WINDOW
+run
+let held = v(xauto.a3) - v(xauto.b3)
+meas tran t_short when v(xauto.gb3)=1.1 fall=1
+meas tran v_short find held when v(xauto.gb3)=1.1 fall=1
+set t_short = $&t_short
+set v_short = $&v_short
+
+* LONG WINDOW
+* the reference settles fully; the bias resistor's drift over the extra 2 ns,
+* taken before the falling edge, is added back
+alterparam width=2450p
+reset
+run
+let held = v(xauto.a3) - v(xauto.b3)
+meas tran t_long when v(xauto.gb3)=1.1 fall=1
+meas tran v_long find held when v(xauto.gb3)=1.1 fall=1
+let t_end = t_long - 0.1e-9
+let t_early = t_long - 1.1e-9
+meas tran v_end find held at=$&t_end
+meas tran v_early find held at=$&t_early
+
+let rate = (v_end - v_early)/1e-9
+let ideal = v_long - rate*(t_long - $t_short)
+let error_pct = 100*(ideal - $v_short)/ideal
+let ideal_mv = 1000*ideal
+echo "ideal_mv = $&ideal_mv"
+echo "error_pct = $&error_pct"
+.endc
+.end

@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had not written it.
+They worked cases by hand against the kit's model files and simulated nothing.
+A second reading of the plan added cases S1 to S4. Every finding below changed
+the plan, and the last column names the bench or test that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The pulse had its negative lobe first against positive C11 to C13, so a
+       1 bit gave a negative Vcor1 and the timing decision pointed away from
+       lock for both polarities.
+     - blocking
+     - A 1 bit has its positive lobe first. data is 1 when Vcor1 > Vref, late
+       is 1 when Vcor2 < Vref, and the timing decision is late XNOR data. The
+       VGA does not invert at any code. The lock point is the largest
+       abs(Vcor1 - Vref).
+     - dt sweeps both polarities and fails when the decision turns from late
+       to early with rising delay (crossing finder tests). sim counts frames
+       where the sign of Vcor1 - Vref disagrees with the bit.
+   * - R2
+     - A self-biased current-reuse stage has about 50 mV of total overdrive
+       at ss_cold, so its current and gain swing widely over corners.
+     - blocking
+     - NMOS gate biased from the constant-gm reference, input AC-coupled to
+       both gates, PMOS held by the rppd feedback.
+     - vga_ac at every corner (bandwidth, gain error, peaking), stage
+       currents in vga_ac.
+   * - R3
+     - Sampling at Vref + A leaves the NMOS switch below threshold at ss_cold.
+     - blocking
+     - Input and sampling reference plates at Vb, about 0.1 VDD. Switches
+       sized at their worst node at ss_cold.
+     - track (tracking error at the top of the swing, project row of 1%),
+       ber and dt at ss_cold.
+   * - R4
+     - Template capacitors kept their charge into the next frame, moving the
+       crossing by about 45 ps between repeated and alternating bits.
+     - serious
+     - From phir + 3 ns until phir falls both Vcor buses and every template
+       plate are tied to Vref.
+     - dt with every delay seen by both polarities, each after the opposite
+       bit; ber with PRBS7.
+   * - R5
+     - A whole-macro start-up run of 600 frames would take most of CI's time.
+     - serious
+     - Start-up with the clocks held and only the bias networks moving, then
+       20 clocked frames. Frame budgets per bench.
+     - startup bench; .ci/run prints each bench's time.
+   * - R6
+     - The first trim decision could read a stale Vcor2 from power-up and
+       pick the wrong MSB.
+     - serious
+     - The reset of R4, and the trim procedure waits two frames after
+       trim_en and after each code change. LSB held to 2.6 to 3.4 mV.
+     - trim from a 0 V bus and after off-lock pulses; the procedure's tests
+       against a comparator model that remembers its last input.
+   * - R7
+     - Supply ripple reaches Vcor2 through the shunt-feedback PMOS at twice
+       the planned level.
+     - serious
+     - VGA supply gain at 100 MHz of 1.8 at most, stage 1 on an rppd-MIM
+       filtered supply.
+     - vga_ac supply_gain (project row), ripple.
+   * - R8
+     - The Vcor2 slope left out the trim DAC, the bus, the sharing loss at Cc
+       and the VGA roll-off, so a model built on the ideal sum reads 19% high.
+     - serious
+     - Slope budget of 0.18 mV/ps. The model divides by the measured Vcor
+       node capacitance and the per-phase division at Cc.
+     - dt prints the slope (project row vcor2_slope); model_slope once the
+       model exists.
+   * - R9
+     - A shunt-feedback input of about 100 ohm halves the signal from the
+       100 ohm source.
+     - serious
+     - Gain defined from the source EMF behind 100 ohm. Input impedance of
+       1 kohm or more at every code.
+     - vga_ac zin_ohm (project row) and gain_error_db.
+   * - R10
+     - A half-LSB capacitor below the smallest MIM leaves the search up to
+       2.35 mV off at ff_hot.
+     - serious
+     - DAC units of two minimum MIMs or more, supply-proportional span,
+       half LSB by half the span on one unit, LSB of 3.4 mV at most.
+     - trim lsb_mv at every corner and sample (project row trim_lsb),
+       trim_residual.
+   * - S1
+     - A ripple search limited to +-40 ps reports about 40 ps for any larger
+       shift, so an 80 ps shift would pass.
+     - blocking
+     - Each ripple search spans +-100 ps around that polarity's crossing
+       without ripple, and the bench fails when the decision is the same at
+       both ends.
+     - ripple bench; crossing finder tests (a decision that never changes is
+       an error).
+   * - S2
+     - Four ripple phases can show only 71% of the worst shift, because the
+       shift goes as D cos(phase - phase0).
+     - serious
+     - The peak is computed from the signed shifts at 0 and 90 degrees as
+       their root sum of squares, and one run at the computed worst phase
+       confirms it. The larger of the two is reported.
+     - ripple bench; ripple_peak tests.
+   * - S3
+     - Four separately drawn cells pass DRC and LVS while the wiring between
+       them, for example Vcor2 swapped with Vref or a phase line beside
+       Vcor2, is only ever simulated from the hand-written top level.
+     - serious
+     - The drawn core is one cell holding the four cells and their wiring.
+       DRC, LVS and extraction run on it, and ber, dt and ripple use its
+       extracted netlist.
+     - not built yet: the layout is listed in signoff/pending with this rule.
+   * - S4
+     - The trim search could start 20 ns after power-up while the references
+       may take up to 5 us to settle.
+     - serious
+     - The trim procedure waits at least 5 us after power-up and keeps the
+       two-frame wait after trim_en and each code change.
+     - the procedure's tests (wait rules); one trim case from a supply ramp.

@@ -1,0 +1,243 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 100 0 0 {name=MPPH1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 130 0 1 {name=l1 sig_type=std_logic lab=phir_n}
+C {lab_pin.sym} 380 100 0 0 {name=l2 sig_type=std_logic lab=phir}
+C {lab_pin.sym} 420 70 0 1 {name=l3 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 100 0 1 {name=l4 sig_type=std_logic lab=vdd}
+T {phir buffer, small first stage to load the clock line lightly} 340 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 100 0 0 {name=MNPH1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 70 0 1 {name=l5 sig_type=std_logic lab=phir_n}
+C {lab_pin.sym} 700 100 0 0 {name=l6 sig_type=std_logic lab=phir}
+C {lab_pin.sym} 740 130 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 100 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 100 0 0 {name=MPPH2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 130 0 1 {name=l9 sig_type=std_logic lab=phir_b}
+C {lab_pin.sym} 1020 100 0 0 {name=l10 sig_type=std_logic lab=phir_n}
+C {lab_pin.sym} 1060 70 0 1 {name=l11 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 100 0 1 {name=l12 sig_type=std_logic lab=vdd}
+T {drives both delay resistors and the window gates} 980 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 100 0 0 {name=MNPH2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 70 0 1 {name=l13 sig_type=std_logic lab=phir_b}
+C {lab_pin.sym} 1340 100 0 0 {name=l14 sig_type=std_logic lab=phir_n}
+C {lab_pin.sym} 1380 130 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1380 100 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 1680 100 0 0 {name=R1 w=0.5e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1680 70 0 1 {name=l17 sig_type=std_logic lab=phir_b}
+C {lab_pin.sym} 1680 130 0 1 {name=l18 sig_type=std_logic lab=rc1}
+T {fire delay, 16 kohm with C1 30 fF: phir + 0.65 ns at tt, 1.0 ns at ss_cold} 1620 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 100 0 0 {name=C1 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 70 0 1 {name=l19 sig_type=std_logic lab=rc1}
+C {lab_pin.sym} 2000 130 0 1 {name=l20 sig_type=std_logic lab=vss}
+T {fire delay capacitor} 1940 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2320 100 0 0 {name=MPFI1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2340 130 0 1 {name=l21 sig_type=std_logic lab=fire_n}
+C {lab_pin.sym} 2300 100 0 0 {name=l22 sig_type=std_logic lab=rc1}
+C {lab_pin.sym} 2340 70 0 1 {name=l23 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2340 100 0 1 {name=l24 sig_type=std_logic lab=vdd}
+T {strong NMOS pulls the threshold down toward Vtn, so ss_cold fires earlier} 2260 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2640 100 0 0 {name=MNFI1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2660 70 0 1 {name=l25 sig_type=std_logic lab=fire_n}
+C {lab_pin.sym} 2620 100 0 0 {name=l26 sig_type=std_logic lab=rc1}
+C {lab_pin.sym} 2660 130 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2660 100 0 1 {name=l28 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 360 0 0 {name=MPFI2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 390 0 1 {name=l29 sig_type=std_logic lab=fire}
+C {lab_pin.sym} 380 360 0 0 {name=l30 sig_type=std_logic lab=fire_n}
+C {lab_pin.sym} 420 330 0 1 {name=l31 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 360 0 1 {name=l32 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 360 0 0 {name=MNFI2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 330 0 1 {name=l33 sig_type=std_logic lab=fire}
+C {lab_pin.sym} 700 360 0 0 {name=l34 sig_type=std_logic lab=fire_n}
+C {lab_pin.sym} 740 390 0 1 {name=l35 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 360 0 1 {name=l36 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 1040 360 0 0 {name=R2 w=0.5e-6 l=125e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1040 330 0 1 {name=l37 sig_type=std_logic lab=phir_b}
+C {lab_pin.sym} 1040 390 0 1 {name=l38 sig_type=std_logic lab=rc2}
+T {reset delay, 65 kohm with C2 30 fF: precharge returns at phir + 1.7 ns at tt, 2.5 ns at ss_cold, before the bus reset at phir + 3 ns} 980 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1360 360 0 0 {name=C2 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1360 330 0 1 {name=l39 sig_type=std_logic lab=rc2}
+C {lab_pin.sym} 1360 390 0 1 {name=l40 sig_type=std_logic lab=vss}
+T {reset delay capacitor} 1300 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 360 0 0 {name=MPDN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 390 0 1 {name=l41 sig_type=std_logic lab=done_n}
+C {lab_pin.sym} 1660 360 0 0 {name=l42 sig_type=std_logic lab=rc2}
+C {lab_pin.sym} 1700 330 0 1 {name=l43 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1700 360 0 1 {name=l44 sig_type=std_logic lab=vdd}
+T {same threshold as the fire inverter, so both delays track} 1620 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 360 0 0 {name=MNDN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 330 0 1 {name=l45 sig_type=std_logic lab=done_n}
+C {lab_pin.sym} 1980 360 0 0 {name=l46 sig_type=std_logic lab=rc2}
+C {lab_pin.sym} 2020 390 0 1 {name=l47 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 360 0 1 {name=l48 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2320 360 0 0 {name=MPEVA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2340 390 0 1 {name=l49 sig_type=std_logic lab=eval_n}
+C {lab_pin.sym} 2300 360 0 0 {name=l50 sig_type=std_logic lab=fire}
+C {lab_pin.sym} 2340 330 0 1 {name=l51 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2340 360 0 1 {name=l52 sig_type=std_logic lab=vdd}
+T {eval_n low from fire until the reset delay runs out} 2260 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2640 360 0 0 {name=MPEVB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2660 390 0 1 {name=l53 sig_type=std_logic lab=eval_n}
+C {lab_pin.sym} 2620 360 0 0 {name=l54 sig_type=std_logic lab=done_n}
+C {lab_pin.sym} 2660 330 0 1 {name=l55 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2660 360 0 1 {name=l56 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 620 0 0 {name=MNEVA l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 590 0 1 {name=l57 sig_type=std_logic lab=eval_n}
+C {lab_pin.sym} 380 620 0 0 {name=l58 sig_type=std_logic lab=fire}
+C {lab_pin.sym} 420 650 0 1 {name=l59 sig_type=std_logic lab=ev_x}
+C {lab_pin.sym} 420 620 0 1 {name=l60 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 620 0 0 {name=MNEVB l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 590 0 1 {name=l61 sig_type=std_logic lab=ev_x}
+C {lab_pin.sym} 700 620 0 0 {name=l62 sig_type=std_logic lab=done_n}
+C {lab_pin.sym} 740 650 0 1 {name=l63 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 620 0 1 {name=l64 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 620 0 0 {name=MT l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 650 0 1 {name=l65 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1020 620 0 0 {name=l66 sig_type=std_logic lab=eval_n}
+C {lab_pin.sym} 1060 590 0 1 {name=l67 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 620 0 1 {name=l68 sig_type=std_logic lab=vdd}
+T {tail, wide so the pair keeps its overdrive at ss_cold} 980 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 620 0 0 {name=M1 l=0.25u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 650 0 1 {name=l69 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 1340 620 0 0 {name=l70 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 1380 590 0 1 {name=l71 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1380 620 0 1 {name=l72 sig_type=std_logic lab=vdd}
+T {input pair of 0.75 um2 for offset, kept modest because of kickback on the floating Vcor bus} 1300 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 620 0 0 {name=M2 l=0.25u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 650 0 1 {name=l73 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1660 620 0 0 {name=l74 sig_type=std_logic lab=inm}
+C {lab_pin.sym} 1700 590 0 1 {name=l75 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1700 620 0 1 {name=l76 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 620 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 650 0 1 {name=l77 sig_type=std_logic lab=outa}
+C {lab_pin.sym} 1980 620 0 0 {name=l78 sig_type=std_logic lab=outb}
+C {lab_pin.sym} 2020 590 0 1 {name=l79 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 2020 620 0 1 {name=l80 sig_type=std_logic lab=vdd}
+T {cross-coupled PMOS} 1940 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2320 620 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2340 650 0 1 {name=l81 sig_type=std_logic lab=outb}
+C {lab_pin.sym} 2300 620 0 0 {name=l82 sig_type=std_logic lab=outa}
+C {lab_pin.sym} 2340 590 0 1 {name=l83 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 2340 620 0 1 {name=l84 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2640 620 0 0 {name=M5 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2660 590 0 1 {name=l85 sig_type=std_logic lab=outa}
+C {lab_pin.sym} 2620 620 0 0 {name=l86 sig_type=std_logic lab=outb}
+C {lab_pin.sym} 2660 650 0 1 {name=l87 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2660 620 0 1 {name=l88 sig_type=std_logic lab=vss}
+T {cross-coupled NMOS} 2580 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 880 0 0 {name=M6 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 850 0 1 {name=l89 sig_type=std_logic lab=outb}
+C {lab_pin.sym} 380 880 0 0 {name=l90 sig_type=std_logic lab=outa}
+C {lab_pin.sym} 420 910 0 1 {name=l91 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 880 0 1 {name=l92 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 720 880 0 0 {name=CPA model=cap_cmim w=1.14e-6 l=1.14e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 720 850 0 1 {name=l93 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 720 910 0 1 {name=l94 sig_type=std_logic lab=vss}
+T {integration capacitance, sets the input-referred noise near 0.5 mV} 660 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 880 0 0 {name=CPB model=cap_cmim w=1.14e-6 l=1.14e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 1040 850 0 1 {name=l95 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1040 910 0 1 {name=l96 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 880 0 0 {name=MR1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 850 0 1 {name=l97 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 1340 880 0 0 {name=l98 sig_type=std_logic lab=eval_n}
+C {lab_pin.sym} 1380 910 0 1 {name=l99 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1380 880 0 1 {name=l100 sig_type=std_logic lab=vss}
+T {precharge to vss} 1300 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 880 0 0 {name=MR2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 850 0 1 {name=l101 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1660 880 0 0 {name=l102 sig_type=std_logic lab=eval_n}
+C {lab_pin.sym} 1700 910 0 1 {name=l103 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1700 880 0 1 {name=l104 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 880 0 0 {name=MR3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 850 0 1 {name=l105 sig_type=std_logic lab=outa}
+C {lab_pin.sym} 1980 880 0 0 {name=l106 sig_type=std_logic lab=eval_n}
+C {lab_pin.sym} 2020 910 0 1 {name=l107 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 880 0 1 {name=l108 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 880 0 0 {name=MR4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2340 850 0 1 {name=l109 sig_type=std_logic lab=outb}
+C {lab_pin.sym} 2300 880 0 0 {name=l110 sig_type=std_logic lab=eval_n}
+C {lab_pin.sym} 2340 910 0 1 {name=l111 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2340 880 0 1 {name=l112 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2640 880 0 0 {name=MPSA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2660 910 0 1 {name=l113 sig_type=std_logic lab=sa_n}
+C {lab_pin.sym} 2620 880 0 0 {name=l114 sig_type=std_logic lab=outa}
+C {lab_pin.sym} 2660 850 0 1 {name=l115 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2660 880 0 1 {name=l116 sig_type=std_logic lab=vdd}
+T {strong PMOS puts the threshold above the common rise of both outputs (0.55 V at ss_cold)} 2580 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1140 0 0 {name=MNSA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1110 0 1 {name=l117 sig_type=std_logic lab=sa_n}
+C {lab_pin.sym} 380 1140 0 0 {name=l118 sig_type=std_logic lab=outa}
+C {lab_pin.sym} 420 1170 0 1 {name=l119 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 1140 0 1 {name=l120 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1140 0 0 {name=MPSB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 1170 0 1 {name=l121 sig_type=std_logic lab=sb_n}
+C {lab_pin.sym} 700 1140 0 0 {name=l122 sig_type=std_logic lab=outb}
+C {lab_pin.sym} 740 1110 0 1 {name=l123 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 1140 0 1 {name=l124 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1140 0 0 {name=MNSB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1110 0 1 {name=l125 sig_type=std_logic lab=sb_n}
+C {lab_pin.sym} 1020 1140 0 0 {name=l126 sig_type=std_logic lab=outb}
+C {lab_pin.sym} 1060 1170 0 1 {name=l127 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 1140 0 1 {name=l128 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1140 0 0 {name=MPLQA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 1170 0 1 {name=l129 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1340 1140 0 0 {name=l130 sig_type=std_logic lab=sb_n}
+C {lab_pin.sym} 1380 1110 0 1 {name=l131 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1380 1140 0 1 {name=l132 sig_type=std_logic lab=vdd}
+T {NAND SR latch holds the decision until the next fire} 1300 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1140 0 0 {name=MPLQB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 1170 0 1 {name=l133 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1660 1140 0 0 {name=l134 sig_type=std_logic lab=qn}
+C {lab_pin.sym} 1700 1110 0 1 {name=l135 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1700 1140 0 1 {name=l136 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1140 0 0 {name=MNLQA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1110 0 1 {name=l137 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1980 1140 0 0 {name=l138 sig_type=std_logic lab=sb_n}
+C {lab_pin.sym} 2020 1170 0 1 {name=l139 sig_type=std_logic lab=lq_x}
+C {lab_pin.sym} 2020 1140 0 1 {name=l140 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 1140 0 0 {name=MNLQB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2340 1110 0 1 {name=l141 sig_type=std_logic lab=lq_x}
+C {lab_pin.sym} 2300 1140 0 0 {name=l142 sig_type=std_logic lab=qn}
+C {lab_pin.sym} 2340 1170 0 1 {name=l143 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2340 1140 0 1 {name=l144 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2640 1140 0 0 {name=MPLNA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2660 1170 0 1 {name=l145 sig_type=std_logic lab=qn}
+C {lab_pin.sym} 2620 1140 0 0 {name=l146 sig_type=std_logic lab=sa_n}
+C {lab_pin.sym} 2660 1110 0 1 {name=l147 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2660 1140 0 1 {name=l148 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1400 0 0 {name=MPLNB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1430 0 1 {name=l149 sig_type=std_logic lab=qn}
+C {lab_pin.sym} 380 1400 0 0 {name=l150 sig_type=std_logic lab=q}
+C {lab_pin.sym} 420 1370 0 1 {name=l151 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 1400 0 1 {name=l152 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1400 0 0 {name=MNLNA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 1370 0 1 {name=l153 sig_type=std_logic lab=qn}
+C {lab_pin.sym} 700 1400 0 0 {name=l154 sig_type=std_logic lab=sa_n}
+C {lab_pin.sym} 740 1430 0 1 {name=l155 sig_type=std_logic lab=ln_x}
+C {lab_pin.sym} 740 1400 0 1 {name=l156 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1400 0 0 {name=MNLNB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1370 0 1 {name=l157 sig_type=std_logic lab=ln_x}
+C {lab_pin.sym} 1020 1400 0 0 {name=l158 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1060 1430 0 1 {name=l159 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 1400 0 1 {name=l160 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1400 0 0 {name=MPOB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 1430 0 1 {name=l161 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1340 1400 0 0 {name=l162 sig_type=std_logic lab=qn}
+C {lab_pin.sym} 1380 1370 0 1 {name=l163 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1380 1400 0 1 {name=l164 sig_type=std_logic lab=vdd}
+T {drives 20 fF} 1300 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1400 0 0 {name=MNOB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 1370 0 1 {name=l165 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1660 1400 0 0 {name=l166 sig_type=std_logic lab=qn}
+C {lab_pin.sym} 1700 1430 0 1 {name=l167 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1700 1400 0 1 {name=l168 sig_type=std_logic lab=vss}
+C {iopin.sym} 0 100 0 0 {name=p1 lab=vdd}
+C {iopin.sym} 0 140 0 0 {name=p2 lab=vss}
+C {ipin.sym} 0 180 0 0 {name=p3 lab=inp}
+C {ipin.sym} 0 220 0 0 {name=p4 lab=inm}
+C {ipin.sym} 0 260 0 0 {name=p5 lab=phir}
+C {opin.sym} 0 300 0 0 {name=p6 lab=out}
