@@ -7,7 +7,7 @@ novcorr 64-bit BPSK pattern through the whole macro
 .param dvga=0.25n
 .param tcentre={tstart + 2n - dvga}
 
-.options method=gear maxord=2
+.options method=gear maxord=2 rshunt=1e12
 .include $ROOT/spice/novcorr.spice
 
 * SUPPLY AND PINS
@@ -69,7 +69,7 @@ let sign_errors = 0
 let counted = 0
 let failed = 0
 let k = 5
-while k < 69
+while k lt 69
   let t_bit = t_centre + k*10e-9
   let t_read = t_start + k*10e-9 + 8.5e-9
   let t_share = t_start + k*10e-9 + 5.4e-9
@@ -77,17 +77,18 @@ while k < 69
   let data_level = -1
   meas tran bit_sign find v(sign) at=$&t_bit
   meas tran data_level find v(data) at=$&t_read
-  if bit_sign = 0 or data_level < -0.5
+  if bit_sign eq 0 or data_level lt -0.5
     let failed = failed + 1
   end
   meas tran vcor_level find v(xdut.vcor1) at=$&t_share
   meas tran vref_level find v(xdut.vref) at=$&t_share
-  let expected = bit_sign > 0
-  let seen = data_level > vdd_level/2
+  let expected = bit_sign gt 0
+  let seen = data_level gt vdd_level/2
+  let positive = vcor_level gt vref_level
   if expected ne seen
     let errors = errors + 1
   end
-  if (vcor_level > vref_level) ne expected
+  if positive ne expected
     let sign_errors = sign_errors + 1
   end
   let counted = counted + 1
@@ -99,7 +100,7 @@ let t_to = t_start + 690e-9
 meas tran supply_current avg i(vsupply) from=$&t_from to=$&t_to
 let power = -supply_current*vdd_level*1000
 
-if counted = 64 and failed = 0
+if counted eq 64 and failed eq 0
   echo "bit_errors = $&errors"
   echo "vcor1_sign_errors = $&sign_errors"
   echo "power_mw = $&power"

@@ -32,7 +32,7 @@ cout out 0 20f
 
 .control
 set num_threads=1
-save v(inp) v(inm) v(out) v(phir) i(vsupply)
+save v(inp) v(inm) v(out) v(phir) v(xdut.eval_n) i(vsupply)
 
 * OFFSET, COARSE STAIRCASE (1 mV a frame from -30 mV)
 tran 20p 610n
@@ -111,6 +111,18 @@ end
 if decision_rise > 0 & decision_fall > 0
   let decision_ns = decision*1e9
   echo "decision_ns = $&decision_ns"
+end
+
+* the same from the comparator's own firing edge
+meas tran tfire1 when v(xdut.eval_n)=$half fall=2
+meas tran tfire2 when v(xdut.eval_n)=$half fall=3
+let regen = tout1 - tfire1
+if tout2 - tfire2 > regen
+  let regen = tout2 - tfire2
+end
+if tout1 > tfire1 & tout2 > tfire2
+  let regen_ns = regen*1e9
+  echo "regen_ns = $&regen_ns"
 end
 let t_pre = tclk1 - 0.1n
 let t_post = tclk1 + 2.5n

@@ -2,7 +2,7 @@ correlator frames: Vcor1 and Vcor2 at lock, late and early, reset residual, bus 
 .param amp=0.16 tf0=1n
 
 * BIT PULSE
-* 1 bit for amp > 0; the zero crossing lies 2.025 ns after td
+* a 1 bit for amp > 0, with its zero crossing 2.025 ns after td
 .subckt bitpulse p m amp=0.16 td=0
 V1 p m PWL(
 + 0 0 0.025n {amp*0.01001} 0.05n {amp*0.01158} 0.075n {amp*0.01337} 0.1n {amp*0.01540} 0.125n {amp*0.01770} 0.15n {amp*0.02031} 0.175n {amp*0.02324}
@@ -61,6 +61,7 @@ Vte trim_en 0 0
 * frames 0 to 8: 1 lock, 0 lock, 1 lock, 0 lock, 1 late, 0 lock, 1 early, 1 lock, 0 late
 * frame 9 is quiet, frame 10 holds a step on vga_out for the division at Cc
 * frame 11 centres a 1 bit in phir, when no phase loads cin, to read A
+* frame 12 is quiet
 X0 s0 0 bitpulse amp={amp} td={tf0-25p}
 X1 s1 s0 bitpulse amp={-amp} td={tf0+10n-25p}
 X2 s2 s1 bitpulse amp={amp} td={tf0+20n-25p}
@@ -72,46 +73,60 @@ X7 s7 s6 bitpulse amp={amp} td={tf0+70n-25p}
 X8 s8 s7 bitpulse amp={-amp} td={tf0+80n+75p}
 X11 s11 s8 bitpulse amp={amp} td={tf0+110n+4.725n}
 Vstep src s11 PWL(0 0 100.475n 0 100.525n 0.1 108.675n 0.1 108.725n 0)
-Rsrc src vga_out 150
+Rsrc src vga_out 150  $ output resistance of the VGA
 
 * CORRELATORS
 Xauto vdd 0 cin vb vref phi1 phi2 phi3 phi5 phi6 phi7 phir vcor1 autocorr
 Xcross vdd 0 vga_out cin vb vref phi1 phi2 phi3 phi4 phi5 phi6 phi7 phir trim_en vcor2 crosscorr
 
-* COMPARATOR INPUTS
-Xcmp1 vcor1 0 cap_cmim w=2.55e-6 l=2.55e-6
-Xcmp2 vcor2 0 cap_cmim w=2.55e-6 l=2.55e-6
+* COMPARATORS
+* trim code 10000, the centre of the range, with trim mode off
+Vtrim4 trim4 0 {vdd}
+Xdata vdd 0 vcor1 vref phir data comparator
+Xlate vdd 0 vcor2 vref phir trim4 0 0 0 0 trim_en late comparator_trim
+Cdata data 0 20f
+Clate late 0 20f
 
 * BUS CAPACITANCE PROBE
-* 5 fF stepped by 1 V in frame 9 after the comparators have fired
-Vinj inj 0 PWL(0 0 96.975n 0 97.025n 1 98.675n 1 98.725n 0)
+* 5 fF stepped by 1 V at phir + 0.7 ns in frame 9, once sharing has settled,
+* read against the quiet frame 12, so that the comparator and trim DAC cancel.
+* Stepping the floating bus before phir reads low, because the sharing
+* switches' channel charge then depends on the step.
+Vinj inj 0 PWL(0 0 96.175n 0 96.225n 1 98.675n 1 98.725n 0)
 Cinj inj vcor2 5f
 
+* The template plates float between phases, and the operating point fails at
+* ss_cold without a shunt; 1 Tohm is far too large to matter within a frame.
 .options method=gear reltol=1e-4 rshunt=1e12
-.tran 50p 121n
+.tran 50p 131n
 
 .control
 set num_threads=1
-save v(cin) v(vga_out) v(vcor1) v(vcor2) v(vref) v(vb) v(xcross.gb2) v(xcross.gb3)
+save v(cin) v(vga_out) v(vcor1) v(vcor2) v(vref) v(vb) v(vdd) v(xcross.gb2) v(xcross.gb3) v(data) v(late) i(vbs) i(vrefs)
 run
 
 let vcor1 = v(vcor1) - v(vref)
 let vcor2 = v(vcor2) - v(vref)
 
-* LEVELS BEFORE THE COMPARATORS FIRE
-let ok = 1
+* LEVELS JUST BEFORE PHIR + 1 NS
 meas tran c1_lock find vcor1 at=26.45n
 meas tran c2_lock find vcor2 at=26.45n
 meas tran c2_late find vcor2 at=46.45n
 meas tran c2_early find vcor2 at=66.45n
 meas tran c2_late0 find vcor2 at=86.45n
 meas tran c1_late0 find vcor1 at=86.45n
-meas tran cb_before find vcor2 at=96.9n
-meas tran cb_after find vcor2 at=97.9n
+meas tran cb_before find vcor2 at=96.15n
+meas tran cb_after find vcor2 at=96.9n
+meas tran cq_before find vcor2 at=126.15n
+meas tran cq_after find vcor2 at=126.9n
 meas tran tq_before when v(xcross.gb2)=0.6 fall=10
 meas tran tq_after when v(xcross.gb3)=0.6 fall=10
 meas tran ts_before when v(xcross.gb2)=0.6 fall=11
 meas tran ts_after when v(xcross.gb3)=0.6 fall=11
+let tq_before = tq_before - 30e-12
+let tq_after = tq_after - 30e-12
+let ts_before = ts_before - 30e-12
+let ts_after = ts_after - 30e-12
 meas tran q_before find v(cin) at=$&tq_before
 meas tran q_after find v(cin) at=$&tq_after
 meas tran s_before find v(cin) at=$&ts_before
@@ -119,12 +134,31 @@ meas tran s_after find v(cin) at=$&ts_after
 meas tran a_base find v(cin) at=115.5n
 meas tran a_peak max v(cin) from=115.5n to=117.5n
 
+meas tran c1_quiet find vcor1 at=96.45n
+meas tran c2_quiet find vcor2 at=96.45n
+
+* REFERENCE LOADS
+* mean currents that the Vb and Vref sources must sink, frames 1 to 8
+meas tran i_vb avg i(vbs) from=11n to=91n
+meas tran i_vref avg i(vrefs) from=11n to=91n
+
+* DECISIONS
+* data and late just before the next frame, frames 2, 4 and 8
+meas tran data_lock find v(data) at=30.9n
+meas tran late_late find v(late) at=50.9n
+meas tran late_early find v(late) at=70.9n
+meas tran data_late0 find v(data) at=90.9n
+meas tran late_late0 find v(late) at=90.9n
+
 * RESET RESIDUAL
-* worst of both buses just before phir falls, frames 1 to 10
+* worst of both buses just before phir falls, frames 1 to 12; a failed
+* measure leaves 1 V
 let residual = 0
 let k = 1
-while k < 11
+while k < 13
   let t_end = 9.95e-9 + k*10e-9
+  let r1 = 1
+  let r2 = 1
   meas tran r1 find vcor1 at=$&t_end
   meas tran r2 find vcor2 at=$&t_end
   if abs(r1) > residual
@@ -147,9 +181,15 @@ let vcor2_late0_mv = 1000*c2_late0
 let slope_mv_per_ps = (vcor2_early_mv - vcor2_late_mv)/200
 let reset_residual_mv = 1000*residual
 let division = (s_after - q_after)/(s_before - q_before)
-let cbus_ff = 5*(1/(cb_after - cb_before) - 1)
+let cbus_ff = 5*(1/(cb_after - cb_before - cq_after + cq_before) - 1)
 let amp_cin_mv = 1000*amp_cin
+let vb_sink_ua = 1e6*i_vb
+let vref_sink_ua = 1e6*i_vref
+let vcor1_quiet_mv = 1000*c1_quiet
+let vcor2_quiet_mv = 1000*c2_quiet
 let signs_ok = (c2_late lt 0)*(c2_late0 gt 0)*(c1_lock gt 0)*(c1_late0 lt 0)
+let vhalf = 0.5*v(vdd)[0]
+let decisions_ok = (data_lock gt vhalf)*(late_late gt vhalf)*(late_early lt vhalf)*(data_late0 lt vhalf)*(late_late0 lt vhalf)
 echo "amp_cin_mv = $&amp_cin_mv"
 echo "vcor1_mv = $&vcor1_mv"
 echo "vcor1_ratio = $&vcor1_ratio"
@@ -161,6 +201,11 @@ echo "slope_mv_per_ps = $&slope_mv_per_ps"
 echo "reset_residual_mv = $&reset_residual_mv"
 echo "division = $&division"
 echo "cbus_ff = $&cbus_ff"
+echo "vb_sink_ua = $&vb_sink_ua"
+echo "vref_sink_ua = $&vref_sink_ua"
+echo "vcor1_quiet_mv = $&vcor1_quiet_mv"
+echo "vcor2_quiet_mv = $&vcor2_quiet_mv"
 echo "signs_ok = $&signs_ok"
+echo "decisions_ok = $&decisions_ok"
 .endc
 .end

@@ -11,7 +11,7 @@ set base [dict create header [frames::env SIGNOFF_HEADER] netlist [frames::env S
 
 if {[catch {
     set code [sweep::trim $dir $base]
-    set result [sweep::decision $dir [dict merge $base [dict create trim [sweep::bits $code]]] 0]
+    set result [sweep::decision $dir [dict merge $base [dict create trim [sweep::bits $code]]] dt]
 } message]} {
     puts stderr "dt: $message"
     exit 1

@@ -10,8 +10,9 @@ set base [dict create header [frames::env SIGNOFF_HEADER] netlist [frames::env S
 
 # The ripple runs at the frame rate, so each ripple phase gives a fixed error
 # and the shift goes as D cos(phase - phase0). Shifts at 0 and 90 degrees give
-# D and phase0, and one run at phase0 confirms it. Each search spans +-100 ps
-# around the crossing without ripple and fails when the decision never changes.
+# D and phase0, and one run at the worse polarity's phase0 confirms it. Each
+# search spans +-100 ps around the crossing without ripple and fails when the
+# decision never changes.
 if {[catch {
     set code [sweep::trim $dir $base]
     set options [dict merge $base [dict create trim [sweep::bits $code]]]
@@ -26,16 +27,24 @@ if {[catch {
         }
     }
 
+    # one confirming run at the worst phase of the worse polarity
     set worst 0
+    set worst_phase 0
     foreach polarity {one zero} {
         lassign [measure::ripple_peak [dict get $shifts $polarity 0] [dict get $shifts $polarity 90]] peak phase
-        set found [sweep::search $dir [dict merge $options [dict create ripple_pp 0.02 ripple_phase $phase]] \
-            confirm_$polarity [dict get $quiet one] [dict get $quiet zero] 100e-12]
-        set confirmed [expr {([dict get $found $polarity] - [dict get $quiet $polarity]) * 1e12}]
         dict set shifts $polarity peak $peak
         dict set shifts $polarity phase $phase
+        if {$peak > $worst} {
+            set worst $peak
+            set worst_phase $phase
+        }
+    }
+    set found [sweep::search $dir [dict merge $options [dict create ripple_pp 0.02 ripple_phase $worst_phase]] \
+        confirm [dict get $quiet one] [dict get $quiet zero] 100e-12]
+    foreach polarity {one zero} {
+        set confirmed [expr {([dict get $found $polarity] - [dict get $quiet $polarity]) * 1e12}]
         dict set shifts $polarity confirmed $confirmed
-        set worst [expr {max($worst, $peak, abs($confirmed))}]
+        set worst [expr {max($worst, abs($confirmed))}]
     }
 } message]} {
     puts stderr "ripple: $message"
@@ -50,4 +59,5 @@ foreach polarity {one zero} {
     puts "worst_phase_${polarity}_deg = [format %.0f [dict get $shifts $polarity phase]]"
     puts "shift_${polarity}_confirmed_ps = [format %.1f [dict get $shifts $polarity confirmed]]"
 }
+puts "confirm_phase_deg = [format %.0f $worst_phase]"
 puts "shift_ps = [format %.1f $worst]"

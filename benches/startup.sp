@@ -8,7 +8,7 @@ novcorr start-up from a supply ramp with the clocks held, then clocked frames
 .param dvga=0.25n
 .param tcentre={tstart + 2n - dvga}
 
-.options method=gear reltol=1e-4
+.options method=gear maxord=2 rshunt=1e12
 .include $ROOT/spice/novcorr.spice
 
 * SUPPLY RAMP
@@ -59,8 +59,10 @@ vhold phold 0 {0.1u + thold}
 
 .control
 set num_threads=1
-save v(vdd) v(data) v(sign) v(ptimes) v(phold) v(xdut.vref) v(xdut.vb) v(xdut.vbn)
-tran 1n 8.31u
+save v(vdd) v(data) v(sign) v(ptimes) v(phold) v(xdut.vref) v(xdut.vb) v(xdut.vbn) v(xdut.vga_out)
++ v(xdut.xvga.out1) v(xdut.xvga.vdd1) v(xdut.xvga.gn1a) v(xdut.xvga.gn1b) v(xdut.xvga.gn2)
++ v(xdut.xvga.gp1a) v(xdut.xvga.gp1b) v(xdut.xvga.gp2)
+tran 1n 8.31u 0 5n uic
 let t_start = v(ptimes)[0]
 let t_final = v(phold)[0]
 let vdd_level = v(vdd)[length(v(vdd)) - 1]
@@ -69,12 +71,12 @@ meas tran t90 when v(vdd)=$&vdd_level*0.9 rise=1
 * last time each bias point lies outside 1% of its value at the end of the hold
 let settle = 0
 let held = time le t_final
-foreach node xdut.vref xdut.vb xdut.vbn
+foreach node xdut.vref xdut.vb xdut.vbn xdut.vga_out xdut.xvga.out1 xdut.xvga.vdd1 xdut.xvga.gn1a xdut.xvga.gn1b xdut.xvga.gn2 xdut.xvga.gp1a xdut.xvga.gp1b xdut.xvga.gp2
   meas tran final find v($node) at=$&t_final
-  let outside = held * (abs(v($node) - final) > 0.01*abs(final))
+  let outside = held * (abs(v($node) - final) gt 0.01*abs(final))
   let last = vecmax(time * outside)
   let node_settle = (last - t90)*1e6
-  if node_settle > settle
+  if node_settle gt settle
     let settle = node_settle
   end
 end
@@ -82,14 +84,16 @@ end
 * clocked frames after the hold: data must follow the bits from frame 3 on
 let errors = 0
 let k = 3
-while k < 20
+while k lt 20
   let t_bit = t_start + k*10e-9 + 2e-9
   let t_read = t_start + k*10e-9 + 8.5e-9
   let bit_sign = 0
   let data_level = -1
   meas tran bit_sign find v(sign) at=$&t_bit
   meas tran data_level find v(data) at=$&t_read
-  if (bit_sign > 0) ne (data_level > vdd_level/2)
+  let expected = bit_sign gt 0
+  let seen = data_level gt vdd_level/2
+  if expected ne seen
     let errors = errors + 1
   end
   let k = k + 1

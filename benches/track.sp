@@ -21,7 +21,7 @@ Vlow low 0 0
 * INPUT
 * vga_out steps by A + 30 mV (A = 180 mV) 1 ns before phi3
 Vsrc src 0 PWL(0 0 5.975n 0 6.025n {top})
-Rsrc src vga_out 150
+Rsrc src vga_out 150  $ output resistance of the VGA
 
 * CORRELATORS
 Xauto vdd 0 cin vb vref low low phi3 low low low phir vcor1 autocorr
@@ -29,6 +29,8 @@ Xcross vdd 0 vga_out cin vb vref low low phi3 low low low low phir low vcor2 cro
 Xcmp1 vcor1 0 cap_cmim w=2.55e-6 l=2.55e-6
 Xcmp2 vcor2 0 cap_cmim w=2.55e-6 l=2.55e-6
 
+* The template plates float between phases, and the operating point fails at
+* ss_cold without a shunt; 1 Tohm is far too large to matter within a frame.
 .options method=gear reltol=1e-4 rshunt=1e12
 .tran 10p 10n
 

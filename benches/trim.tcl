@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Usage: tclsh benches/trim.tcl [ramp]
-# With ramp, one extra search starts from a VDD ramp at time zero and waits out
-# the 5 us start-up of the references; it is slow and not part of signoff.
+# With ramp, one more search starts from a VDD ramp at time zero and waits out
+# the 5 us start-up of the references. It is slow, so signoff does not run it.
 
 set root [pwd]
 source [file join $root tcl trim.tcl]
@@ -50,7 +50,7 @@ proc body {vdd cells offlock} {
         lappend lines {*}[crosscorr_standin $vdd]
     }
 
-    # comparator; v_pin_vos (the tester's analog pin) sits in series with its vref input
+    # comparator, with the tester's analog pin v_pin_vos in series with its vref input
     lappend lines "xtrim vdd 0 vcor vref_cmp phir trim4 trim3 trim2 trim1 trim0 trim_en late comparator_trim"
     lappend lines "clate late 0 20f"
     return [join $lines \n]
@@ -83,7 +83,8 @@ proc new_tester {name dir vdd cells args} {
     return [tester::ngspice $name -dir [file join $dir $name] \
         -header [env SIGNOFF_HEADER] -netlist [env SIGNOFF_NETLIST] \
         -body [body $vdd $cells $option(-offlock)] -vdd $vdd -pins $pins \
-        -outputs {late late} -phase 9e-9 -ic $option(-ic) -powerup $option(-powerup)]
+        -outputs {late late} -phase 9e-9 -ic $option(-ic) -powerup $option(-powerup) \
+        -horizon [expr {$option(-powerup) eq "ramp" ? 8e-6 : 2e-6}]]
 }
 
 # Offset at CODE with trim_en low. Pins change at phir + 3.5 ns, while the bus
@@ -107,28 +108,59 @@ proc millivolts {volts} {
 if {[catch {
     set dir [env SIGNOFF_DIR]
     set vdd [env SIGNOFF_VDD]
-    set channel [open [env SIGNOFF_NETLIST]]
-    set netlist [read $channel]
-    close $channel
+
+    # A command bench gets its own cell only, so the other cells come from the
+    # project's netlists, and stand-ins serve until those exist.
+    set netlist [file join $dir trim_cells.spice]
+    set parts [list [env SIGNOFF_NETLIST]]
+    foreach cell {crosscorr refgen} {
+        lappend parts [file join $root build netlist $cell.spice]
+    }
     set cells {}
-    foreach cell {crosscorr refgen comparator_trim} {
-        if {[regexp -nocase -line "^\\.subckt $cell\\s" $netlist]} {
-            lappend cells $cell
+    set text ""
+    foreach part $parts {
+        if {![file readable $part]} {
+            continue
+        }
+        set channel [open $part]
+        set content [read $channel]
+        close $channel
+        set found 0
+        foreach cell {crosscorr refgen comparator_trim} {
+            if {$cell ni $cells && [regexp -nocase -line "^\\.subckt $cell\\s" $content]} {
+                lappend cells $cell
+                set found 1
+            }
+        }
+        if {$found} {
+            append text $content \n
         }
     }
     if {"comparator_trim" ni $cells} {
-        error "no comparator_trim in $::env(SIGNOFF_NETLIST)"
+        error "no comparator_trim in [env SIGNOFF_NETLIST]"
+    }
+    set channel [open $netlist w]
+    puts $channel $text
+    close $channel
+    set ::env(SIGNOFF_NETLIST) $netlist
+    foreach cell {crosscorr refgen} {
+        if {$cell ni $cells} {
+            puts stderr "trim: stand-in for $cell"
+        }
     }
 
     # search from a bus at 0 V, then after off-lock pulses
     new_tester zero_bus $dir $vdd $cells -ic {vcor 0}
     set codes(zero_bus) [trim::search zero_bus]
+    zero_bus close
     new_tester pulses $dir $vdd $cells -offlock 6
     pulses wait_frames 6
     set codes(pulses) [trim::search pulses]
+    pulses close
     if {"ramp" in $argv} {
         new_tester ramp $dir $vdd $cells -powerup ramp
         set codes(ramp) [trim::search ramp]
+        ramp close
     }
 
     # offsets by bisection on the series source
@@ -148,9 +180,7 @@ if {[catch {
             set worst $code
         }
     }
-    foreach tester [concat [array names codes] offsets] {
-        $tester close
-    }
+    offsets close
 } message]} {
     puts stderr "trim: $message"
     exit 1

@@ -65,7 +65,7 @@ proc frames::deck {options} {
     set centre [expr {$tstart + 2e-9 - $dvga}]
     set stop [expr {$tstart + $count * 10e-9}]
 
-    set lines [list "novcorr frame bench" ".options method=gear maxord=2"]
+    set lines [list "novcorr frame bench" ".options method=gear maxord=2 rshunt=1e12"]
     lappend lines ".include $header" ".include $netlist" ".include [file join $root spice novcorr.spice]"
 
     # supply, with ripple at the frame rate when asked

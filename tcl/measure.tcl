@@ -179,12 +179,16 @@ proc measure::read_figure {text name} {
 
 # SLOPE
 
-# Least-squares slope of ys over xs
+# Least-squares slope of ys over xs; xs may repeat
 proc measure::slope {xs ys} {
-    pairs slope $xs $ys
+    numbers "slope x" $xs
+    numbers "slope y" $ys
+    if {[llength $xs] != [llength $ys]} {
+        error "slope: [llength $xs] x values against [llength $ys] y values"
+    }
     set count [llength $xs]
-    if {$count < 2} {
-        error "slope: needs two points or more"
+    if {[llength [lsort -unique -real $xs]] < 2} {
+        error "slope: needs two distinct x values"
     }
     set mean_x 0.0
     set mean_y 0.0

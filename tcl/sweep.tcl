@@ -4,9 +4,9 @@ source [file join [file dirname [info script]] frames.tcl]
 source [file join [file dirname [info script]] trim.tcl]
 
 namespace eval sweep {
-    variable coarse_step 20e-12
+    variable coarse_step 40e-12
     variable coarse_span 200e-12
-    variable fine_step 4e-12
+    variable fine_step 5e-12
     variable fine_span 20e-12
 }
 
@@ -127,7 +127,7 @@ proc sweep::decision {dir options name} {
     set xs {}
     set ys {}
     foreach delay $delays a [column $samples 1 vcor2] b [column $samples 0 vcor2] {
-        if {abs($delay - $lock) <= 2 * $coarse_step + 1e-15} {
+        if {abs($delay - $lock) <= 1.5 * $coarse_step} {
             lappend xs $delay $delay
             lappend ys $a [expr {-$b}]
         }

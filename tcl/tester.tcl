@@ -16,7 +16,7 @@ namespace eval tester {
 #   -netlist    file with the cells
 #   -body       deck lines: clocks, fixtures and the cells, with pins as nodes
 #   -vdd        supply in volts
-#   -pins       {name {plus minus digital|analog initial} ...}; a digital pin
+#   -pins       {name {plus minus digital|analog initial} ...}. A digital pin
 #               follows VDD, an analog one is a voltage source in volts
 #   -outputs    {name node ...}, read against VDD
 #   -frame      frame length (10 ns)
@@ -26,15 +26,16 @@ namespace eval tester {
 #   -ramp       ramp length (1 us)
 #   -ic         {node volts ...} held for the operating point only
 #   -step       largest time step (20 ps)
-#   -horizon    transient stop time, past the last read (2 us); ngspice sizes
+#   -horizon    transient stop time, past the last read (2 us). ngspice sizes
 #               its vectors from it
-#   -options    ngspice options line
+#   -options    ngspice options line. rshunt gives the template plates, which
+#               float while every switch is open, a path for the operating point
 #   -ngspice    simulator command
 proc tester::ngspice {name args} {
     variable count
     set state [dict create dir . header "" netlist "" body "" vdd 1.2 pins {} outputs {} \
         frame 10e-9 phase 0 powerup dc ramp 1e-6 ic {} step 20e-12 horizon 2e-6 \
-        options "method=gear reltol=1e-4" ngspice ngspice]
+        options "method=gear reltol=1e-4 rshunt=1e12" ngspice ngspice]
     foreach {option value} $args {
         set key [string range $option 1 end]
         if {[string index $option 0] ne "-" || ![dict exists $state $key]} {
@@ -263,7 +264,7 @@ proc tester::advance {stateName time} {
     dict set state simulated $time
 }
 
-# Sends LINES and returns what ngspice printed for them; fails on a lost
+# Sends LINES and returns what ngspice printed for them. Fails on a lost
 # process or an error from the simulator.
 proc tester::command {stateName args} {
     upvar 1 $stateName state

@@ -162,6 +162,15 @@ check slope_known {
 check slope_with_offset {
     near [measure::slope {0 10 30} {1.0 3.0 7.0}] 0.2 1e-9
 }
+check slope_repeated_x {
+    near [measure::slope {-20 -20 0 0 20 20} {4.0 4.8 0.0 0.2 -4.0 -4.8}] -0.22 1e-9
+}
 check_error slope_one_point {
     measure::slope {0} {1.0}
+}
+check_error slope_one_x {
+    measure::slope {5 5} {1.0 2.0}
+}
+check_error slope_length_mismatch {
+    measure::slope {0 1 2} {1.0 2.0}
 }
