@@ -4,7 +4,7 @@ novcorr 64-bit BPSK pattern through the whole macro
 .param amplitude={0.08/pow(2, gain)}
 .param tau=0.56n
 .param tstart=2n
-.param dvga=0.25n
+.param dvga=0.07n
 .param tcentre={tstart + 2n - dvga}
 
 .options method=gear maxord=2 rshunt=1e12

@@ -5,7 +5,7 @@ novcorr start-up from a supply ramp with the clocks held, then clocked frames
 .param tau=0.56n
 .param amplitude=0.01
 .param tstart={0.1u + thold}
-.param dvga=0.25n
+.param dvga=0.07n
 .param tcentre={tstart + 2n - dvga}
 
 .options method=gear maxord=2 rshunt=1e12

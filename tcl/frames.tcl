@@ -7,8 +7,8 @@ namespace eval frames {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable tau 0.56e-9
     variable tstart 2e-9
-    # pulse delay from rf_in to cin at lock (VGA and Cc), tt schematic
-    variable dvga 0.25e-9
+    # pulse delay from rf_in to cin less the correlators' clock buffer delay, tt schematic
+    variable dvga 0.07e-9
 }
 
 # SIMULATOR SET-UP

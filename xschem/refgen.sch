@@ -14,14 +14,17 @@ T {REFERENCE BUFFER} 0 1200 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=Rtop w=0.5u l=161u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=vtap}
-T {7:2:1 divider, about 10 uA, tap at 0.3 VDD} 60 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=Rmid w=0.5u l=45.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {7:3 divider, about 10 uA, tap at 0.3 VDD for the buffer} 60 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=Rlow w=0.5u l=68u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -30 0 1 {name=l3 sig_type=std_logic lab=vtap}
-C {lab_pin.sym} 400 30 0 1 {name=l4 sig_type=std_logic lab=vb}
-C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=Rbot w=0.5u l=22.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 -30 0 1 {name=l5 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 800 30 0 1 {name=l6 sig_type=std_logic lab=vss}
-T {vb tap at 0.1 VDD} 860 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 400 30 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=Rvbtop w=2u l=138u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 -30 0 1 {name=l5 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 800 30 0 1 {name=l6 sig_type=std_logic lab=vb}
+C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=Rvbbot w=2u l=15.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 -30 0 1 {name=l5b sig_type=std_logic lab=vb}
+C {lab_pin.sym} 1000 30 0 1 {name=l6b sig_type=std_logic lab=vss}
+T {own 9:1 divider at about 60 uA, so the 6 uA of plate charge moves vb by about 10 mV and the vref tap not at all} 860 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=Cvb model=cap_cmim w=82u l=82u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 1 {name=l7 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 1200 30 0 1 {name=l8 sig_type=std_logic lab=vss}
