@@ -2,16 +2,12 @@
 # Early/late decision against input delay, after the production trim search.
 
 set root [pwd]
-source [file join $root tcl frames.tcl]
 source [file join $root tcl sweep.tcl]
 
-set dir [frames::env SIGNOFF_DIR]
-set base [dict create header [frames::env SIGNOFF_HEADER] netlist [frames::env SIGNOFF_NETLIST] \
-    vdd [frames::env SIGNOFF_VDD] gain 3 amplitude 0.01]
-
 if {[catch {
-    set code [sweep::trim $dir $base]
-    set result [sweep::decision $dir [dict merge $base [dict create trim [sweep::bits $code]]] dt]
+    set dir [frames::env SIGNOFF_DIR]
+    lassign [sweep::trimmed $dir] code options
+    set result [sweep::decision $dir $options dt]
 } message]} {
     puts stderr "dt: $message"
     exit 1

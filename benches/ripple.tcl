@@ -4,18 +4,14 @@
 set root [pwd]
 source [file join $root tcl sweep.tcl]
 
-set dir [frames::env SIGNOFF_DIR]
-set base [dict create header [frames::env SIGNOFF_HEADER] netlist [frames::env SIGNOFF_NETLIST] \
-    vdd [frames::env SIGNOFF_VDD] gain 3 amplitude 0.01]
-
 # The ripple runs at the frame rate, so each ripple phase gives a fixed error
 # and the shift goes as D cos(phase - phase0). Shifts at 0 and 90 degrees give
 # D and phase0, and one run at the worse polarity's phase0 confirms it. Each
 # search spans +-100 ps around the crossing without ripple and fails when the
 # decision never changes.
 if {[catch {
-    set code [sweep::trim $dir $base]
-    set options [dict merge $base [dict create trim [sweep::bits $code]]]
+    set dir [frames::env SIGNOFF_DIR]
+    lassign [sweep::trimmed $dir] code options
     set quiet [sweep::decision $dir $options quiet]
 
     set shifts [dict create]

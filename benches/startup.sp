@@ -55,7 +55,7 @@ cdata data 0 20f
 clate late 0 20f
 
 vtimes ptimes 0 {tstart}
-vhold phold 0 {0.1u + thold}
+vhold phold 0 {tstart - 10n}
 
 .control
 set num_threads=1
@@ -68,7 +68,7 @@ let t_final = v(phold)[0]
 let vdd_level = v(vdd)[length(v(vdd)) - 1]
 meas tran t90 when v(vdd)=$&vdd_level*0.9 rise=1
 
-* last time each bias point lies outside 1% of its value at the end of the hold
+* last time each bias point lies outside 1% of its value 10 ns before the clocks start
 let settle = 0
 let held = time le t_final
 foreach node xdut.vref xdut.vb xdut.vbn xdut.vga_out xdut.xvga.out1 xdut.xvga.vdd1 xdut.xvga.gn1a xdut.xvga.gn1b xdut.xvga.gn2 xdut.xvga.gp1a xdut.xvga.gp1b xdut.xvga.gp2

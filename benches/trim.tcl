@@ -18,7 +18,7 @@ proc env {name} {
 
 # Frames start at 1 ns. The off-lock pulses are 1 bits arriving 300 ps late
 # at the VGA output, in the first OFFLOCK frames only.
-proc body {vdd cells offlock} {
+proc body {vdd offlock} {
     set lines {}
     for {set k 1} {$k <= 7} {incr k} {
         set delay [expr {1e-9 + ($k - 1)*0.5e-9 - 25e-12}]
@@ -27,13 +27,7 @@ proc body {vdd cells offlock} {
     lappend lines "vpr prs 0 PULSE(0 $vdd 5.475n 50p 50p 4.45n 10n)" "rpr prs phir 50"
 
     # references
-    if {"refgen" in $cells} {
-        lappend lines "xref vdd 0 vref_gen vb vbn refgen"
-    } else {
-        lappend lines "* refgen stand-in: VDD-proportional references behind their output resistance"
-        lappend lines "bstand_vref vref_s 0 v = 0.3*v(vdd)" "rstand_vref vref_s vref_gen 100" "cstand_vref vref_gen 0 10p"
-        lappend lines "bstand_vb vb_s 0 v = 0.1*v(vdd)" "rstand_vb vb_s vb 2k" "cstand_vb vb 0 10p"
-    }
+    lappend lines "xref vdd 0 vref_gen vb vbn refgen"
 
     # correlator input through 100 ohm
     set centre 3.3e-9
@@ -44,11 +38,7 @@ proc body {vdd cells offlock} {
     lappend lines "rsignal signal vga_out 100"
 
     # cross-correlator
-    if {"crosscorr" in $cells} {
-        lappend lines "xcross vdd 0 vga_out cin vb vref_gen phi1 phi2 phi3 phi4 phi5 phi6 phi7 phir trim_en vcor crosscorr"
-    } else {
-        lappend lines {*}[crosscorr_standin $vdd]
-    }
+    lappend lines "xcross vdd 0 vga_out cin vb vref_gen phi1 phi2 phi3 phi4 phi5 phi6 phi7 phir trim_en vcor crosscorr"
 
     # comparator, with the tester's analog pin v_pin_vos in series with its vref input
     lappend lines "xtrim vdd 0 vcor vref_cmp phir trim4 trim3 trim2 trim1 trim0 trim_en late comparator_trim"
@@ -56,24 +46,7 @@ proc body {vdd cells offlock} {
     return [join $lines \n]
 }
 
-# Template network of the cross-correlator's size: both plates sit at vb
-# outside phir, and are joined between vcor and vref on phir. The bus returns
-# to vref from phir + 3 ns until phir falls.
-proc crosscorr_standin {vdd} {
-    return [list \
-        "* crosscorr stand-in: 1.04 pF template network" \
-        "vstand_reset rsts 0 PULSE(0 $vdd 8.475n 50p 50p 1.45n 10n)" \
-        "vstand_phir_n pns 0 PULSE($vdd 0 5.475n 50p 50p 4.45n 10n)" \
-        "xstand_template top bottom cap_cmim w=26.3e-6 l=26.3e-6 m=1" \
-        "xstand_s1 vcor phir top 0 sg13_lv_nmos w=20u l=0.13u ng=4 m=1" \
-        "xstand_s2 vref_gen phir bottom 0 sg13_lv_nmos w=20u l=0.13u ng=4 m=1" \
-        "xstand_s3 vb pns top 0 sg13_lv_nmos w=5u l=0.13u ng=1 m=1" \
-        "xstand_s4 vb pns bottom 0 sg13_lv_nmos w=5u l=0.13u ng=1 m=1" \
-        "xstand_s5 vcor rsts vref_gen 0 sg13_lv_nmos w=10u l=0.13u ng=2 m=1" \
-        "rstand_cin cin vb 1k"]
-}
-
-proc new_tester {name dir vdd cells args} {
+proc new_tester {name dir vdd args} {
     array set option {-offlock 0 -ic {} -powerup dc}
     array set option $args
     set pins [dict create vos {vref_gen vref_cmp analog 0} trim_en {trim_en 0 digital 0}]
@@ -82,7 +55,7 @@ proc new_tester {name dir vdd cells args} {
     }
     return [tester::ngspice $name -dir [file join $dir $name] \
         -header [env SIGNOFF_HEADER] -netlist [env SIGNOFF_NETLIST] \
-        -body [body $vdd $cells $option(-offlock)] -vdd $vdd -pins $pins \
+        -body [body $vdd $option(-offlock)] -vdd $vdd -pins $pins \
         -outputs {late late} -phase 9e-9 -ic $option(-ic) -powerup $option(-powerup) \
         -horizon [expr {$option(-powerup) eq "ramp" ? 8e-6 : 2e-6}]]
 }
@@ -109,62 +82,31 @@ if {[catch {
     set dir [env SIGNOFF_DIR]
     set vdd [env SIGNOFF_VDD]
 
-    # A command bench gets its own cell only, so the other cells come from the
-    # project's netlists, and stand-ins serve until those exist.
-    set netlist [file join $dir trim_cells.spice]
-    set parts [list [env SIGNOFF_NETLIST]]
-    foreach cell {crosscorr refgen} {
-        lappend parts [file join $root build netlist $cell.spice]
-    }
-    set cells {}
-    set text ""
-    foreach part $parts {
-        if {![file readable $part]} {
-            continue
-        }
-        set channel [open $part]
-        set content [read $channel]
-        close $channel
-        set found 0
-        foreach cell {crosscorr refgen comparator_trim} {
-            if {$cell ni $cells && [regexp -nocase -line "^\\.subckt $cell\\s" $content]} {
-                lappend cells $cell
-                set found 1
-            }
-        }
-        if {$found} {
-            append text $content \n
-        }
-    }
-    if {"comparator_trim" ni $cells} {
-        error "no comparator_trim in [env SIGNOFF_NETLIST]"
-    }
-    set channel [open $netlist w]
-    puts $channel $text
+    set channel [open [env SIGNOFF_NETLIST]]
+    set text [read $channel]
     close $channel
-    set ::env(SIGNOFF_NETLIST) $netlist
-    foreach cell {crosscorr refgen} {
-        if {$cell ni $cells} {
-            puts stderr "trim: stand-in for $cell"
+    foreach cell {crosscorr refgen comparator_trim} {
+        if {![regexp -nocase -line "^\\.subckt $cell\\s" $text]} {
+            error "no $cell in [env SIGNOFF_NETLIST]"
         }
     }
 
     # search from a bus at 0 V, then after off-lock pulses
-    new_tester zero_bus $dir $vdd $cells -ic {vcor 0}
+    new_tester zero_bus $dir $vdd -ic {vcor 0}
     set codes(zero_bus) [trim::search zero_bus]
     zero_bus close
-    new_tester pulses $dir $vdd $cells -offlock 6
+    new_tester pulses $dir $vdd -offlock 6
     pulses wait_frames 6
     set codes(pulses) [trim::search pulses]
     pulses close
     if {"ramp" in $argv} {
-        new_tester ramp $dir $vdd $cells -powerup ramp
+        new_tester ramp $dir $vdd -powerup ramp
         set codes(ramp) [trim::search ramp]
         ramp close
     }
 
     # offsets by bisection on the series source
-    new_tester offsets $dir $vdd $cells
+    new_tester offsets $dir $vdd
     set before [trim::offset offsets $trim::centre 0 -frames 1 -low -0.1 -high 0.1]
     set lsb [expr {3e-3*$vdd/1.2}]
     set low_end [measure offsets 0 [expr {$before + 16*$lsb}] [expr {4*$lsb}]]

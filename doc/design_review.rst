@@ -126,4 +126,6 @@ the plan, and the last column names the bench or test that now covers it.
      - serious
      - The trim procedure waits at least 5 us after power-up and keeps the
        two-frame wait after trim_en and each code change.
-     - the procedure's tests (wait rules); one trim case from a supply ramp.
+     - the procedure's tests (wait rules). The one trim case from a supply
+       ramp (`tclsh benches/trim.tcl ramp`) has not finished a run yet and is
+       listed in signoff/pending.

@@ -10,9 +10,13 @@ namespace eval sweep {
     variable fine_span 20e-12
 }
 
-# Production trim search on the whole macro; returns the code
-proc sweep::trim {dir options} {
-    return [::trim::search [frames::tester::create $dir $options]]
+# Whole macro at 24 dB from a 10 mV source, after the production trim search.
+# Returns the code and the bench options with that code set.
+proc sweep::trimmed {dir} {
+    set options [dict create header [frames::env SIGNOFF_HEADER] netlist [frames::env SIGNOFF_NETLIST] \
+        vdd [frames::env SIGNOFF_VDD] gain 3 amplitude 0.01]
+    set code [::trim::search [frames::tester::create $dir $options]]
+    return [list $code [dict merge $options [dict create trim [bits $code]]]]
 }
 
 proc sweep::bits {code} {

@@ -91,3 +91,86 @@ track gives 1.26% at tt and 3.54% at ss_cold against 1% (schematic, 150 ohm sour
 With a 1 ohm source the switches alone give 0.39% at ss_cold, so the source resistance times the phase 3
 load (about 66 ps) sets the error. Wider switches would double the plate junctions on the buses and the
 bus budget is already exceeded.
+
+## Vref pumped up by the sampling plates
+
+In the first whole-macro dt run Vref climbed from 366 to 394 mV over 24 frames at tt, and the trimmed
+decision drifted with it. Every frame the template plates drop their charge into Vb, about 6 uA, and Vb
+was a tap of the same 10 uA divider that sets the buffer's 0.3 VDD input, with about 10 kohm behind it.
+Vb now has its own 9:1 rppd divider at about 60 uA, so the plate charge moves it by about 10 mV and the
+Vref tap not at all. The rerun held Vref within 361 to 367 mV (dt coarse sweep, tt, schematic).
+
+## Frame benches placed the pulse 180 ps early
+
+The benches first assumed 250 ps from rf_in to the correlator input at lock. The first dt sweep on the
+real cells put the crossing 180 ps later, because the correlators' own phase buffers delay the sampling
+edges by nearly as much as the VGA delays the pulse. The benches now use the measured 70 ps.
+
+## Trim comparator fires before the Vcor2 bus settles (open)
+
+dt at tt and ff_hot failed with decisions that turn from late back to early with rising delay, within a
+few mV of the threshold, and the 0-bit frames flip on alternate steps. comparator_trim fires at phir +
+0.61 ns at tt and 0.43 ns at ff_hot, while the sharing switches, sized small to keep the bus light, need
+several times their 0.2 to 0.3 ns time constant, so the comparator sees a bus whose path to its final
+value depends on the bit. At ss_cold it fires at phir + 0.94 ns and the sweep is monotonic (crossing
+-6.3 ps). The fix needs either later firing, which the slow regeneration at ss_cold cannot afford, or
+faster sharing, which adds junction capacitance to the bus.
+
+## Trim residual just over 2 mV (open)
+
+trim gives residuals of up to 2.02 mV at tt (mismatch samples) and 2.07 mV at ss_cold (nominal). With the
+template network alone in place of crosscorr the residual stayed within half an LSB at every corner, so the
+search and the DAC work. Holding cin at Vb in trim mode moves the Vcor2 offset by 0.6 to 2 mV against
+normal mode, and that shift adds to the half-LSB window.
+
+## Comparator: stimulus read as 1.36 V
+
+ngspice misread `{1 - stair}` inside a B-source expression and drove the bench input at 1.36 V. The
+expression now sits in a `.param`.
+
+## Comparator: offset read after the kickback
+
+The offset staircase sampled the inputs after the kickback had started, so the +-1 mV frames never
+flipped at tt. The input is now read at phir - 0.1 ns.
+
+## Comparator: slow firing and regeneration at ss_cold
+
+The fire delay first ended at phir + 1.44 ns at ss_cold. An inverter with a strong NMOS on each RC node
+brought it to 0.94 ns. Regeneration itself still takes 1.45 ns at 1.08 V and -20 C, where VDD is close to
+Vtn + abs(Vtp), so a 1 mV decision reaches the output at phir + 2.39 ns against the 2 ns capture (open).
+
+## Comparator noise against speed
+
+With bare integration nodes of about 5 fF the input noise estimate was 0.70 mV rms at tt. Four minimum
+MIMs on each node brought it to 0.515 mV, still above 0.5 mV at tt and ff_hot, and more capacitance would
+slow ss_cold further (open).
+
+## Comparator: 1 mV decision cut off at ss_cold
+
+After the integration capacitors were added the precharge came back before a 1 mV decision had finished
+at ss_cold. The reset delay resistor was lengthened from 100 to 125 um.
+
+## Trim DAC plates too slow at ss_cold
+
+The NMOS drivers that take the DAC plates to vref had about 0.1 V of overdrive at ss_cold, so the plates
+had not settled when the comparator fired. LSB was 2.39 mV and span 37.1 mV. Wider drivers brought them to
+2.73 mV and 42.3 mV.
+
+## Trim tester: replay from time zero too slow
+
+Replaying the deck from time zero for every read cost about 30 minutes a sample. The tester keeps one
+ngspice process in pipe mode and changes pins with stop, alter and resume, so nothing is simulated
+twice. A run is now 4 to 8 CPU minutes a corner and sample.
+
+## Trim bench ran on stand-ins
+
+A command bench gets only the cells that its configuration names in `$SIGNOFF_NETLIST`, and the first trim
+runs fell back to stand-ins for crosscorr and refgen without failing. The configuration now names all three
+cells and the bench fails when one is missing.
+
+## Start-up read at the first clock edge
+
+The first start-up run gave 7.1 us at tt. Vref itself had settled at 357 mV by 2 us, but the bench took
+each node's final value at the end of the hold, the instant phir fell for the first clocked frame, and the
+edge pulled Vref 17 mV down there. Final values are now taken 10 ns before the clocks start. The rerun gave
+3.15, 3.92 and 2.45 us at tt, ss_cold and ff_hot (startup, schematic).
