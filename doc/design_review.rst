@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had not written it.
-They worked cases by hand against the kit's model files and simulated nothing.
-A second reading of the plan added cases S1 to S4. Every finding below changed
+The plan was reviewed before design work against the requirements alone, with
+cases worked by hand against the kit's model files and nothing simulated. A
+second reading of the plan added cases S1 to S4. Every finding below changed
 the plan, and the last column names the bench or test that now covers it.
 
 .. list-table::

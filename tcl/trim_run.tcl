@@ -7,14 +7,16 @@ if {$corner eq "" || ![string is integer -strict $seed] || $seed < 1} {
     exit 2
 }
 
-# signoff numbers its mismatch samples from seed 1, so sample SEED is the last
-# of SEED samples
-if {[catch {exec signoff sim signoff/novcorr.toml trim --corner $corner --samples $seed >@ stdout 2>@ stderr} message]} {
-    puts stderr "trim: signoff sim failed: $message"
-    exit 1
-}
-
+# signoff numbers its mismatch samples from seed 1 and runs two at least, so
+# sample SEED is the last of max(SEED, 2)
+set samples [expr {max($seed, 2)}]
 set log [file join build signoff novcorr.sim.trim spec trim ${corner}_sample_$seed command.log]
+file delete -force [file dirname $log]
+
+# signoff sim also exits non-zero when a sample misses a row, so the sample's
+# own record decides
+catch {exec signoff sim signoff/novcorr.toml trim --corner $corner --samples $samples >@ stdout 2>@ stderr}
+
 if {![file exists $log]} {
     puts stderr "trim: no record of sample $seed at $corner ($log)"
     exit 1

@@ -25,7 +25,43 @@ All figures are from the schematic (xschem netlists with the kit's models, estim
 level), from the benches of `signoff/novcorr.toml`. Nothing is drawn or extracted yet. A figure that misses its
 limit is listed in `signoff/pending` with its reason.
 
-RESULTS_TABLE
+Rows of the specification (the locked limits):
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| function_tt (sim) | 0 bit errors | 0 | | | met |
+| bit_errors (ber, gain 0 and 3) | 0 bit errors | 0, 0 | 0, 0 | 0, 0 | met |
+| decision_window (dt) | +-125 ps | bench stops | -6.3 ps | bench stops | open |
+| trim_residual (trim, 10 samples) | +-2 mV | -0.8 to 2.6 mV over the 30 runs | | | open |
+| trim_span (trim, 10 samples) | 40 mV or more | 42.2 to 52.9 mV over the 30 runs | | | met |
+| vga_bandwidth (vga_ac, 24 dB) | 1.2 GHz or more | 1.27 | 1.08 | 1.44 | open |
+| vga_gain_error (vga_ac, all codes) | 1 dB at most | 0.83 dB worst (ff_hot, code 1) | | | met |
+| vga_peaking (vga_ac, all codes) | 1 dB at most | 0.17 dB worst (ss_cold, code 1) | | | met |
+| ripple_shift (ripple) | 62.5 ps at most | bench stops | 7.9 ps | bench stops | open |
+| power (sim) | 4.4 mW at most | 3.41 mW | | | met |
+| buffer_phase_margin (ota_loop) | 60 deg or more | 81.4 to 83.4 deg | | | met |
+| startup (startup) | 5 us at most | 3.15 | 3.92 | 2.45 | met |
+| model_slope (model) | 15% at most | not built | | | open |
+
+The project's own rows, from the design review and the plan's budgets:
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| tracking_error (track) | 1% at most | 1.26% | 3.54% | 0.64% | open |
+| vga_supply_gain (vga_ac, all codes) | 1.8 at most | 1.49 worst (ff_hot, code 3) | | | met |
+| vga_input_impedance (vga_ac, all codes) | 1 kohm or more | 1.46 kohm least (ff_hot, code 3) | | | met |
+| trim_lsb (trim, 10 samples) | 2.6 to 3.4 mV | 2.72 to 3.41 mV over the 30 runs | | | open |
+| vcor2_slope (dt) | 0.18 mV/ps or more | bench stops | 0.181 | bench stops | open |
+| comparator_noise (cmp_noise, .noise estimate) | 500 uV at most | 515 | 384 | 636 | open |
+| comparator_decision (cmp) | 2 ns at most | 1.33 | 2.39 | 0.89 | open |
+
+The figures come from one `signoff run signoff/novcorr.toml` on the schematic, except startup, which is
+from `signoff sim signoff/novcorr.toml startup` after its bench was corrected to read final values before
+the first clock edge. dt and ripple stop at tt and ff_hot because the trim comparator fires before the
+Vcor2 bus has settled (see `doc/failures.md`). The VGA draws 2.88 mW at tt (vga_ac), the refgen 0.23 mW
+(ota_loop) and the data comparator 28.5 uW (cmp), all at tt. The VGA noise figure is 4.2 dB at 24 dB
+and 16.4 dB at 6 dB (vga_noise under `signoff sim`, an estimate from .noise, tt). The corr and vga_noise
+benches carry no row, so `signoff run` leaves them out and they are run with `signoff sim`.
 
 ## Set-up
 
