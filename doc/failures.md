@@ -1,6 +1,10 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and the fix.
+Each entry is a failure met while designing, with its cause and the fix. Every figure below is from the
+schematic (xschem netlists and the kit's models), run by `signoff sim` or `signoff run` on the bench that
+the entry names or, where none is named, on the cell's block bench (vga_ac for the VGA, corr and track for
+the correlators, cmp, cmp_noise and trim for the comparators). Nothing here comes from a model or an
+extracted layout.
 
 ## Whole-macro frames at 30 s each
 
