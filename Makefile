@@ -11,7 +11,10 @@ SEED ?= 1
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: all netlist sim sweep-dt trim test check-corner check-gain check-seed clean
+CROSSED_CORNERS := ss_hot,ff_cold,ff_low_hot,ff_wcs,ss_bcs
+CROSSED_BENCHES := vga_ac ota_loop startup track cmp ber
+
+.PHONY: all netlist sim sweep-dt trim crossed test check-corner check-gain check-seed clean
 
 all: netlist
 
@@ -47,6 +50,15 @@ sweep-dt: check-corner netlist
 
 trim: check-corner check-seed netlist
 	tclsh tcl/trim_run.tcl $(CORNER) $(SEED)
+
+# CROSSED CORNERS
+# Each block's shortest bench once at the corners that the locked ones do not
+# cross, outside CI. A row missed here is printed, and make fails after the table.
+crossed: netlist
+	status=0; signoff sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) \
+	  --samples 0 -j 6 --out build/crossed > build/crossed.log 2>&1 || status=$$?; \
+	tclsh tcl/crossed.tcl build/crossed; \
+	echo "signoff sim exited with $$status, log in build/crossed.log"; exit $$status
 
 test:
 	tclsh tests/run.tcl

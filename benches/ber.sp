@@ -63,30 +63,42 @@ let vdd_level = v(vdd)[0]
 let t_start = v(ptstart)[0]
 let t_centre = v(ptcentre)[0]
 
-* bits 5 to 68; data is read at phir + 4 ns of its frame
+* bits 5 to 68: data is read at the capture (phir + 2 ns) and again at phir + 4 ns;
+* an output not within 10% of a rail at the capture, or on the other side of
+* VDD/2 later, is counted as an error
 let errors = 0
+let unsettled = 0
 let sign_errors = 0
 let counted = 0
 let failed = 0
 let k = 5
 while k lt 69
   let t_bit = t_centre + k*10e-9
-  let t_read = t_start + k*10e-9 + 8.5e-9
-  let t_share = t_start + k*10e-9 + 5.4e-9
+  let t_capture = t_start + k*10e-9 + 6.5e-9
+  let t_hold = t_start + k*10e-9 + 8.5e-9
+  let t_settled = t_start + k*10e-9 + 7.3e-9
   let bit_sign = 0
-  let data_level = -1
+  let data_capture = -1
+  let data_hold = -1
   meas tran bit_sign find v(sign) at=$&t_bit
-  meas tran data_level find v(data) at=$&t_read
-  if bit_sign eq 0 or data_level lt -0.5
+  meas tran data_capture find v(data) at=$&t_capture
+  meas tran data_hold find v(data) at=$&t_hold
+  if bit_sign eq 0 or data_capture lt -0.5 or data_hold lt -0.5
     let failed = failed + 1
   end
-  meas tran vcor_level find v(xdut.vcor1) at=$&t_share
-  meas tran vref_level find v(xdut.vref) at=$&t_share
+  meas tran vcor_level find v(xdut.vcor1) at=$&t_settled
+  meas tran vref_level find v(xdut.vref) at=$&t_settled
   let expected = bit_sign gt 0
-  let seen = data_level gt vdd_level/2
+  let high = data_capture gt 0.9*vdd_level and data_hold gt vdd_level/2
+  let low = data_capture lt 0.1*vdd_level and data_hold lt vdd_level/2
   let positive = vcor_level gt vref_level
-  if expected ne seen
+  if high eq 0 and low eq 0
+    let unsettled = unsettled + 1
     let errors = errors + 1
+  else
+    if expected ne high
+      let errors = errors + 1
+    end
   end
   if positive ne expected
     let sign_errors = sign_errors + 1
@@ -102,6 +114,7 @@ let power = -supply_current*vdd_level*1000
 
 if counted eq 64 and failed eq 0
   echo "bit_errors = $&errors"
+  echo "unsettled = $&unsettled"
   echo "vcor1_sign_errors = $&sign_errors"
   echo "power_mw = $&power"
 else

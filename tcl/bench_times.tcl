@@ -52,8 +52,15 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr $rows
         exit 1
     }
+    set slowest ""
+    set slowest_seconds -1
     foreach row $rows {
         lassign $row bench runs total longest
         puts [format "bench %-12s %3d runs, %6d s in all, longest %5d s" $bench $runs $total $longest]
+        if {$total > $slowest_seconds} {
+            set slowest $bench
+            set slowest_seconds $total
+        }
     }
+    puts "slowest bench: $slowest, $slowest_seconds s in all"
 }

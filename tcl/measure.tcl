@@ -32,33 +32,57 @@ proc measure::pairs {what xs ys} {
 # DECISION CROSSING
 
 # Delay at which the decision turns from early (0) to late (1), halfway
-# between the last early and the first late step. A decision that goes
-# from late back to early with rising delay, or never changes, is an error.
+# between the last early and the first late step. An undecided step (x, an
+# output still moving at the capture) may lie only between those two. A
+# decision that goes from late back to early with rising delay, or never
+# changes, is an error.
 proc measure::crossing {delays decisions} {
-    pairs crossing $delays $decisions
-    foreach decision $decisions {
-        if {$decision != 0 && $decision != 1} {
-            error "crossing: decision '$decision' is neither 0 nor 1"
+    numbers "crossing x" $delays
+    if {[llength $delays] != [llength $decisions]} {
+        error "crossing: [llength $delays] delays against [llength $decisions] decisions"
+    }
+    for {set i 1} {$i < [llength $delays]} {incr i} {
+        if {[lindex $delays $i] <= [lindex $delays [expr {$i - 1}]]} {
+            error "crossing: delays must rise"
         }
     }
     set first_late -1
+    set last_early -1
     set i 0
     foreach decision $decisions {
-        if {$decision == 1 && $first_late < 0} {
-            set first_late $i
-        }
-        if {$decision == 0 && $first_late >= 0} {
-            error "crossing: decision goes from late to early at [lindex $delays $i]"
+        switch -- $decision {
+            0 {
+                set last_early $i
+                if {$first_late >= 0} {
+                    error "crossing: decision goes from late to early at [lindex $delays $i]"
+                }
+            }
+            1 {
+                if {$first_late < 0} {
+                    set first_late $i
+                }
+            }
+            x {}
+            default {
+                error "crossing: decision '$decision' is neither 0, 1 nor x"
+            }
         }
         incr i
     }
     if {$first_late < 0} {
         error "crossing: decision is early over the whole sweep"
     }
-    if {$first_late == 0} {
+    if {$last_early < 0} {
         error "crossing: decision is late over the whole sweep"
     }
-    set before [lindex $delays [expr {$first_late - 1}]]
+    set i 0
+    foreach decision $decisions {
+        if {$decision eq "x" && ($i < $last_early || $i > $first_late)} {
+            error "crossing: undecided at [lindex $delays $i], away from the crossing"
+        }
+        incr i
+    }
+    set before [lindex $delays $last_early]
     set after [lindex $delays $first_late]
     return [expr {($before + $after) / 2.0}]
 }

@@ -5,7 +5,8 @@ source [file join [file dirname [info script]] trim.tcl]
 
 namespace eval sweep {
     variable coarse_step 40e-12
-    variable coarse_span 200e-12
+    variable coarse_span 120e-12
+    variable wide_span 200e-12
     variable fine_step 5e-12
     variable fine_span 20e-12
 }
@@ -15,7 +16,12 @@ namespace eval sweep {
 proc sweep::trimmed {dir} {
     set options [dict create header [frames::env SIGNOFF_HEADER] netlist [frames::env SIGNOFF_NETLIST] \
         vdd [frames::env SIGNOFF_VDD] gain 3 amplitude 0.01]
-    set code [::trim::search [frames::tester::create $dir $options]]
+    set tester [frames::tester trim_search $dir $options]
+    set failed [catch {::trim::search $tester} code]
+    $tester close
+    if {$failed} {
+        error "trim search: $code"
+    }
     return [list $code [dict merge $options [dict create trim [bits $code]]]]
 }
 
@@ -40,25 +46,30 @@ proc sweep::pairs {pairs} {
     return [list $signs $delays]
 }
 
-# Timing decision of the patch's logic: late XNOR data (1 = late)
-proc sweep::decisions {samples vdd polarity} {
+# Timing decision of the patch's logic: late XNOR data (1 = late), x where
+# either output was not decided at the capture
+proc sweep::decisions {samples polarity} {
     set decisions {}
     set index [expr {$polarity ? 2 : 3}]
     for {} {$index < [llength $samples]} {incr index 2} {
         set frame [lindex $samples $index]
-        set late [expr {[dict get $frame late] > $vdd / 2}]
-        set data [expr {[dict get $frame data] > $vdd / 2}]
-        lappend decisions [expr {$late == $data}]
+        set late [dict get $frame late]
+        set data [dict get $frame data]
+        if {$late eq "x" || $data eq "x"} {
+            lappend decisions x
+        } else {
+            lappend decisions [expr {$late == $data}]
+        }
     }
     return $decisions
 }
 
+# Bus less its reference, settled, for each frame of one polarity
 proc sweep::column {samples polarity name} {
     set values {}
     set index [expr {$polarity ? 2 : 3}]
     for {} {$index < [llength $samples]} {incr index 2} {
-        set frame [lindex $samples $index]
-        lappend values [expr {[dict get $frame $name] - [dict get $frame vref]}]
+        lappend values [dict get [lindex $samples $index] $name]
     }
     return $values
 }
@@ -72,6 +83,21 @@ proc sweep::range {from to step} {
     return $values
 }
 
+# One sweep of both polarities over the given delays; returns the samples.
+proc sweep::run {dir options name ones zeros} {
+    set pairs {}
+    foreach a $ones b $zeros {
+        lappend pairs [list $a $b]
+    }
+    lassign [pairs $pairs] signs frame_delays
+    return [frames::run $dir $name [frames::deck [dict merge $options \
+        [dict create signs $signs delays $frame_delays]]] [dict get $options vdd]]
+}
+
+proc sweep::around {centre span step} {
+    return [range [expr {$centre - $span}] [expr {$centre + $span}] $step]
+}
+
 # Crossing of each polarity: a coarse sweep of +-SPAN around its CENTRE, then
 # a fine sweep around the coarse bracket. Delays in seconds. Returns the two
 # crossings and the coarse sweep (delays and samples).
@@ -79,53 +105,62 @@ proc sweep::search {dir options name centre_one centre_zero span} {
     variable coarse_step
     variable fine_step
     variable fine_span
-    set vdd [dict get $options vdd]
 
-    # COARSE
-    set offsets [range -$span $span $coarse_step]
-    set ones {}
-    set zeros {}
-    set pairs {}
-    foreach offset $offsets {
-        lappend ones [expr {$centre_one + $offset}]
-        lappend zeros [expr {$centre_zero + $offset}]
-        lappend pairs [list [lindex $ones end] [lindex $zeros end]]
-    }
-    lassign [pairs $pairs] signs frame_delays
-    set samples [frames::run $dir ${name}_coarse [frames::deck [dict merge $options \
-        [dict create signs $signs delays $frame_delays]]]]
-    set coarse_one [measure::crossing $ones [decisions $samples $vdd 1]]
-    set coarse_zero [measure::crossing $zeros [decisions $samples $vdd 0]]
+    set ones [around $centre_one $span $coarse_step]
+    set zeros [around $centre_zero $span $coarse_step]
+    set samples [run $dir $options ${name}_coarse $ones $zeros]
+    set coarse_one [measure::crossing $ones [decisions $samples 1]]
+    set coarse_zero [measure::crossing $zeros [decisions $samples 0]]
 
-    # FINE
-    set fine_one [range [expr {$coarse_one - $fine_span}] [expr {$coarse_one + $fine_span}] $fine_step]
-    set fine_zero [range [expr {$coarse_zero - $fine_span}] [expr {$coarse_zero + $fine_span}] $fine_step]
-    set pairs {}
-    foreach a $fine_one b $fine_zero {
-        lappend pairs [list $a $b]
-    }
-    lassign [pairs $pairs] signs frame_delays
-    set fine [frames::run $dir ${name}_fine [frames::deck [dict merge $options \
-        [dict create signs $signs delays $frame_delays]]]]
-
-    return [dict create one [measure::crossing $fine_one [decisions $fine $vdd 1]] \
-        zero [measure::crossing $fine_zero [decisions $fine $vdd 0]] \
+    set fine_one [around $coarse_one $fine_span $fine_step]
+    set fine_zero [around $coarse_zero $fine_span $fine_step]
+    set fine [run $dir $options ${name}_fine $fine_one $fine_zero]
+    return [dict create one [measure::crossing $fine_one [decisions $fine 1]] \
+        zero [measure::crossing $fine_zero [decisions $fine 0]] \
         delays_one $ones delays_zero $zeros samples $samples]
 }
 
-# Lock point, both crossings from it (ps) and the Vcor2 slope at lock (mV/ps)
+# A search that lies close to a known crossing (under ripple, say): one fine
+# sweep of +-SPAN around each polarity's centre, and the coarse search over
+# +-WIDE only when the crossing lies outside it.
+proc sweep::near {dir options name centre_one centre_zero span wide} {
+    variable fine_step
+    set ones [around $centre_one $span $fine_step]
+    set zeros [around $centre_zero $span $fine_step]
+    set samples [run $dir $options ${name}_near $ones $zeros]
+    if {[catch {
+        set one [measure::crossing $ones [decisions $samples 1]]
+        set zero [measure::crossing $zeros [decisions $samples 0]]
+    } message]} {
+        if {![string match "*over the whole sweep*" $message]} {
+            error $message
+        }
+        return [search $dir $options $name $centre_one $centre_zero $wide]
+    }
+    return [dict create one $one zero $zero]
+}
+
+# Lock point, both crossings from it (ps) and the Vcor2 slope at lock (mV/ps).
+# The coarse sweep spans +-120 ps, a little more than the decision window,
+# and widens to +-200 ps when the crossing or the lock point lies outside it.
 proc sweep::decision {dir options name} {
     variable coarse_step
     variable coarse_span
-    set found [search $dir $options $name 0 0 $coarse_span]
-    set delays [dict get $found delays_one]
-    set samples [dict get $found samples]
-
-    set magnitude {}
-    foreach a [column $samples 1 vcor1] b [column $samples 0 vcor1] {
-        lappend magnitude [expr {(abs($a) + abs($b)) / 2}]
+    variable wide_span
+    if {[catch {
+        set found [search $dir $options $name 0 0 $coarse_span]
+        set delays [dict get $found delays_one]
+        set samples [dict get $found samples]
+        set lock [lock $delays $samples]
+    } message]} {
+        if {![string match "*whole sweep*" $message] && ![string match "*edge of the sweep*" $message]} {
+            error $message
+        }
+        set found [search $dir $options ${name}_wide 0 0 $wide_span]
+        set delays [dict get $found delays_one]
+        set samples [dict get $found samples]
+        set lock [lock $delays $samples]
     }
-    set lock [measure::lock_point $delays $magnitude]
 
     # slope of Vcor2 near lock, both polarities folded to a 1 bit
     set xs {}
@@ -143,4 +178,13 @@ proc sweep::decision {dir options name} {
     return [dict create lock $lock one [dict get $found one] zero [dict get $found zero] \
         lock_ps [expr {$lock * 1e12}] crossing_one_ps $crossing_one crossing_zero_ps $crossing_zero \
         crossing_ps [measure::worst [list $crossing_one $crossing_zero]] slope_mv_per_ps $slope]
+}
+
+# Delay of the largest |Vcor1 - Vref|, both polarities averaged
+proc sweep::lock {delays samples} {
+    set magnitude {}
+    foreach a [column $samples 1 vcor1] b [column $samples 0 vcor1] {
+        lappend magnitude [expr {(abs($a) + abs($b)) / 2}]
+    }
+    return [measure::lock_point $delays $magnitude]
 }

@@ -25,7 +25,8 @@ namespace eval tester {
 #               ramp: VDD rises from 0 over -ramp seconds at time zero
 #   -ramp       ramp length (1 us)
 #   -ic         {node volts ...} held for the operating point only
-#   -step       largest time step (20 ps)
+#   -step       print step (20 ps)
+#   -maxstep    largest time step, or empty for the print step
 #   -horizon    transient stop time, past the last read (2 us). ngspice sizes
 #               its vectors from it
 #   -options    ngspice options line. rshunt gives the template plates, which
@@ -34,7 +35,7 @@ namespace eval tester {
 proc tester::ngspice {name args} {
     variable count
     set state [dict create dir . header "" netlist "" body "" vdd 1.2 pins {} outputs {} \
-        frame 10e-9 phase 0 powerup dc ramp 1e-6 ic {} step 20e-12 horizon 2e-6 \
+        frame 10e-9 phase 0 powerup dc ramp 1e-6 ic {} step 20e-12 maxstep "" horizon 2e-6 \
         options "method=gear reltol=1e-4 rshunt=1e12" ngspice ngspice]
     foreach {option value} $args {
         set key [string range $option 1 end]
@@ -157,10 +158,13 @@ proc tester::log_name {state} {
     return [file join [dict get $state dir] run[dict get $state runs].log]
 }
 
+# ngspice reads .spiceinit from its working folder: load the kit's OSDI models
 proc tester::spiceinit {dir} {
     set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
     set channel [open [file join $dir .spiceinit] w]
+    puts $channel "set num_threads=1"
     puts $channel "set ng_nomodcheck"
+    puts $channel "set numdgt=10"
     foreach model {psp103 psp103_nqs r3_cmc mosvar} {
         puts $channel "osdi [file join $osdi $model.osdi]"
     }
@@ -254,7 +258,11 @@ proc tester::advance {stateName time} {
     }
     set stop "stop when time > [format %.6g $time]"
     if {$first} {
-        set text [command state $stop "tran [dict get $state step] [dict get $state horizon]"]
+        set tran "tran [dict get $state step] [dict get $state horizon]"
+        if {[dict get $state maxstep] ne ""} {
+            append tran " 0 [dict get $state maxstep]"
+        }
+        set text [command state $stop $tran]
     } else {
         set text [command state "delete all" $stop "resume"]
     }

@@ -1,0 +1,45 @@
+source [file join $root tcl frames.tcl]
+
+# DECIDED OUTPUTS
+
+check decided_high {
+    expr {[frames::decided 1.15 1.19 1.2] eq "1"}
+}
+check decided_low {
+    expr {[frames::decided 0.05 0.01 1.2] eq "0"}
+}
+check decided_moving_at_capture {
+    expr {[frames::decided 0.6 1.2 1.2] eq "x"}
+}
+check decided_flips_after_capture {
+    expr {[frames::decided 1.15 0.1 1.2] eq "x"}
+}
+check decided_scales_with_supply {
+    expr {[frames::decided 1.0 1.08 1.08] eq "1" && [frames::decided 1.0 1.3 1.32] eq "x"}
+}
+
+# FRAME LINES
+
+set line0 "frame 0 1.19 1.2 0.01 0.0 0.5 0.38 0.35 0.36"
+set line1 "frame 1 0.02 0.0 0.7 1.2 0.25 0.36 0.37 0.36"
+check samples_known {
+    set frames [frames::samples "junk\n$line0\n$line1\n" 1.2]
+    set first [lindex $frames 0]
+    set second [lindex $frames 1]
+    expr {[llength $frames] == 2 && [dict get $first data] eq "1" && [dict get $first late] eq "0"
+        && [near [dict get $first vcor1] 0.12 1e-12] && [near [dict get $first vcor2] -0.01 1e-12]
+        && [dict get $second data] eq "0" && [dict get $second late] eq "x"
+        && [near [dict get $second vcor1] -0.11 1e-12] && [near [dict get $second vcor2] 0.01 1e-12]}
+}
+check_error samples_short_line {
+    frames::samples "frame 0 1.19 1.2 0.01 0.0 0.5 0.38 0.35\n" 1.2
+}
+check_error samples_garbled {
+    frames::samples "frame 0 1.19 1.2 0.01 nan 0.5 0.38 0.35 0.36\n" 1.2
+}
+check_error samples_out_of_order {
+    frames::samples "$line1\n$line0\n" 1.2
+}
+check_error samples_none {
+    frames::samples "ngspice done\n" 1.2
+}
