@@ -69,6 +69,9 @@ proc measure::crossing {delays decisions} {
         }
         incr i
     }
+    if {$first_late < 0 && $last_early < 0} {
+        error "crossing: no step of the sweep is decided"
+    }
     if {$first_late < 0} {
         error "crossing: decision is early over the whole sweep"
     }
