@@ -9,13 +9,14 @@ C {iopin.sym} -400 -360 0 0 {name=p2 lab=vss}
 C {opin.sym} -400 -320 0 0 {name=p3 lab=vref}
 C {opin.sym} -400 -280 0 0 {name=p4 lab=vb}
 C {opin.sym} -400 -240 0 0 {name=p5 lab=vbn}
+C {opin.sym} -400 -200 0 0 {name=p6 lab=vrefx}
 T {CONSTANT-GM BIAS AND START-UP} 0 -520 0 0 0.3 0.3 {}
-T {REFERENCE BUFFER} 0 1200 0 0 0.3 0.3 {}
+T {REFERENCE BUFFERS} 0 1200 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=Rtop w=0.5u l=161u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=vtap}
 T {7:3 divider, about 10 uA, tap at 0.3 VDD for the buffer} 60 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=Rlow w=0.5u l=68u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=Rlow w=0.5u l=69u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -30 0 1 {name=l3 sig_type=std_logic lab=vtap}
 C {lab_pin.sym} 400 30 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=Rvbtop w=2u l=138u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -139,3 +140,50 @@ C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=Cvref model=cap_cmim w=82u l=82u m=1
 C {lab_pin.sym} 0 1170 0 1 {name=l81 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 0 1230 0 1 {name=l82 sig_type=std_logic lab=vss}
 T {10 pF decoupling on vref} 60 1240 0 0 0.2 0.2 {}
+T {SECOND BUFFER FOR THE CROSS-CORRELATOR AND THE TRIM COMPARATOR} 0 1500 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=M7X l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 1 {name=l83 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 1800 0 0 {name=l84 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 20 1800 0 1 {name=l85 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1830 0 1 {name=l86 sig_type=std_logic lab=tailx}
+T {copy of the vref buffer, so both loops match} 60 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1800 0 0 {name=M8X l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1770 0 1 {name=l87 sig_type=std_logic lab=tailx}
+C {lab_pin.sym} 380 1800 0 0 {name=l88 sig_type=std_logic lab=vtap}
+C {lab_pin.sym} 420 1800 0 1 {name=l89 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 1830 0 1 {name=l90 sig_type=std_logic lab=o1x}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1800 0 0 {name=M9X l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1770 0 1 {name=l91 sig_type=std_logic lab=tailx}
+C {lab_pin.sym} 780 1800 0 0 {name=l92 sig_type=std_logic lab=vrefx}
+C {lab_pin.sym} 820 1800 0 1 {name=l93 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 1830 0 1 {name=l94 sig_type=std_logic lab=mirx}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1800 0 0 {name=M10X l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1770 0 1 {name=l95 sig_type=std_logic lab=mirx}
+C {lab_pin.sym} 1180 1800 0 0 {name=l96 sig_type=std_logic lab=mirx}
+C {lab_pin.sym} 1220 1800 0 1 {name=l97 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 1830 0 1 {name=l98 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1800 0 0 {name=M11X l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1770 0 1 {name=l99 sig_type=std_logic lab=o1x}
+C {lab_pin.sym} 1580 1800 0 0 {name=l100 sig_type=std_logic lab=mirx}
+C {lab_pin.sym} 1620 1800 0 1 {name=l101 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 1830 0 1 {name=l102 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1800 0 0 {name=M12X l=0.5u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 1770 0 1 {name=l103 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1980 1800 0 0 {name=l104 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 2020 1800 0 1 {name=l105 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2020 1830 0 1 {name=l106 sig_type=std_logic lab=vrefx}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2100 0 0 {name=M13X l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2070 0 1 {name=l107 sig_type=std_logic lab=vrefx}
+C {lab_pin.sym} -20 2100 0 0 {name=l108 sig_type=std_logic lab=o1x}
+C {lab_pin.sym} 20 2100 0 1 {name=l109 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2130 0 1 {name=l110 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 400 2100 0 0 {name=CcX model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {lab_pin.sym} 400 2070 0 1 {name=l111 sig_type=std_logic lab=o1x}
+C {lab_pin.sym} 400 2130 0 1 {name=l112 sig_type=std_logic lab=czx}
+C {sg13g2_pr/rppd.sym} 800 2100 0 0 {name=RzX w=0.5u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 2070 0 1 {name=l113 sig_type=std_logic lab=czx}
+C {lab_pin.sym} 800 2130 0 1 {name=l114 sig_type=std_logic lab=vrefx}
+C {sg13g2_pr/cap_cmim.sym} 1200 2100 0 0 {name=CvrefX model=cap_cmim w=116u l=116u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 2070 0 1 {name=l115 sig_type=std_logic lab=vrefx}
+C {lab_pin.sym} 1200 2130 0 1 {name=l116 sig_type=std_logic lab=vss}
+T {20 pF, so the cross plates' return charge moves vrefx by about 0.1 mV between data bits} 1260 2140 0 0 0.2 0.2 {}
