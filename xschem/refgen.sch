@@ -15,7 +15,7 @@ T {REFERENCE BUFFERS} 0 1200 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=Rtop w=0.5u l=161u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=vtap}
-T {7:3 divider, about 10 uA, tap at 0.3 VDD for the buffer} 60 40 0 0 0.2 0.2 {}
+T {7:3 divider, about 10 uA, tap at 0.3 VDD for both buffers} 60 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=Rlow w=0.5u l=69u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -30 0 1 {name=l3 sig_type=std_logic lab=vtap}
 C {lab_pin.sym} 400 30 0 1 {name=l4 sig_type=std_logic lab=vss}
