@@ -1,4 +1,4 @@
-novcorr start-up from a supply ramp with the clocks held, then clocked frames
+novcorr start-up from the zero-current state with the clocks held, then clocked frames
 
 .param tramp=1u
 .param thold=8u
@@ -11,7 +11,7 @@ novcorr start-up from a supply ramp with the clocks held, then clocked frames
 .options method=gear maxord=2 rshunt=1e12
 .include $ROOT/spice/novcorr.spice
 
-* SUPPLY RAMP
+* SUPPLY RAMP, GAIN 3, TRIM CODE 16
 vsupply vdd 0 PWL(0 0 0.1u 0 {0.1u + tramp} {vdd})
 vgain1 gain1 0 PWL(0 0 0.1u 0 {0.1u + tramp} {vdd})
 vgain0 gain0 0 PWL(0 0 0.1u 0 {0.1u + tramp} {vdd})
@@ -21,6 +21,16 @@ vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 vtrim_en trim_en 0 0
+
+* ZERO-CURRENT STATE THROUGH THE RAMP
+* The displacement currents of a ramp from 0 V start the constant-gm loop with
+* or without its start-up device, so the ramp alone would not show that device
+* working. The bias loop is therefore clamped in its zero-current state (PMOS
+* gates at VDD, NMOS gates at 0 V) through 10 ohm until VDD reaches its final
+* value, and then released. The clamps are a bench fixture only.
+vrelease prelease 0 PWL(0 1 {0.1u + tramp} 1 {0.1u + tramp + 1n} 0)
+bclampp vdd xdut.xrefgen.pb i = v(prelease)*(v(vdd) - v(xdut.xrefgen.pb))/10
+bclampn xdut.xrefgen.nb 0 i = v(prelease)*v(xdut.xrefgen.nb)/10
 
 * CLOCKS HELD (phi low, phir high with VDD), THEN RUNNING
 vp1 p1s 0 PULSE(0 {vdd} {tstart - 25p} 50p 50p 450p 10n)
@@ -57,32 +67,74 @@ clate late 0 20f
 vtimes ptimes 0 {tstart}
 vhold phold 0 {tstart - 10n}
 
+* EXPECTED LEVELS
+* vref and vrefx at 0.3 VDD and vb at 0.1012 VDD, each within 1%. The vb divider
+* ratio includes the contact resistance at both ends of each rppd.
+* vbn is the VGA gate bias of the constant-gm loop. It settles at 0.671 V (tt),
+* 0.716 V (ss_cold) and 0.622 V (ff_hot), so the band of 0.57 to 0.77 V keeps
+* about 50 mV to spare at both ends, while a loop left in its zero-current
+* state holds vbn near 0 V.
+.param vbn_low=0.57
+.param vbn_high=0.77
+vvbnlow pvbnlow 0 {vbn_low}
+vvbnhigh pvbnhigh 0 {vbn_high}
+
 .control
 set num_threads=1
-save v(vdd) v(data) v(sign) v(ptimes) v(phold) v(xdut.vref) v(xdut.vb) v(xdut.vbn) v(xdut.vga_out)
+save v(vdd) v(data) v(sign) v(ptimes) v(phold) v(pvbnlow) v(pvbnhigh)
++ v(xdut.vref) v(xdut.vrefx) v(xdut.vb) v(xdut.vbn) v(xdut.vga_out)
 + v(xdut.xvga.out1) v(xdut.xvga.vdd1) v(xdut.xvga.gn1a) v(xdut.xvga.gn1b) v(xdut.xvga.gn2)
 + v(xdut.xvga.gp1a) v(xdut.xvga.gp1b) v(xdut.xvga.gp2)
 tran 1n 8.31u 0 5n uic
 let t_start = v(ptimes)[0]
 let t_final = v(phold)[0]
+let t_end = time[length(time) - 1]
 let vdd_level = v(vdd)[length(v(vdd)) - 1]
+let vbn_low = v(pvbnlow)[0]
+let vbn_high = v(pvbnhigh)[0]
+let t90 = -1
 meas tran t90 when v(vdd)=$&vdd_level*0.9 rise=1
 
-* last time each bias point lies outside 1% of its value 10 ns before the clocks start
-let settle = 0
+* LAST TIME EACH LEVEL LIES OUTSIDE 1% OF ITS EXPECTED VALUE
+* The references are held to their design values. The VGA bias points have
+* none of their own, so each is held to its value 10 ns before the clocks start.
 let held = time le t_final
-foreach node xdut.vref xdut.vb xdut.vbn xdut.vga_out xdut.xvga.out1 xdut.xvga.vdd1 xdut.xvga.gn1a xdut.xvga.gn1b xdut.xvga.gn2 xdut.xvga.gp1a xdut.xvga.gp1b xdut.xvga.gp2
+let settle = 0
+let missed = 0
+let vbn_final = -1
+meas tran vbn_final find v(xdut.vbn) at=$&t_final
+if vbn_final lt vbn_low or vbn_final gt vbn_high
+  let missed = missed + 1
+end
+let expected_levels = vector(13)*0 - 1
+let expected_levels[0] = 0.3*vdd_level
+let expected_levels[1] = 0.3*vdd_level
+let expected_levels[2] = 0.1012*vdd_level
+let settle_times = vector(13)*0
+let index = 0
+foreach node xdut.vref xdut.vrefx xdut.vb xdut.vbn xdut.vga_out xdut.xvga.out1 xdut.xvga.vdd1 xdut.xvga.gn1a xdut.xvga.gn1b xdut.xvga.gn2 xdut.xvga.gp1a xdut.xvga.gp1b xdut.xvga.gp2
+  let final = -1
   meas tran final find v($node) at=$&t_final
-  let outside = held * (abs(v($node) - final) gt 0.01*abs(final))
+  let expected = expected_levels[index]
+  if expected lt 0
+    let expected = final
+  end
+  if final lt 0 or abs(final - expected) gt 0.01*expected
+    let missed = missed + 1
+  end
+  let outside = held * (abs(v($node) - expected) gt 0.01*abs(expected))
   let last = vecmax(time * outside)
   let node_settle = (last - t90)*1e6
+  let settle_times[index] = node_settle
   if node_settle gt settle
     let settle = node_settle
   end
+  let index = index + 1
 end
 
-* clocked frames after the hold: data must follow the bits from frame 3 on
+* CLOCKED FRAMES AFTER THE HOLD: data must follow the bits from frame 3 on
 let errors = 0
+let failed = 0
 let k = 3
 while k lt 20
   let t_bit = t_start + k*10e-9 + 2e-9
@@ -91,15 +143,38 @@ while k lt 20
   let data_level = -1
   meas tran bit_sign find v(sign) at=$&t_bit
   meas tran data_level find v(data) at=$&t_read
-  let expected = bit_sign gt 0
+  if bit_sign eq 0 or data_level lt 0
+    let failed = failed + 1
+  end
+  let expected_bit = bit_sign gt 0
   let seen = data_level gt vdd_level/2
-  if expected ne seen
+  if expected_bit ne seen
     let errors = errors + 1
   end
   let k = k + 1
 end
 
+* a level that never settles, a failed read or a wrong bit fails the row
+if t90 lt 0 or failed gt 0 or missed gt 0 or errors gt 0
+  let settle = t_end*1e6
+end
 echo "settle_us = $&settle"
+let vref_settle_us = settle_times[0]
+let vrefx_settle_us = settle_times[1]
+let vb_settle_us = settle_times[2]
+let vbn_settle_us = settle_times[3]
+let vga_settle_us = vecmax(settle_times[4,12])
+echo "vref_settle_us = $&vref_settle_us"
+echo "vrefx_settle_us = $&vrefx_settle_us"
+echo "vb_settle_us = $&vb_settle_us"
+echo "vbn_settle_us = $&vbn_settle_us"
+echo "vga_settle_us = $&vga_settle_us"
+echo "levels_missed = $&missed"
 echo "clocked_bit_errors = $&errors"
+let vref_final = v(xdut.vref)[length(time) - 1]
+let vrefx_final = v(xdut.vrefx)[length(time) - 1]
+echo "vbn_v = $&vbn_final"
+echo "vref_clocked_v = $&vref_final"
+echo "vrefx_clocked_v = $&vrefx_final"
 .endc
 .end
