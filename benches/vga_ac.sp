@@ -3,7 +3,7 @@ VGA small-signal response loaded by both correlators
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd} ac 0
 Vvga vdd vdd_vga 0
-Xref vdd 0 vref vb vbn refgen
+Xref vdd 0 vref vb vbn vrefx refgen
 Vcode code 0 {gain}
 Vg1 g1s 0 {gain >= 2 ? vdd : 0}
 Rg1 g1s gain1 50
@@ -27,7 +27,7 @@ Rp3 p3s phi3 50
 Vlo los 0 0
 Rlo los lo 50
 Xauto vdd 0 cin vb vref lo lo phi3 lo lo lo lo vcor1 autocorr
-Xcross vdd 0 out cin vb vref lo lo phi3 lo lo lo lo lo lo vcor2 crosscorr
+Xcross vdd 0 out cin vb vrefx lo lo phi3 lo lo lo lo lo lo vcor2 crosscorr
 Cv1 vcor1 0 20f
 Cv2 vcor2 0 20f
 

@@ -1,8 +1,9 @@
 VGA noise from the 100 ohm source to the correlator input
+.param gain=3
 
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
-Xref vdd 0 vref vb vbn refgen
+Xref vdd 0 vref vb vbn vrefx refgen
 Vg1 gain1 0 {gain >= 2 ? vdd : 0}
 Vg0 gain0 0 {(gain == 1 || gain == 3) ? vdd : 0}
 Btemp tk 0 V=temper
@@ -16,7 +17,7 @@ Xvga vdd 0 in gain1 gain0 vbn out vga
 Vp3 phi3 0 {vdd}
 Vlo lo 0 0
 Xauto vdd 0 cin vb vref lo lo phi3 lo lo lo lo vcor1 autocorr
-Xcross vdd 0 out cin vb vref lo lo phi3 lo lo lo lo lo lo vcor2 crosscorr
+Xcross vdd 0 out cin vb vrefx lo lo phi3 lo lo lo lo lo lo vcor2 crosscorr
 Cv1 vcor1 0 20f
 Cv2 vcor2 0 20f
 

@@ -16,7 +16,7 @@ namespace eval frames {
     variable hold 8.5e-9          ;# outputs still held, before the next decision
     variable settled 7.3e-9       ;# buses settled, before the reset at phir + 3 ns
     # reference that each bus is read against
-    variable references {vcor1 vref vcor2 vref}
+    variable references {vcor1 vref vcor2 vrefx}
 }
 
 # SIMULATOR SET-UP
