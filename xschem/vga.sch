@@ -99,12 +99,12 @@ C {lab_pin.sym} 420 870 0 1 {name=l55 sig_type=std_logic lab=yp}
 C {lab_pin.sym} 380 900 0 0 {name=l56 sig_type=std_logic lab=gain1}
 C {lab_pin.sym} 420 900 0 1 {name=l57 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 930 0 1 {name=l58 sig_type=std_logic lab=a1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=Mg1p l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 870 0 1 {name=l59 sig_type=std_logic lab=vdd1}
-C {lab_pin.sym} 780 900 0 0 {name=l60 sig_type=std_logic lab=gain1}
-C {lab_pin.sym} 820 900 0 1 {name=l61 sig_type=std_logic lab=vdd1}
-C {lab_pin.sym} 820 930 0 1 {name=l62 sig_type=std_logic lab=yp}
-T {PMOS gate held to its source at low gain, so no ripple current} 860 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 900 0 0 {name=Mg1p l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 870 0 1 {name=l59 sig_type=std_logic lab=yp}
+C {lab_pin.sym} 780 900 0 0 {name=l60 sig_type=std_logic lab=gain1_b}
+C {lab_pin.sym} 820 900 0 1 {name=l61 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 930 0 1 {name=l62 sig_type=std_logic lab=vss}
+T {holds yp at the input's DC level at low gain, so joining it steps nothing} 860 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 900 0 0 {name=Cp1b model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 870 0 1 {name=l63 sig_type=std_logic lab=yp}
 C {lab_pin.sym} 1200 930 0 1 {name=l64 sig_type=std_logic lab=gp1b}
