@@ -18,10 +18,19 @@ Rp3 p3s phi3 50
 Rpr prs phir 50
 Vlow low 0 0
 
-* INPUT
-* vga_out steps by A + 30 mV (A = 180 mV) 1 ns before phi3
-Vsrc src 0 PWL(0 0 5.975n 0 6.025n {top})
-Rsrc src vga_out 150  $ output resistance of the VGA
+* SOURCE
+* The VGA rests at code 3 and a step of A + 30 mV (A = 180 mV) in series with
+* its output reaches vga_out 1 ns before phi3, so the correlators are driven
+* through the VGA's own output impedance.
+Xref vdd 0 vga_vref vga_vb vbn refgen
+Rin in 0 100
+Xvga vdd 0 in vdd vdd vbn vga_drive vga
+Vstep vga_drive vga_out PWL(0 0 5.975n 0 6.025n {-top})
+
+* VGA OUTPUT IMPEDANCE, the same cell unloaded
+Xzvga vdd 0 zin vdd vdd vbn zout vga
+Rzin zin 0 100
+Izout 0 zout dc 0 ac 1
 
 * CORRELATORS
 Xauto vdd 0 cin vb vref low low phi3 low low low phir vcor1 autocorr
@@ -36,7 +45,16 @@ Xcmp2 vcor2 0 cap_cmim w=2.55e-6 l=2.55e-6
 
 .control
 set num_threads=1
-save v(cin) v(vb) v(xauto.a3) v(xauto.b3) v(xauto.gb3)
+save v(cin) v(vb) v(xauto.a3) v(xauto.b3) v(xauto.gb3) v(zout)
+
+* OUTPUT IMPEDANCE AT 1 GHZ
+ac lin 1 1e9 1e9
+let zout_ohm = abs(v(zout))
+let zout_r_ohm = real(v(zout))
+let zout_x_ohm = imag(v(zout))
+echo "zout_ohm = $&zout_ohm"
+echo "zout_r_ohm = $&zout_r_ohm"
+echo "zout_x_ohm = $&zout_x_ohm"
 
 * SHORT WINDOW
 run
