@@ -45,7 +45,7 @@ Xcmp2 vcor2 0 cap_cmim w=2.55e-6 l=2.55e-6
 
 .control
 set num_threads=1
-save v(cin) v(vb) v(xauto.a3) v(xauto.b3) v(xauto.gb3) v(zout)
+save v(vdd) v(cin) v(vb) v(xauto.a3) v(xauto.b3) v(xauto.gb3) v(zout)
 
 * OUTPUT IMPEDANCE AT 1 GHZ
 ac lin 1 1e9 1e9
@@ -57,10 +57,12 @@ echo "zout_r_ohm = $&zout_r_ohm"
 echo "zout_x_ohm = $&zout_x_ohm"
 
 * SHORT WINDOW
+* the sample is read once the vb-side switch has opened (bottom-plate sampling)
 run
 let held = v(xauto.a3) - v(xauto.b3)
-meas tran t_short when v(xauto.gb3)=1.1 fall=1
-meas tran v_short find held when v(xauto.gb3)=1.1 fall=1
+let half = v(vdd)[0]/2
+meas tran t_short when v(xauto.gb3)=$&half fall=1
+meas tran v_short find held when v(xauto.gb3)=$&half fall=1
 set t_short = $&t_short
 set v_short = $&v_short
 
@@ -71,8 +73,9 @@ alterparam width=2450p
 reset
 run
 let held = v(xauto.a3) - v(xauto.b3)
-meas tran t_long when v(xauto.gb3)=1.1 fall=1
-meas tran v_long find held when v(xauto.gb3)=1.1 fall=1
+let half = v(vdd)[0]/2
+meas tran t_long when v(xauto.gb3)=$&half fall=1
+meas tran v_long find held when v(xauto.gb3)=$&half fall=1
 let t_end = t_long - 0.1e-9
 let t_early = t_long - 1.1e-9
 meas tran v_end find held at=$&t_end
@@ -80,7 +83,7 @@ meas tran v_early find held at=$&t_early
 
 let rate = (v_end - v_early)/1e-9
 let ideal = v_long - rate*(t_long - $t_short)
-let error_pct = 100*(ideal - $v_short)/ideal
+let error_pct = 100*abs(ideal - $v_short)/ideal
 let ideal_mv = 1000*ideal
 echo "ideal_mv = $&ideal_mv"
 echo "error_pct = $&error_pct"
