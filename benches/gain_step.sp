@@ -48,7 +48,7 @@ clate late 0 20f
 
 .control
 set num_threads=1
-save v(xdut.vga_out)
+save v(xdut.vga_out) v(gain1) v(gain0) v(vdd)
 
 * Every run starts from the operating point at its old code and changes the
 * code during phir of frame 2. The clocks kick vga_out every frame, so it is
@@ -58,7 +58,6 @@ save v(xdut.vga_out)
 let tstart = 2e-9
 let frame = 10e-9
 let strobe = 0.1e-9
-let t_change = tstart + 2*frame + 5e-9
 let last_frame = 17
 let band = 5e-3
 let worst = 0
@@ -141,6 +140,16 @@ while r lt 5
 
   * STROBOSCOPIC SAMPLES AFTER THE CHANGE
   if r gt 0
+    let half = v(vdd)[0]/2
+    let t_change = 1
+    if r lt 3
+      meas tran t_change when v(gain1)=$&half cross=1
+    else
+      meas tran t_change when v(gain0)=$&half cross=1
+    end
+    if t_change gt t_stop
+      let failed = failed + 1
+    end
     let last_out = 2
     let peak = 0
     let k = 3
