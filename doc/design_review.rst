@@ -98,9 +98,10 @@ the plan, and the last column names the bench or test that now covers it.
      - A ripple search limited to +-40 ps reports about 40 ps for any larger
        shift, so an 80 ps shift would pass.
      - blocking
-     - Each ripple search spans +-100 ps around that polarity's crossing
-       without ripple, and the bench fails when the decision is the same at
-       both ends.
+     - Each ripple search sweeps +-25 ps around that polarity's crossing
+       without ripple in 5 ps steps. When the decision is the same at both
+       ends it widens to a +-100 ps search, and it fails when the decision
+       is the same at both ends of that.
      - ripple bench; crossing finder tests (a decision that never changes is
        an error).
    * - S2
@@ -129,3 +130,64 @@ the plan, and the last column names the bench or test that now covers it.
      - the procedure's tests (wait rules). The one trim case from a supply
        ramp (`tclsh benches/trim.tcl ramp`) has not finished a run yet and is
        listed in signoff/pending.
+
+The first landed circuit was reviewed in turn, by reading its netlists and
+benches and running short decks at one corner each. Cases R11 to R16 came
+from that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+@R11@
+   * - R12
+     - The benches read data and late at phir + 4 ns, while the patch's
+       logic captures them at phir + 2 ns, so a decision ending in between
+       (2.39 ns at ss_cold) passed bit_errors and dt.
+     - serious
+     - ber, sim, dt and ripple read both outputs at the capture and again at
+       phir + 4 ns. An output that is not within 10% of a rail at the
+       capture, or crosses VDD/2 after it, is undecided: an error in ber and
+       sim, and in dt and ripple allowed only between the last early and the
+       first late step of a sweep.
+     - ber and sim (bit_errors counts undecided frames), dt and ripple;
+       crossing finder and frame reader tests; comparator_decision row.
+   * - R13
+     - With the input at rest, a step from code 1 to 3 took vga_out 406 mV
+       below rest and 3 to 1 took it 548 mV above, neither back within 5 mV
+       after 150 ns, because the idle part of stage 1 held yp at the filtered
+       supply while a1 rests at 0 V.
+     - serious
+     - At low gain yp is held at vss, the input's DC level, like yn, so the
+       join and hold switches meet the same level and the order of their
+       edges moves nothing. Stage 2's pass gate already has the output's DC
+       level on both sides.
+     - gain_step (project row, 50 ns at most, every corner): 4.87 ns at tt,
+       ss_cold and ff_hot.
+   * - R14
+     - The template plates returned their charge into the Vref that both
+       comparators compare against, so the reference at the firing instant
+       moved by 2.6 to 3.4 mV between 1-bit and 0-bit frames.
+     - serious
+     - refgen has a second follower, vrefx, on the same tap with its own OTA
+       and 20 pF. The cross-correlator and comparator_trim use vrefx, and the
+       auto-correlator and the data comparator stay on vref. Vcor2 follows
+       its own plates' return node, so that node and the trim comparator's
+       reference are one.
+     - vref_data (project row reference_data_step, 0.3 mV at most, every
+       corner); ota_loop holds both loops to 60 degrees.
+@R15@
+   * - R16
+     - The start-up bench's ramp started the bias loop with or without its
+       start-up device and never checked final levels.
+     - serious
+     - startup clamps the bias loop at zero current through the ramp and
+       releases it at full VDD, then holds vref and vrefx to 0.3 VDD, vb to
+       0.1012 VDD (1%) and vbn to 0.57 to 0.77 V.
+     - startup row, and the planted fault that removes the start-up device,
+       which fails the row at tt and ss_cold.

@@ -16,9 +16,12 @@ proc measure::numbers {what values} {
     return $values
 }
 
-proc measure::pairs {what xs ys} {
+# Rising x values with as many y values; NUMERIC 0 leaves the y values unchecked
+proc measure::pairs {what xs ys {numeric 1}} {
     numbers "$what x" $xs
-    numbers "$what y" $ys
+    if {$numeric} {
+        numbers "$what y" $ys
+    }
     if {[llength $xs] != [llength $ys]} {
         error "$what: [llength $xs] x values against [llength $ys] y values"
     }
@@ -37,15 +40,7 @@ proc measure::pairs {what xs ys} {
 # decision that goes from late back to early with rising delay, or never
 # changes, is an error.
 proc measure::crossing {delays decisions} {
-    numbers "crossing x" $delays
-    if {[llength $delays] != [llength $decisions]} {
-        error "crossing: [llength $delays] delays against [llength $decisions] decisions"
-    }
-    for {set i 1} {$i < [llength $delays]} {incr i} {
-        if {[lindex $delays $i] <= [lindex $delays [expr {$i - 1}]]} {
-            error "crossing: delays must rise"
-        }
-    }
+    pairs crossing $delays $decisions 0
     set first_late -1
     set last_early -1
     set i 0
