@@ -61,7 +61,9 @@ on). The stage 2 output impedance rises as (1/gm2)(1 + w Rf2 Ci), with Ci about 
 to 0.68 pF. Three attempts are recorded: stage 2 devices 1.25 times wider (1.04 GHz), 1.5 times wider
 (0.99 GHz), and a higher current density (no better). The load is set by the capacitance on cin, mostly
 the phi3 templates and the junctions of all 124 units' sampling switches, so the next step is that node
-rather than the VGA.
+rather than the VGA. A fourth attempt tried levers that cost no power. A 100 to 400 fF MIM from the stage 2
+summing node to vss gave 1.01, 0.93 and 0.80 GHz, and moving the 6 dB pass gate off the summing node gave
+1.08 GHz. Neither was kept.
 
 ## Correlator reset never fired at ss_cold
 
@@ -91,10 +93,22 @@ ss_cold. Every bench sets `rshunt=1e12`, which is far too large to matter within
 
 ## Tracking at the top of the swing (open)
 
-track gives 1.26% at tt and 3.54% at ss_cold against 1% (schematic, 150 ohm source standing for the VGA).
-With a 1 ohm source the switches alone give 0.39% at ss_cold, so the source resistance times the phase 3
-load (about 66 ps) sets the error. Wider switches would double the plate junctions on the buses and the
-bus budget is already exceeded.
+track gave 1.26% at tt and 3.54% at ss_cold against 1% with a 150 ohm source standing for the VGA. With a
+1 ohm source the switches alone give 0.39% at ss_cold, so the source resistance times the phase 3 load
+(about 66 ps) sets the error. An AC run of the vga cell at code 3 gives 160, 186 and 140 ohm at 1 GHz at tt,
+ss_cold and ff_hot, so the stand-in was low at the corner that fails, and the bench now drives the
+correlators through the VGA itself, with the step in series with its output. It then gave 0.46%, 3.30% and
+0.05% (track, schematic). When phi3 turns on, the phase 3 templates draw their charge through Cc and
+vga_out dips by about 60 mV before it recovers through the VGA's output impedance. With a series R and L
+fitted to that impedance and scaled, the error at ss_cold is 2.56%, 1.43% and 0.74% at 0.75, 0.5 and 0.25
+times it, so 1% needs about 65 ohm. Stage 2 of the VGA made 1.4 times wider gave 0.08%, 1.93% and 0.02%
+for 0.70 mW more at tt, and was not kept.
+
+## Tracking sample read above the supply at ss_cold
+
+track read the sample when gb3 fell through 1.1 V. At ss_cold VDD is 1.08 V, and the crossing was found
+only on the buffer's overshoot. The sample is now read at half the supply, and the error is reported as
+its size, so an overshoot can no longer pass by reading negative.
 
 ## Vref pumped up by the sampling plates
 
@@ -172,9 +186,69 @@ A command bench gets only the cells that its configuration names in `$SIGNOFF_NE
 runs fell back to stand-ins for crosscorr and refgen without failing. The configuration now names all three
 cells and the bench fails when one is missing.
 
-## Start-up read at the first clock edge
+## VGA: gain change stepped the idle stage 1 coupling node
 
-The first start-up run gave 7.1 us at tt. Vref itself had settled at 357 mV by 2 us, but the bench took
-each node's final value at the end of the hold, the instant phir fell for the first clocked frame, and the
-edge pulled Vref 17 mV down there. Final values are now taken 10 ns before the clocks start. The rerun gave
-3.15, 3.92 and 2.45 us at tt, ss_cold and ff_hot (startup, schematic).
+With the input at rest at tt, a change from code 1 to 3 took vga_out 406 mV below its resting level of
+0.417 V, and 3 to 1 took it 548 mV above. Neither had returned within 5 mV after 150 ns (gain_step). At low
+gain the idle three quarters of stage 1 held yp at the filtered supply while a1 rests at 0 V, so joining yp
+stepped Cp1b by about 1.1 V, and a1 then recovered through Ra and Cin. yp is now held at vss by an NMOS,
+like yn. Every step now settles by the first sample after the change (4.87 ns) at tt, ss_cold and ff_hot,
+within 2.2 mV. The idle PMOS now sees the filtered supply's ripple, which raised the supply gain at code 1
+to 1.40 at tt and 1.60 at ff_hot (vga_ac).
+
+## VGA gain spread at the crossed corners (open)
+
+At the crossed corners vga_ac gives gains from 21.90 dB (ss_bcs) to 25.58 dB (ff_wcs) at code 3, and errors
+up to 2.11 dB against 1 dB. Both stage outputs sit at VDD minus the PMOS Vsg, so at 1.08 V the NMOS drains
+are at 0.22 to 0.28 V, near the triode edge. Stage 2 works close to open loop, with its gain set by gm over
+output conductance and load (6.6 to 10.2 over the corners), so the constant-gm bias does not hold it, and
+supply, process and rppd corner add at ss_bcs and ff_wcs. With the VGA on a fixed 1.2 V the same corners
+span 1.7 dB. Two attempts are recorded: both stages' PMOS doubled for headroom (spread 3.7 to 2.65 dB, 1.00
+GHz at ss_cold), and the same with stage 2 driven through a series rppd and its feedback lengthened (worst
+error 1.58 dB, 0.90 GHz, 751 ohm input impedance). Neither was kept. A stage 2 supply regulated near its
+minimum headroom is the next step.
+
+## Comparator reference moved with the data bit
+
+Both correlators returned their plate charge into the Vref that both comparators compared against. With
+the cross-correlator and comparator_trim on vref, the trim comparator's reference at its firing instant
+differed by 3.28 mV between 1-bit and 0-bit frames (vref_data, tt). refgen now has a second follower,
+vrefx, on the same divider tap with its own OTA and decoupling, and it serves the cross-correlator and
+comparator_trim. vref_data then gave 0.016, 0.014 and 0.114 mV at tt, ss_cold and ff_hot.
+
+## vrefx step at ff_hot with 10 pF
+
+With the same 10 pF as vref, vrefx moved by about 0.24 mV at ff_hot (vref_data deck with extra probes). The
+cross bus sits 6.1 mV above vrefx after a 1 bit and 1.3 mV below after a 0 bit at the bench's delay there,
+and that charge returns into vrefx. A 2 pF capacitor on the divider tap changed nothing. Raising the
+decoupling to 20 pF halved the step, and the vrefx loop keeps 69 degrees at ff_hot (ota_loop).
+
+## Reference step read from a drifting reference
+
+The first vref_data took the plain difference of the 1-bit and 0-bit means and read 0.22 mV at tt. The
+references were still settling from the operating point by about 0.25 mV a frame. Each frame is now taken
+against the mean of its two neighbours, and tt reads 0.016 mV.
+
+## Start-up bench blind to the start-up device
+
+The first start-up bench took each node's final value at the first clock edge and gave 7.1 us at tt; it was
+corrected to read 10 ns before the clocks start (3.15, 3.92 and 2.45 us). It still started from a ramp with
+every node at 0 V, and the run without the start-up device Ms3 gave the same 3.14 us at tt as the full cell,
+because the ramp's displacement current starts the constant-gm loop, whose gain at low current is the 4:1
+width ratio of M2 to M1. Held at zero current at full VDD, the loop without Ms3 stayed off (nb at 27 mV after
+10 us, refgen alone, tt). The bench now clamps the bias gates through the ramp and holds the final vref,
+vrefx, vb and vbn to expected levels. It gives 2.95, 3.78 and 2.19 us, and without Ms3 it fails at tt and
+ss_cold (startup). At ff_hot leakage starts the loop without Ms3.
+
+## Divider levels against the start-up check
+
+vref sat at 0.357 V at tt, 0.8% below 0.3 VDD, so Rlow went from 68 to 69 um (0.3607 V, ota_loop). vb is
+0.1012 VDD, not the drawn 15.3/153.3, because of the rppd contact resistance.
+
+## Benches read the outputs after the capture
+
+ber, sim, dt and ripple read data and late at phir + 4 ns, while the patch's logic captures them at phir +
+2 ns. With the first comparators the ss_cold decision took 2.39 ns, so dt passed there. Read at the capture,
+the same sweep finds no decided step (dt, ss_cold, first-cut comparators), because every output is still
+moving at phir + 2 ns. The benches now read at the capture and again at phir + 4 ns, and count an output
+that is not within 10% of a rail at the capture, or changes side after it, as undecided.
