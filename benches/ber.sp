@@ -76,7 +76,7 @@ while k lt 69
   let t_bit = t_centre + k*10e-9
   let t_capture = t_start + k*10e-9 + 6.5e-9
   let t_hold = t_start + k*10e-9 + 8.5e-9
-  let t_settled = t_start + k*10e-9 + 7.3e-9
+  let t_settled = t_start + k*10e-9 + 6.5e-9
   let bit_sign = 0
   let data_capture = -1
   let data_hold = -1

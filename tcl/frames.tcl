@@ -14,7 +14,7 @@ namespace eval frames {
     variable phir_rise 4.5e-9
     variable capture 6.5e-9       ;# the patch's logic captures data and late
     variable hold 8.5e-9          ;# outputs still held, before the next decision
-    variable settled 7.3e-9       ;# buses settled, before the reset at phir + 3 ns
+    variable settled 6.5e-9       ;# buses settled, before the reset (phir + 2.5 ns at the earliest)
     # reference that each bus is read against
     variable references {vcor1 vref vcor2 vrefx}
 }
