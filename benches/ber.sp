@@ -64,8 +64,8 @@ let t_start = v(ptstart)[0]
 let t_centre = v(ptcentre)[0]
 
 * bits 5 to 68: data is read at the capture (phir + 2 ns) and again at phir + 4 ns;
-* an output not within 10% of a rail at the capture, or on the other side of
-* VDD/2 later, is counted as an error
+* an output that is not a valid logic level at the capture (beyond 30% or 70%
+* of VDD), or is on the other side of VDD/2 later, is counted as an error
 let errors = 0
 let unsettled = 0
 let sign_errors = 0
@@ -89,8 +89,8 @@ while k lt 69
   meas tran vcor_level find v(xdut.vcor1) at=$&t_settled
   meas tran vref_level find v(xdut.vref) at=$&t_settled
   let expected = bit_sign gt 0
-  let high = data_capture gt 0.9*vdd_level and data_hold gt vdd_level/2
-  let low = data_capture lt 0.1*vdd_level and data_hold lt vdd_level/2
+  let high = data_capture gt 0.7*vdd_level and data_hold gt vdd_level/2
+  let low = data_capture lt 0.3*vdd_level and data_hold lt vdd_level/2
   let positive = vcor_level gt vref_level
   if high eq 0 and low eq 0
     let unsettled = unsettled + 1

@@ -151,8 +151,8 @@ from that reading.
        (2.39 ns at ss_cold) passed bit_errors and dt.
      - serious
      - ber, sim, dt and ripple read both outputs at the capture and again at
-       phir + 4 ns. An output that is not within 10% of a rail at the
-       capture, or crosses VDD/2 after it, is undecided: an error in ber and
+       phir + 4 ns. An output that is not a valid logic level at the capture
+       (beyond 30% or 70% of VDD), or crosses VDD/2 after it, is undecided: an error in ber and
        sim, and in dt and ripple allowed only between the last early and the
        first late step of a sweep.
      - ber and sim (bit_errors counts undecided frames), dt and ripple;

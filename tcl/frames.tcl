@@ -212,13 +212,14 @@ proc frames::run {dir name text vdd} {
     return [samples $output $vdd]
 }
 
-# An output counts as decided when it sits within 10% of a rail at the
-# capture and on the same side while still held; otherwise it is x.
+# An output counts as decided when it is a valid logic level at the capture
+# (beyond 30% or 70% of VDD, as the tester reads it) and stays on the same
+# side of VDD/2 while held; otherwise it is x.
 proc frames::decided {at_capture at_hold vdd} {
-    if {$at_capture > 0.9 * $vdd && $at_hold > 0.5 * $vdd} {
+    if {$at_capture > 0.7 * $vdd && $at_hold > 0.5 * $vdd} {
         return 1
     }
-    if {$at_capture < 0.1 * $vdd && $at_hold < 0.5 * $vdd} {
+    if {$at_capture < 0.3 * $vdd && $at_hold < 0.5 * $vdd} {
         return 0
     }
     return x

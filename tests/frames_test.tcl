@@ -15,7 +15,8 @@ check decided_flips_after_capture {
     expr {[frames::decided 1.15 0.1 1.2] eq "x"}
 }
 check decided_scales_with_supply {
-    expr {[frames::decided 1.0 1.08 1.08] eq "1" && [frames::decided 1.0 1.3 1.32] eq "x"}
+    expr {[frames::decided 0.8 1.08 1.08] eq "1" && [frames::decided 0.9 1.3 1.32] eq "x"
+        && [frames::decided 0.3 0.01 1.08] eq "0" && [frames::decided 0.42 0.01 1.32] eq "x"}
 }
 
 # FRAME LINES

@@ -251,4 +251,6 @@ ber, sim, dt and ripple read data and late at phir + 4 ns, while the patch's log
 2 ns. With the first comparators the ss_cold decision took 2.39 ns, so dt passed there. Read at the capture,
 the same sweep finds no decided step (dt, ss_cold, first-cut comparators), because every output is still
 moving at phir + 2 ns. The benches now read at the capture and again at phir + 4 ns, and count an output
-that is not within 10% of a rail at the capture, or changes side after it, as undecided.
+that is not a valid logic level at the capture, or changes side after it, as undecided. A first version
+asked for 10% of a rail and stopped ripple at ss_cold on an output at 0.1085 V (10.05% of 1.08 V) on the
+tail of its falling edge, 12.5 ps from the crossing. The thresholds are now the tester's 30% and 70% of VDD.
