@@ -45,7 +45,7 @@ Xcmp2 vcor2 0 cap_cmim w=2.55e-6 l=2.55e-6
 
 .control
 set num_threads=1
-save v(vdd) v(cin) v(vb) v(xauto.a3) v(xauto.b3) v(xauto.gb3) v(zout)
+save v(vdd) v(cin) v(vb) v(xauto.a3) v(xauto.b3) v(xauto.ga3) v(xauto.gb3) v(zout)
 
 * OUTPUT IMPEDANCE AT 1 GHZ
 ac lin 1 1e9 1e9
@@ -57,12 +57,17 @@ echo "zout_r_ohm = $&zout_r_ohm"
 echo "zout_x_ohm = $&zout_x_ohm"
 
 * SHORT WINDOW
-* the sample is read once the vb-side switch has opened (bottom-plate sampling)
+* The sample is taken when the vb-side switch opens (bottom-plate sampling), but
+* it is read once the cin-side switch is off as well. Between the two edges the
+* plates still move with the gate feedthrough, by up to 0.4 mV/ps.
 run
 let held = v(xauto.a3) - v(xauto.b3)
 let half = v(vdd)[0]/2
+let tenth = v(vdd)[0]/10
 meas tran t_short when v(xauto.gb3)=$&half fall=1
-meas tran v_short find held when v(xauto.gb3)=$&half fall=1
+meas tran t_open when v(xauto.ga3)=$&tenth fall=1
+let t_read = t_open + 50e-12
+meas tran v_short find held at=$&t_read
 set t_short = $&t_short
 set v_short = $&v_short
 
@@ -74,8 +79,11 @@ reset
 run
 let held = v(xauto.a3) - v(xauto.b3)
 let half = v(vdd)[0]/2
+let tenth = v(vdd)[0]/10
 meas tran t_long when v(xauto.gb3)=$&half fall=1
-meas tran v_long find held when v(xauto.gb3)=$&half fall=1
+meas tran t_open_long when v(xauto.ga3)=$&tenth fall=1
+let t_read = t_open_long + 50e-12
+meas tran v_long find held at=$&t_read
 let t_end = t_long - 0.1e-9
 let t_early = t_long - 1.1e-9
 meas tran v_end find held at=$&t_end
