@@ -191,3 +191,21 @@ from that reading.
        0.1012 VDD (1%) and vbn to 0.57 to 0.77 V.
      - startup row, and the planted fault that removes the start-up device,
        which fails the row at tt and ss_cold.
+   * - R3 again
+     - Driven through the VGA's own output (186 ohm at 1 GHz at ss_cold),
+       the phase 3 templates leave a dip on cin that does not recover within
+       the phase: 3.4% tracking error at ss_cold.
+     - serious
+     - vb-side switches and their drivers twice as wide (2.50%). Open: the
+       remaining levers are the VGA output impedance and the load on cin.
+     - track drives the correlators through the VGA and reads the sample
+       after both switches open; listed in signoff/pending.
+   * - Phase overlap
+     - With phi4 running, the cross-correlator's phase 3 sample moves by 4.0%
+       at ss_cold and 7.0% at tt against phi3 alone, because the next phase's
+       gates pass VDD/2 8 to 35 ps before the previous vb-side gate falls.
+     - serious
+     - Open: each phase must start after the previous phase's cin-side
+       switch opens, which shortens the tracking window.
+     - no bench yet; listed in signoff/pending. ber, dt and ripple run every
+       phase and include it.

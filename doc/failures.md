@@ -93,16 +93,47 @@ ss_cold. Every bench sets `rshunt=1e12`, which is far too large to matter within
 
 ## Tracking at the top of the swing (open)
 
-track gave 1.26% at tt and 3.54% at ss_cold against 1% with a 150 ohm source standing for the VGA. With a
-1 ohm source the switches alone give 0.39% at ss_cold, so the source resistance times the phase 3 load
-(about 66 ps) sets the error. An AC run of the vga cell at code 3 gives 160, 186 and 140 ohm at 1 GHz at tt,
-ss_cold and ff_hot, so the stand-in was low at the corner that fails, and the bench now drives the
-correlators through the VGA itself, with the step in series with its output. It then gave 0.46%, 3.30% and
-0.05% (track, schematic). When phi3 turns on, the phase 3 templates draw their charge through Cc and
-vga_out dips by about 60 mV before it recovers through the VGA's output impedance. With a series R and L
-fitted to that impedance and scaled, the error at ss_cold is 2.56%, 1.43% and 0.74% at 0.75, 0.5 and 0.25
-times it, so 1% needs about 65 ohm. Stage 2 of the VGA made 1.4 times wider gave 0.08%, 1.93% and 0.02%
-for 0.70 mW more at tt, and was not kept.
+track gave 1.26% at tt and 3.54% at ss_cold against 1% with a 150 ohm source standing for the VGA. An AC
+run of the vga cell at code 3 gives 160, 186 and 140 ohm at 1 GHz at tt, ss_cold and ff_hot, so the
+stand-in was low at the corner that fails, and the bench now drives the correlators through the VGA
+itself, with the step in series with its output. Nearly all of the error is the dip that the phase load
+leaves on cin when phi3 turns on (about 60 mV), recovering through the VGA's output impedance within the
+500 ps phase. With a series R and L fitted to that impedance and scaled, the error at ss_cold is 2.56%,
+1.43% and 0.74% at 0.75, 0.5 and 0.25 times it, so 1% needs about 65 ohm. Four attempts are recorded
+(track, schematic):
+
+- VGA stage 2 made 1.4 times wider: 0.08%, 1.93% and 0.02% at tt, ss_cold and ff_hot, for 0.70 mW more at
+  tt. Not kept.
+- Every sampling switch and driver twice as wide: 2.09% at ss_cold, VGA bandwidth 1.014 GHz there. Not kept.
+- Three times as wide: 1.49%, 0.937 GHz, and a 15% disturbance from the next phase at tt. Not kept.
+- The vb-side switches and their drivers twice as wide, the first phase inverter 1.4 times: 0.25%, 2.50%
+  and 0.04%, with 1.107 GHz at ss_cold. Kept.
+
+Six times as wide reaches 0.95% at about three times the clock power. A later sampling edge meets the row
+only by letting the next phase start before the sample is taken, so it was not used.
+
+## Tracking bench read the sample mid-edge
+
+The tracking bench read the held value at the midpoint of the vb-side gate's fall. The plates still move
+with gate feedthrough there, by up to 0.4 mV/ps, so a few ps of edge shift moved the error by about 1% and
+the reading favoured some switch sizes. The bench now reads the sample 50 ps after the cin-side switch is
+off as well. On the old sizing this gives 0.49, 3.41 and 0.08% at tt, ss_cold and ff_hot, against 0.46,
+3.30 and 0.05% before (track, schematic).
+
+## Wider sampling switches shifted the quiet outputs
+
+Every sampling switch and driver twice as wide moved the quiet-frame outputs to -16.9 mV (Vcor1) and -16.4
+mV (Vcor2), and Vcor1 at lock fell from 98.5 to 76.5 mV (corr, tt, schematic). The channel charge of the
+larger switches does not cancel between phases of different weight, because heavier phases move cin more.
+Only the vb-side switches were widened, and only twice, which leaves -2.2 and -1.8 mV.
+
+## Next phase starts before the sample is taken (open)
+
+With phi4 running, the cross-correlator's phase 3 sample moves by 4.0% at ss_cold and 7.0% at tt against
+phi3 clocked alone (a deck outside the benches, schematic, after the switch change above). The next
+phase's gates pass VDD/2 8 to 35 ps before the previous vb-side gate falls through VDD/2, so cin moves
+while the sampled phase's cin-side switch is still on. The whole-macro benches (ber, dt, ripple) run every
+phase and so include it, but no bench measures it alone yet.
 
 ## Tracking sample read above the supply at ss_cold
 
