@@ -7,7 +7,7 @@ novcorr 64-bit BPSK pattern through the whole macro
 .param dvga=0.07n
 .param tcentre={tstart + 2n - dvga}
 
-.options method=gear maxord=2 rshunt=1e12
+.options method=gear maxord=2 rshunt=1e12 gmin=1e-15 abstol=1e-11
 .include $ROOT/spice/novcorr.spice
 
 * SUPPLY AND PINS

@@ -285,3 +285,10 @@ moving at phir + 2 ns. The benches now read at the capture and again at phir + 4
 that is not a valid logic level at the capture, or changes side after it, as undecided. A first version
 asked for 10% of a rail and stopped ripple at ss_cold on an output at 0.1085 V (10.05% of 1.08 V) on the
 tail of its falling edge, 12.5 ps from the crossing. The thresholds are now the tester's 30% and 70% of VDD.
+
+## Pattern run stopped at ss_cold, gain 0
+
+With this round's comparators and references, ber at ss_cold and code 0 stopped at 507 ns with 'timestep
+too small' on phi1, while the other five corner and gain runs passed. The same deck with reltol=1e-4 ran
+through in 8.5 minutes, and with gmin=1e-15 and abstol=1e-11 in 4.2 minutes, both with 0 bit errors. The
+pattern deck now uses the second set.
