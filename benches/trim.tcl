@@ -60,14 +60,15 @@ proc new_tester {name dir vdd args} {
         -horizon [expr {$option(-powerup) eq "ramp" ? 8e-6 : 2e-6}]]
 }
 
-# Offset at CODE with trim_en low. Pins change at phir + 3.5 ns, while the bus
-# is held at Vref, so the next frame already sees them and one frame is
-# waited a step. The bracket around GUESS widens once if the offset lies
-# outside it.
-proc measure {tester code guess width} {
-    if {[catch {trim::offset $tester $code 0 -frames 1 \
+# Offset at CODE with trim_en low, bisected to RESOLUTION within WIDTH of GUESS.
+# Pins change at phir + 3.5 ns, while the bus is held at Vref, so the next
+# frame already sees them and one frame is waited a step. An offset outside
+# the bracket is searched again over the whole range.
+proc measure {tester code guess width resolution} {
+    if {[catch {trim::offset $tester $code 0 -frames 1 -resolution $resolution \
             -low [expr {$guess - $width}] -high [expr {$guess + $width}]} volts]} {
-        set volts [trim::offset $tester $code 0 -frames 1 -low -0.15 -high 0.15]
+        set volts [trim::offset $tester $code 0 -frames 1 -resolution $resolution \
+            -low -0.15 -high 0.15]
     }
     return $volts
 }
@@ -98,31 +99,46 @@ if {[catch {
     new_tester pulses $dir $vdd -offlock 6
     pulses wait_frames 6
     set codes(pulses) [trim::search pulses]
-    pulses close
     if {"ramp" in $argv} {
         new_tester ramp $dir $vdd -powerup ramp
         set codes(ramp) [trim::search ramp]
         ramp close
     }
 
-    # offsets by bisection on the series source
-    new_tester offsets $dir $vdd
-    set before [trim::offset offsets $trim::centre 0 -frames 1 -low -0.1 -high 0.1]
+    # OFFSETS
+    # Bisection on the series source, in the tester that ran the off-lock
+    # search. Each bracket starts from the code's nominal step: the residual
+    # lies within half an LSB of zero, and the offset before trim lies
+    # (code - 16) LSBs from it. The ends of the range need only 0.2 mV,
+    # because the LSB is their difference over 31.
     set lsb [expr {3e-3*$vdd/1.2}]
-    set low_end [measure offsets 0 [expr {$before + 16*$lsb}] [expr {4*$lsb}]]
-    set high_end [measure offsets 31 [expr {$before - 15*$lsb}] [expr {4*$lsb}]]
-    set after {}
+    set code $codes(pulses)
+    set residual($code) [measure pulses $code 0 $lsb 1e-4]
+    set before [measure pulses $trim::centre \
+        [expr {$residual($code) + ($code - $trim::centre)*$lsb}] $lsb 1e-4]
+    set step $lsb
+    if {abs($code - $trim::centre) >= 4} {
+        set step [expr {($before - $residual($code))/($code - $trim::centre)}]
+    }
+    set low_end [measure pulses 0 [expr {$before + 16*$step}] [expr {1.5*$lsb}] 2e-4]
+    set high_end [measure pulses 31 [expr {$before - 15*$step}] [expr {1.5*$lsb}] 2e-4]
     foreach run [lsort [array names codes]] {
         set code $codes($run)
         if {![info exists residual($code)]} {
-            set residual($code) [measure offsets $code 0 $lsb]
+            set residual($code) [measure pulses $code \
+                [expr {$before - ($code - $trim::centre)*$step}] $lsb 1e-4]
         }
+    }
+    pulses close
+
+    set after ""
+    foreach run [lsort [array names codes]] {
+        set code $codes($run)
         if {$after eq "" || abs($residual($code)) > abs($after)} {
             set after $residual($code)
             set worst $code
         }
     }
-    offsets close
 } message]} {
     puts stderr "trim: $message"
     exit 1
@@ -136,4 +152,4 @@ puts "offset_before_mv = [millivolts $before]"
 puts "offset_after_mv = [millivolts $after]"
 puts "span_mv = [millivolts [expr {($low_end - $high_end)/2.0}]]"
 puts "lsb_mv = [format %.3f [expr {($low_end - $high_end)/31.0*1e3}]]"
-puts "reads = [expr {[zero_bus reads] + [pulses reads] + [offsets reads]}]"
+puts "reads = [expr {[zero_bus reads] + [pulses reads]}]"
