@@ -26,35 +26,88 @@ C {lab_pin.sym} 1380 70 0 1 {name=l13 sig_type=std_logic lab=phir_b}
 C {lab_pin.sym} 1340 100 0 0 {name=l14 sig_type=std_logic lab=phir_n}
 C {lab_pin.sym} 1380 130 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1380 100 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1680 100 0 0 {name=R1 w=0.5e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1680 70 0 1 {name=l17 sig_type=std_logic lab=phir_b}
-C {lab_pin.sym} 1680 130 0 1 {name=l18 sig_type=std_logic lab=rc1}
-T {fire delay, 16 kohm with C1 30 fF: phir + 0.65 ns at tt, 1.0 ns at ss_cold} 1620 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 100 0 0 {name=C1 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2000 70 0 1 {name=l19 sig_type=std_logic lab=rc1}
-C {lab_pin.sym} 2000 130 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {fire delay capacitor} 1940 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2320 100 0 0 {name=MPFI1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2340 130 0 1 {name=l21 sig_type=std_logic lab=fire_n}
-C {lab_pin.sym} 2300 100 0 0 {name=l22 sig_type=std_logic lab=rc1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 8000 0 0 {name=MPRS1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 8030 0 1 {name=l_mprs1_d sig_type=std_logic lab=rs_n}
+C {lab_pin.sym} 380 8000 0 0 {name=l_mprs1_g sig_type=std_logic lab=phir_b}
+C {lab_pin.sym} 420 7970 0 1 {name=l_mprs1_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 8000 0 1 {name=l_mprs1_b sig_type=std_logic lab=vdd}
+T {replica of the sh buffer, third stage} 340 8050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 8000 0 0 {name=MNRS1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 7970 0 1 {name=l_mnrs1_d sig_type=std_logic lab=rs_n}
+C {lab_pin.sym} 700 8000 0 0 {name=l_mnrs1_g sig_type=std_logic lab=phir_b}
+C {lab_pin.sym} 740 8030 0 1 {name=l_mnrs1_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 8000 0 1 {name=l_mnrs1_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 8000 0 0 {name=MPRS2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 8030 0 1 {name=l_mprs2_d sig_type=std_logic lab=rs}
+C {lab_pin.sym} 1020 8000 0 0 {name=l_mprs2_g sig_type=std_logic lab=rs_n}
+C {lab_pin.sym} 1060 7970 0 1 {name=l_mprs2_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 8000 0 1 {name=l_mprs2_b sig_type=std_logic lab=vdd}
+T {fourth stage at the fanout of the sh driver} 980 8050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 8000 0 0 {name=MNRS2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 7970 0 1 {name=l_mnrs2_d sig_type=std_logic lab=rs}
+C {lab_pin.sym} 1340 8000 0 0 {name=l_mnrs2_g sig_type=std_logic lab=rs_n}
+C {lab_pin.sym} 1380 8030 0 1 {name=l_mnrs2_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1380 8000 0 1 {name=l_mnrs2_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 8000 0 0 {name=MREP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 7970 0 1 {name=l_mrep_d sig_type=std_logic lab=rep}
+C {lab_pin.sym} 1660 8000 0 0 {name=l_mrep_g sig_type=std_logic lab=rs}
+C {lab_pin.sym} 1700 8030 0 1 {name=l_mrep_s sig_type=std_logic lab=rep_low}
+C {lab_pin.sym} 1700 8000 0 1 {name=l_mrep_b sig_type=std_logic lab=vss}
+T {one bus-side sharing switch finger, gate from rs as the sharing switches are from sh} 1620 8050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2320 8000 0 0 {name=MPREP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2340 8030 0 1 {name=l_mprep_d sig_type=std_logic lab=rep}
+C {lab_pin.sym} 2300 8000 0 0 {name=l_mprep_g sig_type=std_logic lab=phir_b}
+C {lab_pin.sym} 2340 7970 0 1 {name=l_mprep_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2340 8000 0 1 {name=l_mprep_b sig_type=std_logic lab=vdd}
+T {rep to vdd while phir is low} 2260 8050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2640 8000 0 0 {name=MNREP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2660 7970 0 1 {name=l_mnrep_d sig_type=std_logic lab=rep_low}
+C {lab_pin.sym} 2620 8000 0 0 {name=l_mnrep_g sig_type=std_logic lab=phir_n}
+C {lab_pin.sym} 2660 8030 0 1 {name=l_mnrep_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2660 8000 0 1 {name=l_mnrep_b sig_type=std_logic lab=vss}
+T {rep_low to vss while phir is low} 2580 8050 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 8300 0 0 {name=CREPH1 model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 8270 0 1 {name=l_creph1_t sig_type=std_logic lab=rep}
+C {lab_pin.sym} 400 8330 0 1 {name=l_creph1_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 720 8300 0 0 {name=CREPH2 model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 720 8270 0 1 {name=l_creph2_t sig_type=std_logic lab=rep}
+C {lab_pin.sym} 720 8330 0 1 {name=l_creph2_b sig_type=std_logic lab=vss}
+T {replica bus load: 2 template units charged to vdd share with 8 charged to vss through the finger and meet near a fifth of VDD. The fire inverter trips on rep, a fixed number of the finger time constants after rs rises, so the fire follows the sharing switches over process, supply and temperature} 340 8350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 8600 0 0 {name=CREPL1 model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 8570 0 1 {name=l_crepl1_t sig_type=std_logic lab=rep_low}
+C {lab_pin.sym} 400 8630 0 1 {name=l_crepl1_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 720 8600 0 0 {name=CREPL2 model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 720 8570 0 1 {name=l_crepl2_t sig_type=std_logic lab=rep_low}
+C {lab_pin.sym} 720 8630 0 1 {name=l_crepl2_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1040 8600 0 0 {name=CREPL3 model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 8570 0 1 {name=l_crepl3_t sig_type=std_logic lab=rep_low}
+C {lab_pin.sym} 1040 8630 0 1 {name=l_crepl3_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1360 8600 0 0 {name=CREPL4 model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1360 8570 0 1 {name=l_crepl4_t sig_type=std_logic lab=rep_low}
+C {lab_pin.sym} 1360 8630 0 1 {name=l_crepl4_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1680 8600 0 0 {name=CREPL5 model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1680 8570 0 1 {name=l_crepl5_t sig_type=std_logic lab=rep_low}
+C {lab_pin.sym} 1680 8630 0 1 {name=l_crepl5_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2000 8600 0 0 {name=CREPL6 model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 8570 0 1 {name=l_crepl6_t sig_type=std_logic lab=rep_low}
+C {lab_pin.sym} 2000 8630 0 1 {name=l_crepl6_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2320 8600 0 0 {name=CREPL7 model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2320 8570 0 1 {name=l_crepl7_t sig_type=std_logic lab=rep_low}
+C {lab_pin.sym} 2320 8630 0 1 {name=l_crepl7_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2640 8600 0 0 {name=CREPL8 model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2640 8570 0 1 {name=l_crepl8_t sig_type=std_logic lab=rep_low}
+C {lab_pin.sym} 2640 8630 0 1 {name=l_crepl8_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2320 100 0 0 {name=MPFI1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2340 130 0 1 {name=l21 sig_type=std_logic lab=fire}
+C {lab_pin.sym} 2300 100 0 0 {name=l22 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 2340 70 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2340 100 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {strong NMOS pulls the threshold down toward Vtn, so ss_cold fires earlier} 2260 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2640 100 0 0 {name=MNFI1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2660 70 0 1 {name=l25 sig_type=std_logic lab=fire_n}
-C {lab_pin.sym} 2620 100 0 0 {name=l26 sig_type=std_logic lab=rc1}
+T {strong PMOS puts the threshold high on the falling rep, which keeps the count of time constants short} 2260 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2640 100 0 0 {name=MNFI1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2660 70 0 1 {name=l25 sig_type=std_logic lab=fire}
+C {lab_pin.sym} 2620 100 0 0 {name=l26 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 2660 130 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2660 100 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 360 0 0 {name=MPFI2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 390 0 1 {name=l29 sig_type=std_logic lab=fire}
-C {lab_pin.sym} 380 360 0 0 {name=l30 sig_type=std_logic lab=fire_n}
-C {lab_pin.sym} 420 330 0 1 {name=l31 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 420 360 0 1 {name=l32 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 360 0 0 {name=MNFI2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 330 0 1 {name=l33 sig_type=std_logic lab=fire}
-C {lab_pin.sym} 700 360 0 0 {name=l34 sig_type=std_logic lab=fire_n}
-C {lab_pin.sym} 740 390 0 1 {name=l35 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 740 360 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 1040 360 0 0 {name=R2 w=0.5e-6 l=125e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 330 0 1 {name=l37 sig_type=std_logic lab=phir_b}
 C {lab_pin.sym} 1040 390 0 1 {name=l38 sig_type=std_logic lab=rc2}
