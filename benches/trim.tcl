@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # Usage: tclsh benches/trim.tcl [ramp]
 # With ramp, one more search starts from a VDD ramp at time zero and waits out
-# the 5 us start-up of the references. It is slow, so signoff does not run it.
+# the 5 us start-up of the references. It is slow, so it runs as its own bench
+# (trim_ramp), which carries no row and stays out of the whole run.
 
 set root [pwd]
 source [file join $root tcl trim.tcl]

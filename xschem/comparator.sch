@@ -153,13 +153,13 @@ C {lab_pin.sym} 1060 650 0 1 {name=l65 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1020 620 0 0 {name=l66 sig_type=std_logic lab=eval_n}
 C {lab_pin.sym} 1060 590 0 1 {name=l67 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 620 0 1 {name=l68 sig_type=std_logic lab=vdd}
-T {tail, wide so the pair keeps its overdrive at ss_cold} 980 670 0 0 0.2 0.2 {}
+T {tail, wide so the pair keeps its overdrive at ss_cold with the wider pair} 980 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1360 620 0 0 {name=M1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 650 0 1 {name=l69 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 1340 620 0 0 {name=l70 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 1380 590 0 1 {name=l71 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1380 620 0 1 {name=l72 sig_type=std_logic lab=vdd}
-T {input pair of 0.75 um2 for offset, kept modest because of kickback on the floating Vcor bus} 1300 670 0 0 0.2 0.2 {}
+T {input pair wide and short: a high gm over current lowers the noise without slowing the decision, and 1.04 um2 keeps the offset. Kickback on the floating Vcor bus grows with it} 1300 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 620 0 0 {name=M2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 650 0 1 {name=l73 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1660 620 0 0 {name=l74 sig_type=std_logic lab=inm}
@@ -190,7 +190,7 @@ C {lab_pin.sym} 420 880 0 1 {name=l92 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 720 880 0 0 {name=CPA model=cap_cmim w=1.14e-6 l=1.14e-6 m=3 spiceprefix=X}
 C {lab_pin.sym} 720 850 0 1 {name=l93 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 720 910 0 1 {name=l94 sig_type=std_logic lab=vss}
-T {integration capacitance, sets the input-referred noise near 0.5 mV} 660 930 0 0 0.2 0.2 {}
+T {integration capacitance, three MIMs: noise 0.36 to 0.44 mV rms and a 1 mV decision near 2 ns at ss_cold} 660 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 880 0 0 {name=CPB model=cap_cmim w=1.14e-6 l=1.14e-6 m=3 spiceprefix=X}
 C {lab_pin.sym} 1040 850 0 1 {name=l95 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1040 910 0 1 {name=l96 sig_type=std_logic lab=vss}
