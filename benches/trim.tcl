@@ -93,18 +93,19 @@ if {[catch {
         }
     }
 
-    # search from a bus at 0 V, then after off-lock pulses
+    # search from a bus at 0 V, from a supply ramp when asked, then after
+    # off-lock pulses, one tester at a time
     new_tester zero_bus $dir $vdd -ic {vcor 0}
     set codes(zero_bus) [trim::search zero_bus]
     zero_bus close
-    new_tester pulses $dir $vdd -offlock 6
-    pulses wait_frames 6
-    set codes(pulses) [trim::search pulses]
     if {"ramp" in $argv} {
         new_tester ramp $dir $vdd -powerup ramp
         set codes(ramp) [trim::search ramp]
         ramp close
     }
+    new_tester pulses $dir $vdd -offlock 6
+    pulses wait_frames 6
+    set codes(pulses) [trim::search pulses]
 
     # OFFSETS
     # Bisection on the series source, in the tester that ran the off-lock
