@@ -13,6 +13,7 @@ export PDK ?= ihp-sg13g2
 
 CROSSED_CORNERS := ss_hot,ff_cold,ff_low_hot,ff_wcs,ss_bcs
 CROSSED_BENCHES := vga_ac ota_loop startup track cmp ber
+CROSSED_JOBS ?= 6
 
 .PHONY: all netlist sim sweep-dt trim crossed test check-corner check-gain check-seed clean
 
@@ -56,7 +57,7 @@ trim: check-corner check-seed netlist
 # cross, outside CI. A row missed here is printed, and make fails after the table.
 crossed: netlist
 	status=0; signoff sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) \
-	  --samples 0 -j 6 --out build/crossed > build/crossed.log 2>&1 || status=$$?; \
+	  --samples 0 -j $(CROSSED_JOBS) --out build/crossed > build/crossed.log 2>&1 || status=$$?; \
 	tclsh tcl/crossed.tcl build/crossed; \
 	echo "signoff sim exited with $$status, log in build/crossed.log"; exit $$status
 

@@ -144,7 +144,22 @@ from that reading.
      - Severity
      - Fix
      - Test or run
-@R11@
+   * - R11
+     - comparator_trim fired at phir + 0.61 ns at tt and 0.43 ns at ff_hot,
+       so the early/late decision turned back within a few mV and dt and
+       ripple stopped. The reading found the trim DAC's plates to be the
+       slow part: they switched at phir rise and took 0.5 to 0.8 ns at
+       ss_cold, while the sharing switches alone settle Vcor2 within 0.5 mV
+       by phir + 0.43 to 0.67 ns.
+     - blocking
+     - The DAC takes its code while the bus floats between frames. Both
+       comparators fire from a replica of the sharing switch (its driver
+       stages, one switch finger and template MIMs), so the firing follows
+       the switch over corners. A wider, short input pair and tail speed
+       regeneration (1.06 ns at ss_cold, was 1.45 ns).
+     - settle (project row bus_settle, 0.5 mV at most, every corner); dt and
+       ripple at every corner; comparator_decision (cmp). The readout
+       sequence with each event's time is in the README.
    * - R12
      - The benches read data and late at phir + 4 ns, while the patch's
        logic captures them at phir + 2 ns, so a decision ending in between
@@ -181,7 +196,16 @@ from that reading.
        reference are one.
      - vref_data (project row reference_data_step, 0.3 mV at most, every
        corner); ota_loop holds both loops to 60 degrees.
-@R15@
+   * - R15
+     - Holding cin at Vb in trim mode moved the Vcor2 offset by 0.6 to 2 mV
+       against normal operation, and the DAC's binary bits were single
+       instances with m = 16, 8, 4 and 2, one mismatch draw a bit, so the
+       16-to-15 step reached 3.8 mV in one sample.
+     - serious
+     - The hold is removed, so trim mode adds only the half-LSB step. The
+       DAC units are separate instances, as they are drawn.
+     - trim (trim_residual, trim_span and trim_lsb over 10 samples at every
+       corner); trim_ramp (a search from a supply ramp, outside CI).
    * - R16
      - The start-up bench's ramp started the bias loop with or without its
        start-up device and never checked final levels.

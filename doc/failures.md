@@ -155,22 +155,25 @@ The benches first assumed 250 ps from rf_in to the correlator input at lock. The
 real cells put the crossing 180 ps later, because the correlators' own phase buffers delay the sampling
 edges by nearly as much as the VGA delays the pulse. The benches now use the measured 70 ps.
 
-## Trim comparator fires before the Vcor2 bus settles (open)
+## Trim comparator fired on a moving bus
 
 dt at tt and ff_hot failed with decisions that turn from late back to early with rising delay, within a
-few mV of the threshold, and the 0-bit frames flip on alternate steps. comparator_trim fires at phir +
-0.61 ns at tt and 0.43 ns at ff_hot, while the sharing switches, sized small to keep the bus light, need
-several times their 0.2 to 0.3 ns time constant, so the comparator sees a bus whose path to its final
-value depends on the bit. At ss_cold it fires at phir + 0.94 ns and the sweep is monotonic (crossing
--6.3 ps). The fix needs either later firing, which the slow regeneration at ss_cold cannot afford, or
-faster sharing, which adds junction capacitance to the bus.
+few mV of the threshold. comparator_trim fired at phir + 0.61 ns at tt and 0.43 ns at ff_hot. The sharing
+switches alone settle Vcor2 within 0.5 mV by phir + 0.43 to 0.67 ns at ss_cold, so the moving part was
+the trim DAC: it took its code in a window that opened at phir rise, and its NMOS drivers to Vref, with
+about 0.1 V of overdrive at ss_cold, took 0.5 to 0.8 ns to settle. The DAC now takes its code from the
+reset delay after phir falls, while the bus floats, and returns to rest at the end of the evaluation, so
+the shared level is unchanged. Both comparators fire from a replica of the sharing switch and its driver.
+settle gives 0.38, 0.14 and 0.26 mV at ss_cold, tt and ff_hot (schematic).
 
-## Trim residual just over 2 mV (open)
+## Trim residual just over 2 mV
 
-trim gives residuals of up to 2.02 mV at tt (mismatch samples) and 2.07 mV at ss_cold (nominal). With the
-template network alone in place of crosscorr the residual stayed within half an LSB at every corner, so the
-search and the DAC work. Holding cin at Vb in trim mode moves the Vcor2 offset by 0.6 to 2 mV against
-normal mode, and that shift adds to the half-LSB window.
+trim gave residuals of up to 2.6 mV (ff_hot sample 6). Holding cin at Vb in trim mode moved the Vcor2
+offset by 0.6 to 2 mV against normal mode, and the DAC's binary bits were single instances with m = 16, 8,
+4 and 2, which carry one mismatch draw for all their units, so the 16-to-15 step reached 3.8 mV (trim, tt
+sample 2). The hold is gone, so trim mode adds only the half-LSB step, and the units are separate
+instances, as they are drawn in the array. Residuals over 10 samples are -1.56 to 1.27 mV at the three
+corners (trim, schematic).
 
 ## Comparator: stimulus read as 1.36 V
 
@@ -185,14 +188,20 @@ flipped at tt. The input is now read at phir - 0.1 ns.
 ## Comparator: slow firing and regeneration at ss_cold
 
 The fire delay first ended at phir + 1.44 ns at ss_cold. An inverter with a strong NMOS on each RC node
-brought it to 0.94 ns. Regeneration itself still takes 1.45 ns at 1.08 V and -20 C, where VDD is close to
-Vtn + abs(Vtp), so a 1 mV decision reaches the output at phir + 2.39 ns against the 2 ns capture (open).
+brought it to 0.94 ns, but regeneration still took 1.45 ns at 1.08 V and -20 C, so a 1 mV decision reached
+the output at phir + 2.39 ns against the 2 ns capture. Five attempts are recorded (cmp, ss_cold): an input
+pair of 6u/0.13u with an 8u tail (2.06 ns), 8u/0.13u with a 12u tail (2.03 ns), a wider latch (2.06 ns,
+reverted), three integration MIMs in place of four (2.023 ns), and the replica fire delay (2.021 ns). The
+firing cannot move earlier at ss_cold, where the bus is 0.38 mV from settled at the firing instant, and
+regeneration from the 0.5 V common level takes 1.06 ns. It stays open at 2.02 ns.
 
 ## Comparator noise against speed
 
 With bare integration nodes of about 5 fF the input noise estimate was 0.70 mV rms at tt. Four minimum
-MIMs on each node brought it to 0.515 mV, still above 0.5 mV at tt and ff_hot, and more capacitance would
-slow ss_cold further (open).
+MIMs on each node brought it to 0.515 mV, still above 0.5 mV at tt and 0.636 mV at ff_hot, and more
+capacitance would have slowed ss_cold. The input pair went from 3u/0.25u to 8u/0.13u with a 12u tail, and
+the integration capacitors from four MIMs to three. The higher gm over current lowers the noise without
+slowing the decision: 279, 361 and 441 uV at ss_cold, tt and ff_hot (cmp_noise, estimate from .noise).
 
 ## Comparator: 1 mV decision cut off at ss_cold
 
@@ -292,3 +301,24 @@ With this round's comparators and references, ber at ss_cold and code 0 stopped 
 too small' on phi1, while the other five corner and gain runs passed. The same deck with reltol=1e-4 ran
 through in 8.5 minutes, and with gmin=1e-15 and abstol=1e-11 in 4.2 minutes, both with 0 bit errors. The
 pattern deck now uses the second set.
+
+## Trim LSB window at both ends (open)
+
+The step is a capacitance ratio times a supply-proportional voltage, which sets a ratio of 1.22 between
+ss_cold and ff_hot, and the samples spread by 3 to 5% within a corner, because the LSB rises with the
+sample's offset before trim. Together they use about 1.30 of the window's 1.31. Three attempts are
+recorded (trim, schematic): DAC units as separate instances at 1.145 um gave up to 3.437 mV at ff_hot;
+1.135 um gave 2.59 mV at ss_cold sample 10 and up to 3.390 mV at ff_hot (four samples); 1.14 um would put
+ff_hot at about 3.41 mV and was not run.
+
+## Settle bench read the reset edge
+
+The first settle runs read the settled level 20 ps before the reset gate crossed VDD/2. By then the gate's
+overlap had already moved the bus by up to 23 mV. The level is now read 100 ps before that edge reaches
+10%, in a run with the comparators held in precharge.
+
+## Supply-ramp trim run too slow
+
+The trim search from a supply ramp waits out 5 us of references settling, about 500 clocked frames of
+crosscorr, comparator_trim and refgen with a 20 ps largest step, and one run at tt was stopped after 48
+minutes, still in the wait. It is a bench of its own (trim_ramp) that CI leaves out.
