@@ -214,15 +214,17 @@ proc frames::run {dir name text vdd} {
 
 # An output counts as decided when it is a valid logic level at the capture
 # (beyond 30% or 70% of VDD, as the tester reads it) and stays on the same
-# side of VDD/2 while held; otherwise it is x.
+# side of VDD/2 while held. Otherwise it is x0 or x1, after the side it is
+# held on.
 proc frames::decided {at_capture at_hold vdd} {
-    if {$at_capture > 0.7 * $vdd && $at_hold > 0.5 * $vdd} {
+    set held [expr {$at_hold > 0.5 * $vdd}]
+    if {$held && $at_capture > 0.7 * $vdd} {
         return 1
     }
-    if {$at_capture < 0.3 * $vdd && $at_hold < 0.5 * $vdd} {
+    if {!$held && $at_capture < 0.3 * $vdd} {
         return 0
     }
-    return x
+    return x$held
 }
 
 proc frames::samples {output vdd} {

@@ -35,37 +35,36 @@ proc measure::pairs {what xs ys {numeric 1}} {
 # DECISION CROSSING
 
 # Delay at which the decision turns from early (0) to late (1), halfway
-# between the last early and the first late step. An undecided step (x, an
-# output still moving at the capture) may lie only between those two. A
-# decision that goes from late back to early with rising delay, or never
-# changes, is an error.
-proc measure::crossing {delays decisions} {
+# between the last early and the first late step. A step that was still
+# undecided at the capture is x0 or x1, after the value it settled to. Such a
+# step may lie only within TOLERANCE (same unit as the delays) of those two
+# steps. A decision that goes from late back to early with rising delay, or
+# never changes, is an error.
+proc measure::crossing {delays decisions {tolerance 0}} {
     pairs crossing $delays $decisions 0
+    set values {}
+    foreach decision $decisions {
+        switch -- $decision {
+            0 - 1 {lappend values $decision}
+            x0 - x1 {lappend values [string index $decision 1]}
+            default {
+                error "crossing: decision '$decision' is neither 0, 1, x0 nor x1"
+            }
+        }
+    }
     set first_late -1
     set last_early -1
     set i 0
-    foreach decision $decisions {
-        switch -- $decision {
-            0 {
-                set last_early $i
-                if {$first_late >= 0} {
-                    error "crossing: decision goes from late to early at [lindex $delays $i]"
-                }
+    foreach value $values {
+        if {$value == 0} {
+            set last_early $i
+            if {$first_late >= 0} {
+                error "crossing: decision goes from late to early at [lindex $delays $i]"
             }
-            1 {
-                if {$first_late < 0} {
-                    set first_late $i
-                }
-            }
-            x {}
-            default {
-                error "crossing: decision '$decision' is neither 0, 1 nor x"
-            }
+        } elseif {$first_late < 0} {
+            set first_late $i
         }
         incr i
-    }
-    if {$first_late < 0 && $last_early < 0} {
-        error "crossing: no step of the sweep is decided"
     }
     if {$first_late < 0} {
         error "crossing: decision is early over the whole sweep"
@@ -73,15 +72,13 @@ proc measure::crossing {delays decisions} {
     if {$last_early < 0} {
         error "crossing: decision is late over the whole sweep"
     }
-    set i 0
-    foreach decision $decisions {
-        if {$decision eq "x" && ($i < $last_early || $i > $first_late)} {
-            error "crossing: undecided at [lindex $delays $i], away from the crossing"
-        }
-        incr i
-    }
     set before [lindex $delays $last_early]
     set after [lindex $delays $first_late]
+    foreach delay $delays decision $decisions {
+        if {[string index $decision 0] eq "x" && ($delay < $before - $tolerance || $delay > $after + $tolerance)} {
+            error "crossing: undecided at $delay, away from the crossing"
+        }
+    }
     return [expr {($before + $after) / 2.0}]
 }
 

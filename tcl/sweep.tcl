@@ -9,6 +9,9 @@ namespace eval sweep {
     variable wide_span 200e-12
     variable fine_step 5e-12
     variable fine_span 20e-12
+    # an undecided step may lie within 1 mV of the threshold: 1 mV over the
+    # least Vcor2 slope of 0.18 mV/ps
+    variable undecided_band 5.6e-12
 }
 
 # Whole macro at 24 dB from a 10 mV source, after the production trim search.
@@ -46,8 +49,8 @@ proc sweep::pairs {pairs} {
     return [list $signs $delays]
 }
 
-# Timing decision of the patch's logic: late XNOR data (1 = late), x where
-# either output was not decided at the capture
+# Timing decision of the patch's logic: late XNOR data (1 = late), marked x
+# where either output was not decided at the capture
 proc sweep::decisions {samples polarity} {
     set decisions {}
     set index [expr {$polarity ? 2 : 3}]
@@ -55,13 +58,18 @@ proc sweep::decisions {samples polarity} {
         set frame [lindex $samples $index]
         set late [dict get $frame late]
         set data [dict get $frame data]
-        if {$late eq "x" || $data eq "x"} {
-            lappend decisions x
-        } else {
-            lappend decisions [expr {$late == $data}]
+        set decision [expr {[string index $late end] == [string index $data end]}]
+        if {[string index $late 0] eq "x" || [string index $data 0] eq "x"} {
+            set decision x$decision
         }
+        lappend decisions $decision
     }
     return $decisions
+}
+
+proc sweep::crossing {delays decisions} {
+    variable undecided_band
+    return [measure::crossing $delays $decisions $undecided_band]
 }
 
 # Bus less its reference, settled, for each frame of one polarity
@@ -109,14 +117,14 @@ proc sweep::search {dir options name centre_one centre_zero span} {
     set ones [around $centre_one $span $coarse_step]
     set zeros [around $centre_zero $span $coarse_step]
     set samples [run $dir $options ${name}_coarse $ones $zeros]
-    set coarse_one [measure::crossing $ones [decisions $samples 1]]
-    set coarse_zero [measure::crossing $zeros [decisions $samples 0]]
+    set coarse_one [crossing $ones [decisions $samples 1]]
+    set coarse_zero [crossing $zeros [decisions $samples 0]]
 
     set fine_one [around $coarse_one $fine_span $fine_step]
     set fine_zero [around $coarse_zero $fine_span $fine_step]
     set fine [run $dir $options ${name}_fine $fine_one $fine_zero]
-    return [dict create one [measure::crossing $fine_one [decisions $fine 1]] \
-        zero [measure::crossing $fine_zero [decisions $fine 0]] \
+    return [dict create one [crossing $fine_one [decisions $fine 1]] \
+        zero [crossing $fine_zero [decisions $fine 0]] \
         delays_one $ones delays_zero $zeros samples $samples]
 }
 
@@ -129,8 +137,8 @@ proc sweep::near {dir options name centre_one centre_zero span wide} {
     set zeros [around $centre_zero $span $fine_step]
     set samples [run $dir $options ${name}_near $ones $zeros]
     if {[catch {
-        set one [measure::crossing $ones [decisions $samples 1]]
-        set zero [measure::crossing $zeros [decisions $samples 0]]
+        set one [crossing $ones [decisions $samples 1]]
+        set zero [crossing $zeros [decisions $samples 0]]
     } message]} {
         if {![string match "*over the whole sweep*" $message]} {
             error $message

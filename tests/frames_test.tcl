@@ -9,14 +9,14 @@ check decided_low {
     expr {[frames::decided 0.05 0.01 1.2] eq "0"}
 }
 check decided_moving_at_capture {
-    expr {[frames::decided 0.6 1.2 1.2] eq "x"}
+    expr {[frames::decided 0.6 1.2 1.2] eq "x1" && [frames::decided 0.6 0.0 1.2] eq "x0"}
 }
 check decided_flips_after_capture {
-    expr {[frames::decided 1.15 0.1 1.2] eq "x"}
+    expr {[frames::decided 1.15 0.1 1.2] eq "x0" && [frames::decided 0.05 1.2 1.2] eq "x1"}
 }
 check decided_scales_with_supply {
-    expr {[frames::decided 0.8 1.08 1.08] eq "1" && [frames::decided 0.9 1.3 1.32] eq "x"
-        && [frames::decided 0.3 0.01 1.08] eq "0" && [frames::decided 0.42 0.01 1.32] eq "x"}
+    expr {[frames::decided 0.8 1.08 1.08] eq "1" && [frames::decided 0.9 1.3 1.32] eq "x1"
+        && [frames::decided 0.3 0.01 1.08] eq "0" && [frames::decided 0.42 0.01 1.32] eq "x0"}
 }
 
 # FRAME LINES
@@ -29,7 +29,7 @@ check samples_known {
     set second [lindex $frames 1]
     expr {[llength $frames] == 2 && [dict get $first data] eq "1" && [dict get $first late] eq "0"
         && [near [dict get $first vcor1] 0.12 1e-12] && [near [dict get $first vcor2] -0.01 1e-12]
-        && [dict get $second data] eq "0" && [dict get $second late] eq "x"
+        && [dict get $second data] eq "0" && [dict get $second late] eq "x1"
         && [near [dict get $second vcor1] -0.11 1e-12] && [near [dict get $second vcor2] 0.01 1e-12]}
 }
 check_error samples_short_line {
@@ -43,4 +43,15 @@ check_error samples_out_of_order {
 }
 check_error samples_none {
     frames::samples "ngspice done\n" 1.2
+}
+
+# TIMING DECISION
+
+source [file join $root tcl sweep.tcl]
+proc frame {data late} {
+    dict create data $data late $late vcor1 0 vcor2 0
+}
+check decisions_xnor_and_undecided {
+    set samples [list [frame 1 1] [frame 0 0] [frame 1 1] [frame 0 1] [frame x1 0] [frame 0 x1]]
+    expr {[sweep::decisions $samples 1] eq {1 x0} && [sweep::decisions $samples 0] eq {0 x0}}
 }

@@ -27,23 +27,26 @@ check_error crossing_length_mismatch {
 check_error crossing_garbled_decision {
     measure::crossing {0 10 20} {0 y 1}
 }
-check crossing_undecided_in_gap {
-    near [measure::crossing $delays {0 0 0 0 0 0 x x 1 1 1}] 30 1e-9
+check crossing_undecided_resolved {
+    near [measure::crossing $delays {0 0 0 0 0 0 x0 x1 1 1 1} 20] 30 1e-9
 }
-check crossing_undecided_one_step {
-    near [measure::crossing $delays {0 0 0 x 1 1 1 1 1 1 1}] -40 1e-9
+check crossing_undecided_within_band {
+    near [measure::crossing $delays {0 0 0 x0 0 x1 1 1 1 1 1} 20] -10 1e-9
 }
-check_error crossing_undecided_before {
-    measure::crossing $delays {0 x 0 0 0 0 0 1 1 1 1}
+check_error crossing_undecided_outside_band_before {
+    measure::crossing $delays {0 x0 0 0 0 0 0 1 1 1 1} 20
 }
-check_error crossing_undecided_after {
-    measure::crossing $delays {0 0 0 0 0 0 0 1 1 x 1}
+check_error crossing_undecided_outside_band_after {
+    measure::crossing $delays {0 0 0 0 0 0 0 1 1 x1 1} 20
 }
-check_error crossing_undecided_everywhere {
-    measure::crossing $delays {x x x x x x x x x x x}
+check_error crossing_undecided_without_band {
+    measure::crossing $delays {0 0 0 x0 0 1 1 1 1 1 1}
 }
-check_error crossing_delays_not_rising {
-    measure::crossing {0 20 10} {0 1 1}
+check_error crossing_undecided_turns_back {
+    measure::crossing $delays {0 0 0 0 x1 x0 1 1 1 1 1} 20
+}
+check_error crossing_unresolved_x {
+    measure::crossing $delays {0 0 0 0 0 x 1 1 1 1 1} 20
 }
 
 # LOCK POINT

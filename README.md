@@ -13,11 +13,37 @@ rf_in ─Cin─ VGA stage 1 ── VGA stage 2 ─Cc─┬─ autocorr  C11 C12 
 100 ohm     0/12 dB         6/12 dB        │
             (gain1)         (gain0)        └─ crosscorr C21 C22 -C23 -C24 -C23 C22 C21 ─ Vcor2 ─ comparator_trim ───── late
                                                                                                  (5-bit DAC, trim4..0, trim_en)
-refgen: Vref = 0.3 VDD (buffered), Vb = 0.1 VDD, constant-gm bias vbn for the VGA
+refgen: Vref and Vrefx = 0.3 VDD (two buffers on one divider tap), Vb = 0.1 VDD, constant-gm bias vbn for the VGA
 phi1..phi7, phir: sampling and readout phases, buffered in each cell
 ```
 
 The timing decision is late XNOR data, formed by the patch's logic (1 = late).
+
+The auto-correlator and the data comparator use Vref. The cross-correlator and comparator_trim use Vrefx,
+which the auto-correlator's plate charge never reaches, so the late decision's reference does not move with
+the data bit. Vcor2 follows its own plates' return node, so that node and the trim comparator's reference
+are the same.
+
+## Readout
+
+Each comparator fires from a replica of the sharing switch and its driver, so the firing follows the
+switch over process, supply and temperature. The times below are after phir rises, from the settle bench
+(schematic, 100 ps off-lock pulses at A = 160 mV at the correlator input).
+
+| Event | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| sharing switches on (sh at VDD/2) | 0.31 ns | 0.19 ns | 0.14 ns |
+| Vcor2 within 0.5 mV of its settled value | 0.43 to 0.66 ns | 0.29 to 0.34 ns | 0.22 ns |
+| both comparators fire | 0.82 ns | 0.42 ns | 0.27 ns |
+| late captured in the latch (90%) | 1.76 to 1.77 ns | 0.92 to 0.95 ns | 0.60 to 0.64 ns |
+| capture by the patch's logic | 2.0 ns | 2.0 ns | 2.0 ns |
+| reset of buses and plates starts | 3.21 ns | 2.63 ns | 2.51 ns |
+| phir falls | 4.5 ns | 4.5 ns | 4.5 ns |
+
+The trim DAC takes its code from the reset delay after phir falls, while the bus floats. The benches read
+data and late at the capture (phir + 2 ns) and again at phir + 4 ns. An output that is not a valid logic
+level at the capture (beyond 30% or 70% of VDD), or crosses VDD/2 after it, counts as an error in ber and
+sim, and in dt and ripple is allowed only between the last early and the first late step of a sweep.
 
 ## Results
 
@@ -83,6 +109,7 @@ make netlist
 | `make sim CORNER=tt GAIN=3` | 64-bit PRBS7 pattern through the whole macro, prints bit errors and power |
 | `make sweep-dt CORNER=ss_cold` | trim search, then the early/late decision against input delay |
 | `make trim CORNER=ff_hot SEED=4` | production trim on one corner and mismatch sample, prints code and offsets |
+| `make crossed` | each block's shortest bench at the crossed corners of `corners/crossed.toml`, one table (not in CI) |
 | `make test` | tests of the project's own measurement code and trim procedure |
 
 Corners are tt, ss_cold and ff_hot, gain codes 0 to 3 and seeds 1 or more. Anything else is refused with a
@@ -107,4 +134,6 @@ non-zero exit. `make model`, `make layout` and `make datasheet` are not written 
 | `tcl/` | trim procedure and its ngspice tester, frame decks, measurement code |
 | `tests/` | tests of `tcl/`, run by `make test`; inputs in `tests/cases/` |
 | `signoff/` | sign-off configuration, the locked limits and the list of open items |
-| `doc/` | design review findings and design failures |
+| `corners/` | the crossed corners, a configuration that includes the sign-off one |
+| `tests/faults/` | planted faults, patches that `signoff run` applies to a copy |
+| `doc/` | design review findings, design failures and the crossed-corner record |
