@@ -167,9 +167,11 @@ from that reading.
      - serious
      - ber, sim, dt and ripple read both outputs at the capture and again at
        phir + 4 ns. An output that is not a valid logic level at the capture
-       (beyond 30% or 70% of VDD), or crosses VDD/2 after it, is undecided: an error in ber and
-       sim, and in dt and ripple allowed only between the last early and the
-       first late step of a sweep.
+       (beyond 30% or 70% of VDD), or crosses VDD/2 after it, is undecided.
+       It is an error in ber and sim. In dt and ripple it keeps the value it
+       settles to and may lie only within 5.6 ps of the crossing, which is
+       1 mV at the least Vcor2 slope of 0.18 mV/ps, the input that
+       comparator_decision holds to 2 ns.
      - ber and sim (bit_errors counts undecided frames), dt and ripple;
        crossing finder and frame reader tests; comparator_decision row.
    * - R13

@@ -43,7 +43,8 @@ switch over process, supply and temperature. The times below are after phir rise
 The trim DAC takes its code from the reset delay after phir falls, while the bus floats. The benches read
 data and late at the capture (phir + 2 ns) and again at phir + 4 ns. An output that is not a valid logic
 level at the capture (beyond 30% or 70% of VDD), or crosses VDD/2 after it, counts as an error in ber and
-sim, and in dt and ripple is allowed only between the last early and the first late step of a sweep.
+sim. In dt and ripple it keeps the value it settles to and is allowed only within 5.6 ps of the crossing,
+which is 1 mV at the least Vcor2 slope of 0.18 mV/ps.
 
 ## Results
 

@@ -294,6 +294,12 @@ moving at phir + 2 ns. The benches now read at the capture and again at phir + 4
 that is not a valid logic level at the capture, or changes side after it, as undecided. A first version
 asked for 10% of a rail and stopped ripple at ss_cold on an output at 0.1085 V (10.05% of 1.08 V) on the
 tail of its falling edge, 12.5 ps from the crossing. The thresholds are now the tester's 30% and 70% of VDD.
+The first whole run after that stopped ripple at ss_cold again: with ripple on the supply, frames 5 ps on
+either side of the crossing (about 1 mV at the comparator) were still moving at the capture, one of them
+settling early and one late, and an undecided step was then allowed only between the last early and the
+first late step. Such inputs lie at the comparator's own resolution in 2 ns (comparator_decision, 2.02 ns
+for 1 mV at ss_cold). An undecided step now keeps the value it settles to and may lie within 5.6 ps of the
+crossing, which is 1 mV at the least Vcor2 slope.
 
 ## Pattern run stopped at ss_cold, gain 0
 
