@@ -55,3 +55,47 @@ What failed:
 - The comparator decides in 2.13 ns at ss_hot and 2.15 ns at ss_bcs, against 2 ns.
 
 The reference buffer (80 to 84 degrees of phase margin) and start-up (2.5 to 3.8 us) hold at every crossed corner.
+
+## After this round's fixes
+
+Run by `make crossed CROSSED_JOBS=2` on commit 0107114 (the comparators firing from a replica of the sharing
+switch, the second reference buffer, the VGA's idle stage 1 held at the input's level and the wider vb-side
+sampling switches). It took 40 minutes of wall time while a whole `signoff run` shared the machine.
+
+| Row | ss_hot | ff_cold | ff_low_hot | ff_wcs | ss_bcs |
+|---|---|---|---|---|---|
+| bit_errors gain=0 (bits) | 0 | 0 | 0 | 0 | 0 |
+| bit_errors gain=3 (bits) | 0 | 0 | 0 | 0 | 0 |
+| buffer_phase_margin (deg) | 69.03 | 72.33 | 68.51 | 70.2 | 70.85 |
+| comparator_decision (ns) | 1.757 | 0.6149 | 0.9442 | 0.662 | 1.942 |
+| startup (us) | 3.637 | 2.272 | 2.215 | 3.325 | 2.539 |
+| tracking_error (%) | 3.004 | 0.06334 | 0.3208 | 0.3217 | 1.106 |
+| vga_bandwidth gain=3 (GHz) | 1.057 | 1.538 | 1.356 | 1.206 | 1.332 |
+| vga_gain_error gain=0 (dB) | 1.417 | 1.301 | 0.9402 | 1.677 | 1.833 |
+| vga_gain_error gain=1 (dB) | 1.534 | 1.53 | 1.004 | 1.831 | 1.837 |
+| vga_gain_error gain=2 (dB) | 1.53 | 1.113 | 1.116 | 1.531 | 1.993 |
+| vga_gain_error gain=3 (dB) | 1.724 | 1.254 | 1.265 | 1.6 | 2.079 |
+| vga_input_impedance gain=0 (ohm) | 5165 | 4319 | 4377 | 5127 | 4331 |
+| vga_input_impedance gain=1 (ohm) | 4709 | 3950 | 4019 | 4621 | 3986 |
+| vga_input_impedance gain=2 (ohm) | 2033 | 1791 | 1808 | 1992 | 1808 |
+| vga_input_impedance gain=3 (ohm) | 1660 | 1463 | 1490 | 1592 | 1496 |
+| vga_peaking gain=0 (dB) | 0.01559 | 0.02756 | 0.002118 | 0.000416 | 0.000343 |
+| vga_peaking gain=1 (dB) | 0.139 | 0.00424 | 0.0257 | 0.0611 | 0.03314 |
+| vga_peaking gain=2 (dB) | 0.0255 | 0.01179 | 4e-05 | 0.00029 | 0.00079 |
+| vga_peaking gain=3 (dB) | 0.1647 | 0.0125 | 0.04055 | 0.07994 | 0.04915 |
+| vga_supply_gain gain=0 (V/V) | 0.698 | 0.8301 | 0.7376 | 0.7967 | 0.6916 |
+| vga_supply_gain gain=1 (V/V) | 1.189 | 1.693 | 1.385 | 1.483 | 1.285 |
+| vga_supply_gain gain=2 (V/V) | 0.6987 | 0.7889 | 0.7151 | 0.789 | 0.6738 |
+| vga_supply_gain gain=3 (V/V) | 1.167 | 1.568 | 1.305 | 1.432 | 1.216 |
+
+What still fails, each listed in `signoff/pending`:
+
+- VGA gain error, 0.94 to 2.08 dB (vga_crossed_gain). Both VGA stage outputs sit at VDD less the PMOS
+  source-gate voltage, so at 1.08 V the NMOS drains are near the triode edge, and stage 2's gain is set by gm
+  over output conductance rather than by its feedback resistor. Two recorded attempts are in
+  `doc/failures.md`.
+- VGA bandwidth, 1.06 GHz at ss_hot (the same load on cin that holds ss_cold to 1.11 GHz).
+- Tracking error, 3.0% at ss_hot and 1.1% at ss_bcs (tracking_error, open at ss_cold too).
+
+The comparator now decides in 1.94 ns at ss_bcs and 1.76 ns at ss_hot, and the pattern runs with no bit
+error at every crossed corner and both gains.
