@@ -308,14 +308,16 @@ too small' on phi1, while the other five corner and gain runs passed. The same d
 through in 8.5 minutes, and with gmin=1e-15 and abstol=1e-11 in 4.2 minutes, both with 0 bit errors. The
 pattern deck now uses the second set.
 
-## Trim LSB window at both ends (open)
+## Trim LSB window at both ends
 
 The step is a capacitance ratio times a supply-proportional voltage, which sets a ratio of 1.22 between
 ss_cold and ff_hot, and the samples spread by 3 to 5% within a corner, because the LSB rises with the
-sample's offset before trim. Together they use about 1.30 of the window's 1.31. Three attempts are
-recorded (trim, schematic): DAC units as separate instances at 1.145 um gave up to 3.437 mV at ff_hot;
-1.135 um gave 2.59 mV at ss_cold sample 10 and up to 3.390 mV at ff_hot (four samples); 1.14 um would put
-ff_hot at about 3.41 mV and was not run.
+sample's offset before trim. Together they use about 1.30 of the window's 1.31. Four attempts are recorded
+(trim, schematic): DAC units as separate instances at 1.145 um gave up to 3.437 mV at ff_hot; 1.135 um gave
+2.59 mV at ss_cold sample 2 and up to 3.33 mV at ff_hot in the whole run on commit 0107114, after the wider
+vb-side sampling switches had added junction capacitance to the bus; 1.14 um then gave 2.610 to 2.720 mV
+at ss_cold and 3.120 to 3.350 mV at ff_hot over ten samples each (`signoff sim signoff/novcorr.toml trim
+--corner ss_cold,ff_hot --samples 10`), inside the window with 0.4% to spare at ss_cold.
 
 ## Settle bench read the reset edge
 
@@ -327,4 +329,8 @@ overlap had already moved the bus by up to 23 mV. The level is now read 100 ps b
 
 The trim search from a supply ramp waits out 5 us of references settling, about 500 clocked frames of
 crosscorr, comparator_trim and refgen with a 20 ps largest step, and one run at tt was stopped after 48
-minutes, still in the wait. It is a bench of its own (trim_ramp) that CI leaves out.
+minutes, still in the wait. It is a bench of its own (trim_ramp) that CI leaves out. One whole run,
+`signoff sim signoff/novcorr.toml trim_ramp --corner tt` on commit 0107114 (nominal, no mismatch sample),
+took 59 minutes of wall time on a shared machine. The search from the ramp chose code 16, as the searches
+from a 0 V bus and after off-lock pulses did, and the residual at that code is -0.89 mV (span 44.6 mV, LSB
+2.878 mV, schematic).
