@@ -49,8 +49,10 @@ which is 1 mV at the least Vcor2 slope of 0.18 mV/ps.
 ## Results
 
 All figures are from the schematic (xschem netlists with the kit's models, estimated wire loads at the top
-level), from the benches of `signoff/novcorr.toml`. Nothing is drawn or extracted yet. A figure that misses its
-limit is listed in `signoff/pending` with its reason.
+level), from the benches of `signoff/novcorr.toml`. Nothing is drawn or extracted yet. They come from one
+`.ci/run` on a clean clone of commit 31bc1d6 with an empty HOME (29 minutes on 8 cores, SIGNOFF OPEN with
+every failing row in `signoff/pending`). A figure that misses its limit is listed in `signoff/pending` with
+its reason.
 
 Rows of the specification (the locked limits):
 
@@ -58,37 +60,42 @@ Rows of the specification (the locked limits):
 |---|---|---|---|---|---|
 | function_tt (sim) | 0 bit errors | 0 | | | met |
 | bit_errors (ber, gain 0 and 3) | 0 bit errors | 0, 0 | 0, 0 | 0, 0 | met |
-| decision_window (dt) | +-125 ps | bench stops | -6.3 ps | bench stops | open |
-| trim_residual (trim, 10 samples) | +-2 mV | -0.8 to 2.6 mV over the 30 runs | | | open |
-| trim_span (trim, 10 samples) | 40 mV or more | 42.2 to 52.9 mV over the 30 runs | | | met |
-| vga_bandwidth (vga_ac, 24 dB) | 1.2 GHz or more | 1.27 | 1.08 | 1.44 | open |
-| vga_gain_error (vga_ac, all codes) | 1 dB at most | 0.83 dB worst (ff_hot, code 1) | | | met |
-| vga_peaking (vga_ac, all codes) | 1 dB at most | 0.17 dB worst (ss_cold, code 1) | | | met |
-| ripple_shift (ripple) | 62.5 ps at most | bench stops | 7.9 ps | bench stops | open |
-| power (sim) | 4.4 mW at most | 3.41 mW | | | met |
-| buffer_phase_margin (ota_loop) | 60 deg or more | 81.4 to 83.4 deg | | | met |
-| startup (startup) | 5 us at most | 3.15 | 3.92 | 2.45 | met |
+| decision_window (dt) | +-125 ps | 4.9 ps | -3.3 ps | 9.6 ps | met (stretch +-62.5 ps met) |
+| trim_residual (trim, 10 samples) | +-2 mV | -1.45 to 1.27 mV | -1.48 to 1.05 mV | -1.59 to 1.11 mV | met |
+| trim_span (trim, 10 samples) | 40 mV or more | 44.5 to 47.1 mV | 40.5 to 42.2 mV | 48.4 to 51.9 mV | met |
+| vga_bandwidth (vga_ac, 24 dB) | 1.2 GHz or more | 1.30 GHz | 1.11 GHz | 1.47 GHz | open |
+| vga_gain_error (vga_ac, all codes) | 1 dB at most | 0.49 dB | 0.56 dB | 0.89 dB | met |
+| vga_peaking (vga_ac, all codes) | 1 dB at most | 0.06 dB | 0.12 dB | 0.02 dB | met |
+| ripple_shift (ripple) | 62.5 ps at most | 3.5 ps | 7.9 ps | 3.5 ps | met (stretch 31 ps met) |
+| power (sim) | 4.4 mW at most | 3.56 mW | | | met |
+| buffer_phase_margin (ota_loop, both buffers) | 60 deg or more | 70.8 deg | 71.5 deg | 69.3 deg | met |
+| startup (startup) | 5 us at most | 2.94 us | 3.78 us | 2.19 us | met |
 | model_slope (model) | 15% at most | not built | | | open |
 
 The project's own rows, from the design review and the plan's budgets:
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| tracking_error (track) | 1% at most | 1.26% | 3.54% | 0.64% | open |
-| vga_supply_gain (vga_ac, all codes) | 1.8 at most | 1.49 worst (ff_hot, code 3) | | | met |
-| vga_input_impedance (vga_ac, all codes) | 1 kohm or more | 1.46 kohm least (ff_hot, code 3) | | | met |
-| trim_lsb (trim, 10 samples) | 2.6 to 3.4 mV | 2.72 to 3.41 mV over the 30 runs | | | open |
-| vcor2_slope (dt) | 0.18 mV/ps or more | bench stops | 0.181 | bench stops | open |
-| comparator_noise (cmp_noise, .noise estimate) | 500 uV at most | 515 | 384 | 636 | open |
-| comparator_decision (cmp) | 2 ns at most | 1.33 | 2.39 | 0.89 | open |
+| tracking_error (track) | 1% at most | 0.24% | 2.49% | 0.04% | open |
+| vga_supply_gain (vga_ac, all codes) | 1.8 at most | 1.41 | 1.27 | 1.60 | met |
+| vga_input_impedance (vga_ac, all codes) | 1 kohm or more | 1.56 kohm | 1.64 kohm | 1.46 kohm | met |
+| trim_lsb (trim, 10 samples) | 2.6 to 3.4 mV | 2.87 to 3.04 mV | 2.61 to 2.72 mV | 3.12 to 3.35 mV | met |
+| vcor2_slope (dt) | 0.18 mV/ps or more | 0.206 | 0.187 | 0.214 | met |
+| comparator_noise (cmp_noise, .noise estimate) | 500 uV at most | 361 uV | 279 uV | 441 uV | met |
+| comparator_decision (cmp) | 2 ns at most | 0.99 ns | 2.02 ns | 0.64 ns | open |
+| bus_settle (settle) | 0.5 mV at most | 0.15 mV | 0.31 mV | 0.13 mV | met |
+| reference_data_step (vref_data) | 0.3 mV at most | 0.074 mV | 0.036 mV | 0.171 mV | met |
+| gain_step (gain_step) | 50 ns at most | 4.87 ns | 4.87 ns | 4.87 ns | met |
 
-The figures come from one `signoff run signoff/novcorr.toml` on the schematic, except startup, which is
-from `signoff sim signoff/novcorr.toml startup` after its bench was corrected to read final values before
-the first clock edge. dt and ripple stop at tt and ff_hot because the trim comparator fires before the
-Vcor2 bus has settled (see `doc/failures.md`). The VGA draws 2.88 mW at tt (vga_ac), the refgen 0.23 mW
-(ota_loop) and the data comparator 28.5 uW (cmp), all at tt. The VGA noise figure is 4.2 dB at 24 dB
-and 16.4 dB at 6 dB (vga_noise under `signoff sim`, an estimate from .noise, tt). The corr and vga_noise
-benches carry no row, so `signoff run` leaves them out and they are run with `signoff sim`.
+Where a row gives one figure a corner it is the worst over the codes or polarities. The planted fault that
+removes the start-up device of refgen fails the startup row (the faults check of the same run). The trim
+search from a supply ramp (trim_ramp, tt, no mismatch sample, on commit 0107114 with the previous 1.135 um
+DAC unit) chose code 16, as the searches from a 0 V bus and after off-lock pulses did, with a residual of
+-0.89 mV. At tt the
+VGA draws 2.88 mW (vga_ac), the refgen 0.32 mW (ota_loop) and the data comparator 35 uW (cmp). The VGA
+noise figure is 4.2 dB at 24 dB and 14.4 dB at 6 dB (vga_noise under `signoff sim`, an estimate from
+.noise, tt). The corr, vga_noise and trim_ramp benches carry no row, so `signoff run` leaves them out and
+they are run with `signoff sim`. The crossed corners are recorded in `doc/crossed_corners.md`.
 
 ## Set-up
 
