@@ -33,23 +33,10 @@ bclampp vdd xdut.xrefgen.pb i = v(prelease)*(v(vdd) - v(xdut.xrefgen.pb))/10
 bclampn xdut.xrefgen.nb 0 i = v(prelease)*v(xdut.xrefgen.nb)/10
 
 * CLOCKS HELD (phi low, phir high with VDD), THEN RUNNING
-vp1 p1s 0 PULSE(0 {vdd} {tstart - 25p} 50p 50p 450p 10n)
-vp2 p2s 0 PULSE(0 {vdd} {tstart + 0.5n - 25p} 50p 50p 450p 10n)
-vp3 p3s 0 PULSE(0 {vdd} {tstart + 1.0n - 25p} 50p 50p 450p 10n)
-vp4 p4s 0 PULSE(0 {vdd} {tstart + 1.5n - 25p} 50p 50p 450p 10n)
-vp5 p5s 0 PULSE(0 {vdd} {tstart + 2.0n - 25p} 50p 50p 450p 10n)
-vp6 p6s 0 PULSE(0 {vdd} {tstart + 2.5n - 25p} 50p 50p 450p 10n)
-vp7 p7s 0 PULSE(0 {vdd} {tstart + 3.0n - 25p} 50p 50p 450p 10n)
+.include $ROOT/benches/phases.inc
 vpr prs 0 PWL(0 0 0.1u 0 {0.1u + tramp} {vdd} {tstart - 1n - 25p} {vdd} {tstart - 1n + 25p} 0
 + {tstart + 4.5n - 25p} 0 {tstart + 4.5n + 25p} {vdd} {tstart + 9n - 25p} {vdd} {tstart + 9n + 25p} 0)
 + r={tstart - 1n + 25p}
-rp1 p1s phi1 50
-rp2 p2s phi2 50
-rp3 p3s phi3 50
-rp4 p4s phi4 50
-rp5 p5s phi5 50
-rp6 p6s phi6 50
-rp7 p7s phi7 50
 rpr prs phir 50
 
 * ALTERNATING BITS ONCE CLOCKED (100 ohm)
