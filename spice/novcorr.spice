@@ -9,21 +9,16 @@ xrefgen vdd vss vref vb vbn vrefx refgen
 * FRONT END
 xvga vdd vss rf_in gain1 gain0 vbn vga_out vga
 
-* CORRELATORS
-xcross vdd vss vga_out cin vb vrefx phi1 phi2 phi3 phi4 phi5 phi6 phi7 phir trim_en vcor2 crosscorr
-xauto vdd vss cin vb vref phi1 phi2 phi3 phi5 phi6 phi7 phir vcor1 autocorr
-
-* DECISIONS
-xdata vdd vss vcor1 vref phir data comparator
-xlate vdd vss vcor2 vrefx phir trim4 trim3 trim2 trim1 trim0 trim_en late comparator_trim
+* CORRELATORS AND DECISIONS
+* the drawn core (layout/core.tcl): both correlators and both comparators
+xcore vdd vss vga_out cin vb vref vrefx phi1 phi2 phi3 phi4 phi5 phi6 phi7 phir
++ trim4 trim3 trim2 trim1 trim0 trim_en vcor1 vcor2 data late core
 
 * ESTIMATED WIRE LOADS
-* Metal2/3 at about 0.2 fF/um over the floorplan distances; they leave once
-* the core is drawn and extracted.
+* Metal2/3 at about 0.2 fF/um over the floorplan distances between the core,
+* the VGA, refgen and the macro's edge. The wires inside the core (all of
+* cin, Vcor1 and Vcor2) come from its extracted layout.
 cw_vga_out vga_out vss 12f
-cw_cin cin vss 15f
-cw_vcor1 vcor1 vss 8f
-cw_vcor2 vcor2 vss 8f
 cw_vref vref vss 30f
 cw_vrefx vrefx vss 30f
 cw_vb vb vss 20f

@@ -1,0 +1,83 @@
+core: decisions and Vcor levels of the correlator core for known frames
+.param amp=0.16 tf0=1n
+
+* BIT PULSE
+.include $ROOT/benches/bitpulse.inc
+
+* SUPPLIES AND REFERENCES
+Vdd vdd 0 {vdd}
+Vrefs vrefs 0 {0.3*vdd}
+Rref vrefs vref 10
+Cref vref 0 10p
+Vbs vbs 0 {0.1*vdd}
+Rvb vbs vb 10
+Cvb vb 0 10p
+
+* CLOCKS
+Vp1 p1s 0 PULSE(0 {vdd} 0.975n 50p 50p 450p 10n)
+Vp2 p2s 0 PULSE(0 {vdd} 1.475n 50p 50p 450p 10n)
+Vp3 p3s 0 PULSE(0 {vdd} 1.975n 50p 50p 450p 10n)
+Vp4 p4s 0 PULSE(0 {vdd} 2.475n 50p 50p 450p 10n)
+Vp5 p5s 0 PULSE(0 {vdd} 2.975n 50p 50p 450p 10n)
+Vp6 p6s 0 PULSE(0 {vdd} 3.475n 50p 50p 450p 10n)
+Vp7 p7s 0 PULSE(0 {vdd} 3.975n 50p 50p 450p 10n)
+Vpr prs 0 PULSE(0 {vdd} 5.475n 50p 50p 4.45n 10n)
+Rp1 p1s phi1 50
+Rp2 p2s phi2 50
+Rp3 p3s phi3 50
+Rp4 p4s phi4 50
+Rp5 p5s phi5 50
+Rp6 p6s phi6 50
+Rp7 p7s phi7 50
+Rpr prs phir 50
+Vte trim_en 0 0
+* trim code 10000, the centre of the range
+Vtrim4 trim4 0 {vdd}
+
+* INPUT
+* frames 0 to 6: 1 lock, 0 lock, 1 lock, 0 lock, 1 late by 100 ps, 0 lock,
+* 1 early by 100 ps
+X0 s0 0 bitpulse amp={amp} td={tf0-25p}
+X1 s1 s0 bitpulse amp={-amp} td={tf0+10n-25p}
+X2 s2 s1 bitpulse amp={amp} td={tf0+20n-25p}
+X3 s3 s2 bitpulse amp={-amp} td={tf0+30n-25p}
+X4 s4 s3 bitpulse amp={amp} td={tf0+40n+75p}
+X5 s5 s4 bitpulse amp={-amp} td={tf0+50n-25p}
+X6 s6 s5 bitpulse amp={amp} td={tf0+60n-125p}
+Rsrc s6 vga_out 150  $ output resistance of the VGA
+
+* CORE (one Vref for both comparators here)
+Xdut vdd 0 vga_out cin vb vref vref phi1 phi2 phi3 phi4 phi5 phi6 phi7 phir
++ trim4 0 0 0 0 trim_en vcor1 vcor2 data late core
+Cdata data 0 20f
+Clate late 0 20f
+
+* The template plates float between phases; 1 Tohm is far too large to matter
+* within a frame.
+.options method=gear reltol=1e-4 rshunt=1e12
+.tran 50p 71n
+
+.control
+set num_threads=1
+save v(vcor1) v(vcor2) v(vref) v(vdd) v(data) v(late)
+run
+let vcor1 = v(vcor1) - v(vref)
+let vcor2 = v(vcor2) - v(vref)
+* levels at phir + 1 ns, decisions at phir + 2 ns (the capture)
+meas tran c1_lock find vcor1 at=26.45n
+meas tran c2_late find vcor2 at=46.45n
+meas tran c2_early find vcor2 at=66.45n
+meas tran data_lock find v(data) at=27.45n
+meas tran data_zero find v(data) at=37.45n
+meas tran late_late find v(late) at=47.45n
+meas tran late_early find v(late) at=67.45n
+let vcor1_lock_mv = 1000*c1_lock
+let slope_mv_per_ps = 1000*(c2_early - c2_late)/200
+let vhi = 0.7*v(vdd)[0]
+let vlo = 0.3*v(vdd)[0]
+let decisions_ok = (data_lock gt vhi)*(data_zero lt vlo)*(late_late gt vhi)*(late_early lt vlo)
+echo "vcor1_lock_mv = $&vcor1_lock_mv"
+echo "slope_mv_per_ps = $&slope_mv_per_ps"
+echo "decisions_ok = $&decisions_ok"
+.endc
+.end

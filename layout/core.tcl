@@ -1,0 +1,913 @@
+# Draws cell core (both correlators and both comparators) on IHP SG13G2.
+#
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
+#
+# Run by make layout from the project root; writes build/layout/core.mag with
+# its device cells and build/layout/core.gds. The devices and their nets are
+# read from build/netlist/core.spice, so the drawing cannot disagree with the
+# schematic on what connects to what; this file decides where each device
+# sits and how each terminal reaches its net.
+#
+# Floorplan, bottom to top: the bottom edge faces the patch's logic (phase
+# lines, trim bits). Rows of devices alternate with routing channels:
+#   N row   NMOS, sources down to the channel below, drains and gates up
+#   P row   PMOS mirrored, sources up, drains and gates down, so an N row and
+#           the P row above it share one channel for their drains and gates
+#   C row   MIM units, top plate up and bottom plate down
+#   R row   rppd resistors lying along the row, ends up and down
+# A channel holds Metal3 tracks, one per net and side; Metal2 stubs run from
+# each terminal to its track. A net with tracks in more than one channel
+# gets a Metal4 trunk in the trunk field on the right. Vcor1, Vcor2, Vref,
+# Vrefx, Vb and cin tracks and trunks have a Vss track or trunk on each side.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set outdir $root/build/layout
+file mkdir $outdir
+cd $outdir
+foreach f [glob -nocomplain $outdir/*.mag] { file delete $f }
+
+proc fail {msg} { puts stderr "core.tcl: error: $msg"; quit -noprompt; exit 1 }
+
+# ---------------------------------------------------------------- NETLIST
+# Reads .subckt blocks: name -> {ports lines}
+proc read_spice {file} {
+    set fh [open $file]; set text [read $fh]; close $fh
+    set lines {}
+    foreach l [split $text \n] {
+        set l [string trim $l]
+        if {$l eq "" || [string index $l 0] eq "*"} continue
+        if {[string index $l 0] eq "+"} {
+            lset lines end "[lindex $lines end] [string range $l 1 end]"
+        } else { lappend lines $l }
+    }
+    set subs [dict create]
+    foreach l $lines {
+        set w [regexp -all -inline {\S+} [string tolower $l]]
+        switch -glob -- [lindex $w 0] {
+            .subckt { set cur [lindex $w 1]; dict set subs $cur ports [lrange $w 2 end]; dict set subs $cur insts {} }
+            .ends   { set cur "" }
+            x* { dict set subs $cur insts [linsert [dict get $subs $cur insts] end $w] }
+        }
+    }
+    return $subs
+}
+
+# Flattens core: each device becomes {name model nets params}
+proc flatten {subs cell prefix portmap} {
+    set devs {}
+    foreach w [dict get $subs $cell insts] {
+        set name [lindex $w 0]
+        set nets {}; set params [dict create]; set model ""
+        foreach tok [lrange $w 1 end] {
+            if {[string match *=* $tok]} {
+                lassign [split $tok =] k v; dict set params $k $v
+            } elseif {$model eq ""} { lappend nets $tok }
+        }
+        set model [lindex $nets end]; set nets [lrange $nets 0 end-1]
+        set mapped {}
+        foreach n $nets {
+            if {[dict exists $portmap $n]} { lappend mapped [dict get $portmap $n] } \
+            elseif {$n in {0 gnd}} { lappend mapped vss } \
+            else { lappend mapped ${prefix}$n }
+        }
+        if {[dict exists $subs $model]} {
+            set pm [dict create]
+            foreach p [dict get $subs $model ports] n $mapped { dict set pm $p $n }
+            lappend devs {*}[flatten $subs $model ${prefix}${name}_ $pm]
+        } else {
+            lappend devs [list ${prefix}$name $model $mapped $params]
+        }
+    }
+    return $devs
+}
+
+proc si {v} {
+    if {![regexp {^([-+0-9.eE]+)([a-z]*)$} $v -> num suf]} { fail "value $v" }
+    set mult [dict create "" 1 u 1e-6 n 1e-9 p 1e-12 f 1e-15 m 1e-3 k 1e3]
+    if {![dict exists $mult $suf]} { fail "suffix in $v" }
+    return [expr {$num * [dict get $mult $suf] * 1e6}]
+}
+
+set subs [read_spice $root/build/netlist/core.spice]
+if {![dict exists $subs core]} { fail "build/netlist/core.spice has no .subckt core (run make netlist)" }
+set ports [dict get $subs core ports]
+set pm [dict create]; foreach p $ports { dict set pm $p $p }
+set DEV [dict create]
+foreach d [flatten $subs core "" $pm] {
+    lassign $d name model nets params
+    # x1_xm3 style names, as the extracted netlist gives them
+    set name [string map {/ _} $name]
+    dict set DEV $name [list $model $nets $params]
+}
+puts "core.tcl: [dict size $DEV] devices"
+
+# ---------------------------------------------------------------- GEOMETRY
+# Coordinates in um on a 5 nm grid.
+proc g {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    paint $layer
+}
+proc via {layer x y {s 0.2}} { rect $layer [expr {$x-$s/2}] [expr {$y-$s/2}] [expr {$x+$s/2}] [expr {$y+$s/2}] }
+
+set W 0.3     ;# Metal2 stub and Metal3 track width
+set TP 0.55   ;# track pitch: 0.25 um space, over M3.b (0.21 um)
+set KP 0.8    ;# trunk pitch
+
+# Device cells: one cell per size, drawn by the kit's generators, read back
+# from the .mag to find the stripes, gate contacts and labels.
+set DEFS [dict create]
+proc magread {def} {
+    set fh [open $def.mag]; set text [read $fh]; close $fh
+    set scale 0.01
+    if {[regexp {magscale 1 2} $text]} { set scale 0.005 }
+    set layer ""; set rects {}; set labels {}
+    foreach l [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $l -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $l -> a b c d]} {
+            lappend rects [list $layer [expr {$a*$scale}] [expr {$b*$scale}] [expr {$c*$scale}] [expr {$d*$scale}]]
+        } elseif {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) \S+ \S+ \S+ (\S+)} $l -> ll x y name]} {
+            lappend labels [list $name [expr {$x*$scale}] [expr {$y*$scale}]]
+        }
+    }
+    return [list $rects $labels]
+}
+proc mkdef {gen args} {
+    global DEFS
+    set key "$gen $args"
+    if {[dict exists $DEFS $key]} { return [dict get $DEFS $key] }
+    load scratch
+    box 0 0 0 0
+    magic::gencell sg13g2::$gen tmpdev {*}$args
+    set def [instance list celldef tmpdev]
+    select cell tmpdev; delete
+    load $def; save $def; load core
+    dict set DEFS $key [list $def {*}[magread $def]]
+    return [dict get $DEFS $key]
+}
+
+# Layout finger count: the schematic's, unless its fingers would be under
+# 0.3 um (the kit's cells lose their contacts there) or off the kit cell's
+# 10 nm grid; then the most fingers that keep W within 0.5%. LVS compares
+# total W.
+proc fingers {w ng} {
+    for {set nf [expr {min($ng, max(1, int(floor($w / 0.3 + 1e-9))))}]} {$nf >= 1} {incr nf -1} {
+        set fw [expr {round($w / $nf / 0.01) * 0.01}]
+        if {($fw >= 0.3 || $nf == 1) && abs($fw * $nf - $w) <= 0.005 * $w} { return $nf }
+    }
+    fail "no finger count draws W=$w"
+}
+
+# TERMINALS: each device records its pins as {net side x y}, where side is
+# up or dn (the channel the stub goes to) and (x, y) a point on Metal2.
+set PINS {}
+set CURROW 0
+proc pin {net side x y} { global PINS CURROW; lappend PINS [list $net $side [g $x] [g $y] $CURROW] }
+
+# MOS in an N row (flip 0: gate up) or a P row (flip 1: gate down), placed
+# with its diffusion's source-side edge at ys and its left at x. Returns
+# the right edge and the far (gate-side) extent.
+proc mos {name x ys flip} {
+    global DEV W
+    global FACE
+    lassign [dict get $DEV $name] model nets params
+    lassign [mosnets $name $FACE] nd ng_ ns nb
+    set type [expr {[string match *pmos $model] ? "p" : "n"}]
+    if {$type eq "n" && $nb ne "vss"} { fail "$name: NMOS body on $nb" }
+    if {$type eq "p" && $nb ne "vdd"} { fail "$name: PMOS body on $nb" }
+    set w [si [dict get $params w]]; set l [si [dict get $params l]]
+    set ng [expr {[dict exists $params ng] ? [dict get $params ng] : 1}]
+    set nf [fingers $w $ng]
+    set fw [expr {round($w / $nf / 0.01) * 0.01}]
+    if {abs($fw * $nf - $w) > 0.01 * $w} { fail "$name: $nf fingers of $fw um miss W=$w" }
+    set topc [expr {$flip ? 0 : 1}]
+    lassign [mkdef sg13_lv_${type}mos w $fw l $l nf $nf topc $topc botc [expr {1-$topc}] \
+                 viagate 0 conn_gates 1 viasrc 100 viadrn 100] def rects labels
+    # stripes, gate row, diffusion extent in the cell's frame
+    set dx1 1e9; set dx2 -1e9; set dy1 1e9; set dy2 -1e9
+    foreach r $rects {
+        lassign $r lay a b c d
+        if {$lay in {ndiff pdiff ndiffc pdiffc nmos pmos}} {
+            set dx1 [expr {min($dx1,$a)}]; set dx2 [expr {max($dx2,$c)}]
+            set dy1 [expr {min($dy1,$b)}]; set dy2 [expr {max($dy2,$d)}]
+        }
+    }
+    set sd {}; set gy ""; set gx1 1e9; set gx2 -1e9
+    foreach lab $labels {
+        lassign $lab n lx ly
+        if {[string match G* $n]} {
+            set gy $ly
+            foreach r $rects {
+                lassign $r lay a b c d
+                if {$lay in {metal1 polycont} && $a <= $lx && $lx <= $c && $b <= $ly && $ly <= $d} {
+                    set gx1 [expr {min($gx1,$a)}]; set gx2 [expr {max($gx2,$c)}]
+                    set gb1 $b; set gb2 $d
+                }
+            }
+        }
+    }
+    # stripes: the Via1 columns, drain first from the left (the kit's cell
+    # does not label the last stripe when nf is even)
+    set vr {}
+    foreach r $rects { if {[lindex $r 0] eq "via1"} { lappend vr [lrange $r 1 4] } }
+    set cl {}
+    foreach r [lsort -real -index 0 $vr] {
+        lassign $r a b c d
+        if {[llength $cl] && $a <= [lindex $cl end 1] + 1e-6} {
+            lassign [lindex $cl end] x1 x2 y1 y2
+            lset cl end [list $x1 [expr {max($x2,$c)}] [expr {min($y1,$b)}] [expr {max($y2,$d)}]]
+        } else { lappend cl [list $a $c $b $d] }
+    }
+    set i 0
+    foreach c $cl {
+        lassign $c x1 x2 y1 y2
+        lappend sd [list [expr {$i % 2 ? "S" : "D"}] [expr {($x1 + $x2) / 2.0}] $y1 $y2]
+        incr i
+    }
+    if {$gy eq "" || [llength $sd] < 2} { fail "$name: cell $def not understood" }
+    # place: the cell origin at (ox, oy); flip 0 puts the diffusion bottom on ys
+    set xl [lindex [lsort -real -index 1 $sd] 0 1]
+    set gpx [expr {$xl - 0.6}]          ;# gate pad, left of every stripe
+    set ox [expr {$x - $gpx + 0.3}]
+    if {$flip} { set oy [expr {$ys - $dy2}] } else { set oy [expr {$ys - $dy1}] }
+    set ox [g $ox]; set oy [g $oy]
+    box 0 0 0 0
+    getcell $def child 0 0 parent ${ox}um ${oy}um
+    identify $name
+    set sgn [expr {$flip ? -1 : 1}]
+    # gate: extend the gate bar left to a Via1 pad
+    set gyy [expr {$oy + $gy}]
+    rect metal1 [expr {$ox + $gpx - 0.15}] [expr {$oy + $gb1}] [expr {$ox + $gx2}] [expr {$oy + $gb2}]
+    rect metal1 [expr {$ox + $gpx - 0.15}] [expr {$gyy - 0.15}] [expr {$ox + $gpx + 0.15}] [expr {$gyy + 0.15}]
+    via via1 [expr {$ox + $gpx}] $gyy
+    rect metal2 [expr {$ox + $gpx - $W/2}] [expr {$gyy - 0.25}] [expr {$ox + $gpx + $W/2}] [expr {$gyy + 0.25}]
+    # drains toward the gate side, joined by a Metal2 bar beyond the gate row;
+    # sources away from it, joined by a bar beyond the diffusion
+    if {$flip} {
+        set dbar [expr {$oy + min($gb1, $dy1) - 0.3}]
+        set sbar [expr {$oy + $dy2 + 0.45}]
+    } else {
+        set dbar [expr {$oy + max($gb2, $dy2) + 0.3}]
+        set sbar [expr {$oy + $dy1 - 0.45}]
+    }
+    # each stripe's Metal1 runs 0.25 um on away from the gate (M1.d on
+    # narrow fingers)
+    foreach s $sd {
+        lassign $s kind lx sy1 sy2
+        set sx [expr {$ox + $lx}]
+        if {$flip} { set e1 [expr {$oy + $sy1}]; set e2 [expr {$oy + $sy2 + 0.25}] } \
+        else { set e1 [expr {$oy + $sy1 - 0.25}]; set e2 [expr {$oy + $sy2}] }
+        rect metal1 [expr {$sx - 0.1}] $e1 [expr {$sx + 0.1}] $e2
+    }
+    foreach k {D S} bar [list $dbar $sbar] net [list $nd $ns] {
+        set xs {}
+        foreach s $sd {
+            lassign $s kind lx sy1 sy2
+            if {$kind ne $k} continue
+            set sx [expr {$ox + $lx}]; lappend xs $sx
+            set end [expr {($k eq "D") == !$flip ? $oy + $sy2 : $oy + $sy1}]
+            rect metal2 [expr {$sx - 0.1}] $end [expr {$sx + 0.1}] $bar
+        }
+        set xs [lsort -real $xs]
+        rect metal2 [expr {[lindex $xs 0] - 0.1}] [expr {$bar - 0.15}] [expr {[lindex $xs end] + 0.1}] [expr {$bar + 0.15}]
+        set side [expr {($k eq "D") == !$flip ? "up" : "dn"}]
+        set mx [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
+        if {[llength $xs] == 1} { set mx [lindex $xs 0] }
+        pin $net $side $mx $bar
+    }
+    pin $ng_ [expr {$flip ? "dn" : "up"}] [expr {$ox + $gpx}] $gyy
+    set right [expr {$ox + $dx2 + 0.2}]
+    set far [expr {$flip ? $dbar - 0.15 : $dbar + 0.15}]
+    return [list $right $far $sbar]
+}
+
+# MIM unit drawn here (the kit's cell keeps to 2 um and more): Metal5 plate,
+# MIM, its contact, TopMetal1 up to a TopVia1 beside the plate, and a via
+# stack down to Metal2 for each plate.
+proc mim {name x y w l top bot} {
+    global W
+    set m5 0.6                       ;# MIM.c: Metal5 around the MIM
+    set cx [expr {$x + $w/2 + $m5}]; set cy [expr {$y + 0.9 + $l/2 + $m5}]
+    set x1 [expr {$cx - $w/2}]; set x2 [expr {$cx + $w/2}]
+    set y1 [expr {$cy - $l/2}]; set y2 [expr {$cy + $l/2}]
+    rect metal5 [expr {$x1 - $m5}] [expr {$y1 - $m5}] [expr {$x2 + $m5}] [expr {$y2 + $m5}]
+    # Vmim: a 1.98 um contact (four TopVia1 cuts) on a unit, all but 0.2 um
+    # of the plate on a large MIM; the whole MIM on a 1.14 um one
+    rect mimcap $x1 $y1 $x2 $y2
+    if {min($w,$l) >= 8} {
+        set ccw [expr {$w - 0.4}]; set ccl [expr {$l - 0.4}]
+    } else {
+        set ccw [expr {min($w, 1.98)}]; set ccl [expr {min($l, 1.98)}]
+    }
+    rect mimcc [expr {$cx - $ccw/2}] [expr {$cy - $ccl/2}] [expr {$cx + $ccw/2}] [expr {$cy + $ccl/2}]
+    set in [expr {($l - $ccl) / 2}]
+    set hw [expr {max(0.82, $ccw / 2)}]
+    set tw 0.82                      ;# TopMetal1 strap half width (1.64 um)
+    rect metal6 [expr {$cx - $hw}] [expr {$y1 + $in}] [expr {$cx + $hw}] [expr {$y2 - $in}]
+    # top plate: TopMetal1 up past the plate to TopVia1 on a Metal5 island
+    set iy1 [expr {$y2 + $m5 + 0.3}]
+    set vy [expr {$iy1 + 0.1 + 0.31}]
+    rect metal6 [expr {$cx - $tw}] [expr {$y1 + $in}] [expr {$cx + $tw}] [expr {$vy + 0.31 + 0.32}]
+    rect metal5 [expr {$cx - 0.5}] $iy1 [expr {$cx + 0.5}] [expr {$vy + 0.41}]
+    via via5 $cx $vy 0.62
+    set sy [expr {$vy + 0.41 - 0.3}]
+    foreach v {via4 via3 via2} { via $v $cx $sy }
+    foreach m {metal4 metal3} { rect $m [expr {$cx - 0.3}] [expr {$sy - 0.3}] [expr {$cx + 0.3}] [expr {$sy + 0.3}] }
+    rect metal2 [expr {$cx - $W/2}] [expr {$sy - 0.3}] [expr {$cx + $W/2}] [expr {$sy + 0.3}]
+    pin $top up $cx $sy
+    # bottom plate: a Metal5 tab down, the via stack 0.81 um from the MIM
+    set by [expr {$y1 - $m5 - 0.45}]
+    rect metal5 [expr {$cx - 0.5}] [expr {$by - 0.3}] [expr {$cx + 0.5}] [expr {$y1 - $m5}]
+    foreach v {via4 via3 via2} { via $v $cx $by }
+    foreach m {metal4 metal3} { rect $m [expr {$cx - 0.3}] [expr {$by - 0.3}] [expr {$cx + 0.3}] [expr {$by + 0.3}] }
+    rect metal2 [expr {$cx - $W/2}] [expr {$by - 0.3}] [expr {$cx + $W/2}] [expr {$by + 0.3}]
+    pin $bot dn $cx $by
+    # the next unit: Metal5 0.3 um and TopMetal1 1.7 um (TM1.b) away
+    set xn [expr {$cx + max($w/2 + $m5 + 0.3, $hw + 1.7)}]
+    return [list $xn [expr {$vy + 0.75}] [expr {$by - 0.35}]]
+}
+proc cap {name x y} {
+    global DEV
+    lassign [dict get $DEV $name] model nets params
+    lassign $nets top bot
+    set w [si [dict get $params w]]; set l [si [dict get $params l]]
+    set m [expr {[dict exists $params m] ? [dict get $params m] : 1}]
+    set res {}
+    for {set i 0} {$i < $m} {incr i} {
+        set res [mim $name $x $y $w $l $top $bot]
+        set x [lindex $res 0]
+    }
+    return $res
+}
+
+# rppd lying along the row (the kit's cell turned a quarter), bar 0
+proc res {name x y} {
+    global DEV W
+    lassign [dict get $DEV $name] model nets params
+    lassign $nets n1 n2 nb
+    if {$nb ne "vss"} { fail "$name: resistor body on $nb" }
+    set w [si [dict get $params w]]; set l [si [dict get $params l]]
+    lassign [mkdef rppd w $w l $l bar 0] def rects labels
+    set hy 0
+    foreach r $rects { lassign $r lay a b c d; set hy [expr {max($hy, $d)}]; set hx [expr {max(0,$c)}] }
+    # turned 90 degrees clockwise: (u, v) -> (v, -u)
+    set ox [g [expr {$x + $hy}]]; set oy [g [expr {$y + 2.0}]]
+    box 0 0 0 0
+    getcell $def 90 child 0 0 parent ${ox}um ${oy}um
+    identify $name
+    # the guard ring's long side at +u turns to the bottom: Vss is taken there
+    set ur 0
+    foreach r $rects {
+        lassign $r lay a b c d
+        if {$lay in {metal1 psubdiffcont} && $a > 0 && $d - $b > $l / 2} { set ur [expr {($a + $c) / 2}] }
+    }
+    if {$ur == 0} { fail "$name: no guard ring found in $def" }
+    foreach lab $labels {
+        lassign $lab n u v
+        set px [expr {$ox + $v}]; set py [expr {$oy - $u}]
+        if {$n eq "B"} { set px $ox; set py [expr {$oy - $ur}] }
+        # the ends have their Via1; the ring gets one here
+        if {$n eq "B"} {
+            rect metal1 [expr {$px - 0.2}] [expr {$py - 0.2}] [expr {$px + 0.2}] [expr {$py + 0.2}]
+            via via1 $px $py
+        }
+        rect metal2 [expr {$px - $W/2}] [expr {$py - 0.3}] [expr {$px + $W/2}] [expr {$py + 0.3}]
+        switch $n { R1 { pin $n1 up $px $py } R2 { pin $n2 dn $px $py } B { pin vss dn $px $py } }
+    }
+    return [list [expr {$ox + $hy + 0.5}] [expr {$oy + 2.0}] [expr {$oy - 2.0}]]
+}
+
+# ---------------------------------------------------------------- ROWS
+# Row kinds: N P (MOS), C (MIM units), R (resistors). A unit array becomes C
+# rows: every inner place holds a unit, the ring and spare places hold
+# dummies whose plates are both on Vss, which LVS drops as shorted.
+set PLACED [dict create]
+proc take {kind patterns} {
+    global DEV PLACED
+    set out {}
+    foreach p $patterns {
+        set hit 0
+        foreach n [lsort -dictionary [dict keys $DEV $p]] {
+            if {[dict exists $PLACED $n]} continue
+            set model [lindex [dict get $DEV $n] 0]
+            if {$kind eq "N" && $model ne "sg13_lv_nmos"} continue
+            if {$kind eq "P" && $model ne "sg13_lv_pmos"} continue
+            if {$kind eq "C" && $model ne "cap_cmim"} continue
+            if {$kind eq "R" && $model ne "rppd"} continue
+            lappend out $n; dict set PLACED $n 1; set hit 1
+        }
+        if {!$hit} { fail "pattern $p ($kind) matches no unplaced device" }
+    }
+    return [list [list $kind $out]]
+}
+
+# Devices of kind N among patterns that touch one of nets: the switches of
+# a correlator that meet its array on one side.
+proc touching {patterns nets} {
+    global DEV PLACED
+    set out {}
+    foreach p $patterns {
+        foreach n [lsort -dictionary [dict keys $DEV $p]] {
+            if {[dict exists $PLACED $n]} continue
+            lassign [dict get $DEV $n] model dn
+            if {$model ne "sg13_lv_nmos"} continue
+            if {[lindex $dn 0] in $nets || [lindex $dn 2] in $nets} { lappend out $n; dict set PLACED $n 1 }
+        }
+    }
+    if {![llength $out]} { fail "no switch of $patterns touches $nets" }
+    return $out
+}
+
+# A unit array: one column of rows units for each share of a template,
+# the columns of every template spread over the array in mirror pairs about
+# its centre, and a dummy column (both plates on Vss, dropped by LVS) at each
+# side. In a column the units share one Metal5 plate and one TopMetal1 strap,
+# so a template's plates reach its switches without crossing the array. The
+# top plates leave at the top (flip 0) or the bottom (flip 1).
+proc unitarray {patterns rows flip} {
+    global DEV
+    set names [lindex [take C $patterns] 0 1]
+    set up [lindex [dict get $DEV [lindex $names 0]] 2]
+    set groups [dict create]
+    foreach u $names { dict lappend groups [lindex [dict get $DEV $u] 1] $u }
+    # columns of each template, and the pairs and single columns to place
+    set pairs [dict create]; set singles {}
+    dict for {nets units} $groups {
+        set cols {}
+        for {set i 0} {$i < [llength $units]} {incr i $rows} {
+            lappend cols [list {*}$nets [lrange $units $i [expr {$i + $rows - 1}]]]
+        }
+        set np [expr {[llength $cols] / 2}]
+        dict set pairs $nets [lrange $cols 0 [expr {2 * $np - 1}]]
+        if {[llength $cols] % 2} { lappend singles [lindex $cols end] }
+    }
+    set n 0
+    dict for {k v} $pairs { incr n [llength $v] }
+    incr n [llength $singles]
+    # places from the centre outward; singles take the centre, then the
+    # templates with pairs take turns
+    set slot [dict create]
+    set c [expr {($n - 1) / 2.0}]
+    set order {}
+    for {set i 0} {$i < $n} {incr i} { lappend order [list $i [expr {abs($i - $c)}]] }
+    set order [lmap o [lsort -real -index 1 [lsort -integer -decreasing -index 0 $order]] {lindex $o 0}]
+    foreach col $singles {
+        dict set slot [lindex $order 0] $col
+        set order [lrange $order 1 end]
+    }
+    set keys [lsort [dict keys $pairs]]
+    while {[llength $order]} {
+        set moved 0
+        foreach k $keys {
+            set v [dict get $pairs $k]
+            if {![llength $v]} continue
+            set p [lindex $order 0]
+            set q [expr {$n - 1 - $p}]
+            set i [lsearch -exact $order $q]
+            if {$i < 0 || $q == $p} { fail "array places do not pair ($p)" }
+            dict set slot $p [lindex $v 0]; dict set slot $q [lindex $v 1]
+            dict set pairs $k [lrange $v 2 end]
+            set order [lreplace [lreplace $order $i $i] 0 0]
+            set moved 1
+            if {![llength $order]} break
+        }
+        if {!$moved} { fail "array places left over" }
+    }
+    set line [list [list vss vss [lrepeat $rows dummy]]]
+    for {set i 0} {$i < $n} {incr i} { lappend line [dict get $slot $i] }
+    lappend line [list vss vss [lrepeat $rows dummy]]
+    return [list [list A $line [list $rows $flip [dict get $up w] [dict get $up l]]]]
+}
+
+# One column of an array at x, y: units stacked 0.6 um apart (MIM.b) on a
+# shared Metal5 plate, a TopMetal1 strap over their contacts, the top plate
+# out at one end and the bottom plate at the other.
+proc column {x y rows flip w l top bot units} {
+    global W
+    set m5 0.6
+    set w [si $w]; set l [si $l]
+    set pv [expr {$l + 0.6}]
+    if {min($w,$l) >= 8} { set ccw [expr {$w - 0.4}]; set ccl [expr {$l - 0.4}] } \
+    else { set ccw [expr {min($w, 1.98)}]; set ccl [expr {min($l, 1.98)}] }
+    set hw [expr {max(0.82, $ccw / 2)}]
+    set cx [expr {$x + max($w/2 + $m5, $hw)}]
+    set n [llength $units]
+    # in the column's own frame v runs from the bottom-plate end: the
+    # bottom plate's via stack at v = 0.45, the plate from 0.9
+    set v0 0.9
+    set pb [expr {$v0 + $m5}]                       ;# first MIM's lower edge
+    set ptop [expr {$pb + $n * $pv - 0.6 + $m5}]    ;# plate's far edge
+    set full [expr {$pb + $rows * $pv - 0.6 + $m5}] ;# a full column's plate edge
+    set iv1 [expr {$full + 0.3}]                     ;# Metal5 island
+    set vv [expr {$iv1 + 0.41}]                      ;# TopVia1
+    set sv [expr {$vv + 0.11}]                       ;# via stack under it
+    set vend [expr {$vv + 0.75}]
+    set Y [expr {$flip ? $y + $vend : $y}]
+    set sg [expr {$flip ? -1 : 1}]
+    proc ::cv {Y sg v} { return [expr {$Y + $sg * $v}] }
+    rect metal5 [expr {$cx - $w/2 - $m5}] [cv $Y $sg $v0] [expr {$cx + $w/2 + $m5}] [cv $Y $sg $ptop]
+    for {set k 0} {$k < $n} {incr k} {
+        set e1 [expr {$pb + $k * $pv}]; set e2 [expr {$e1 + $l}]
+        set mc [expr {($e1 + $e2) / 2}]
+        rect mimcap [expr {$cx - $w/2}] [cv $Y $sg $e1] [expr {$cx + $w/2}] [cv $Y $sg $e2]
+        rect mimcc [expr {$cx - $ccw/2}] [cv $Y $sg [expr {$mc - $ccl/2}]] [expr {$cx + $ccw/2}] [cv $Y $sg [expr {$mc + $ccl/2}]]
+    }
+    # TopMetal1 from the first contact to past the island's TopVia1
+    set c1 [expr {$pb + ($l - $ccl) / 2}]
+    rect metal6 [expr {$cx - $hw}] [cv $Y $sg $c1] [expr {$cx + $hw}] [cv $Y $sg [expr {$vv + 0.63}]]
+    rect metal5 [expr {$cx - 0.5}] [cv $Y $sg $iv1] [expr {$cx + 0.5}] [cv $Y $sg [expr {$vv + 0.41}]]
+    via via5 $cx [cv $Y $sg $vv] 0.62
+    foreach v {via4 via3 via2} { via $v $cx [cv $Y $sg $sv] }
+    foreach m {metal4 metal3} { rect $m [expr {$cx - 0.3}] [cv $Y $sg [expr {$sv - 0.3}]] [expr {$cx + 0.3}] [cv $Y $sg [expr {$sv + 0.3}]] }
+    rect metal2 [expr {$cx - $W/2}] [cv $Y $sg [expr {$sv - 0.3}]] [expr {$cx + $W/2}] [cv $Y $sg [expr {$sv + 0.3}]]
+    pin $top [expr {$flip ? "dn" : "up"}] $cx [cv $Y $sg $sv]
+    # bottom plate: its tab and via stack at the other end
+    rect metal5 [expr {$cx - 0.5}] [cv $Y $sg 0.15] [expr {$cx + 0.5}] [cv $Y $sg $v0]
+    foreach v {via4 via3 via2} { via $v $cx [cv $Y $sg 0.45] }
+    foreach m {metal4 metal3} { rect $m [expr {$cx - 0.3}] [cv $Y $sg 0.15] [expr {$cx + 0.3}] [cv $Y $sg 0.75] }
+    rect metal2 [expr {$cx - $W/2}] [cv $Y $sg 0.15] [expr {$cx + $W/2}] [cv $Y $sg 0.75]
+    pin $bot [expr {$flip ? "up" : "dn"}] $cx [cv $Y $sg 0.45]
+    # the next column: Metal5 0.3 um and TopMetal1 1.7 um (TM1.b) away
+    set xn [expr {$cx + max($w/2 + $m5 + 0.3, $hw + 1.7 - ($w/2 + $m5 - $hw))}]
+    return [list $xn [expr {$y + $vend}]]
+}
+
+# A MOS's drain, gate and source as drawn: a switch row next to an array
+# turns each switch so that its template plate faces the array (drains go
+# up and sources down in an N row; LVS takes either end as the drain).
+proc mosnets {name face} {
+    global DEV
+    lassign [dict get $DEV $name] model nets
+    lassign $nets nd ng ns nb
+    lassign $face dir fnets
+    if {($dir eq "dn" && $nd in $fnets) || ($dir eq "up" && $ns in $fnets)} {
+        return [list $ns $ng $nd $nb]
+    }
+    return [list $nd $ng $ns $nb]
+}
+
+# nets a row sends down (to the channel under it), before it is drawn
+proc dnnets {spec} {
+    global DEV
+    lassign $spec kind names opt
+    if {$kind eq "A"} {
+        set flip [lindex $opt 1]
+        return [lsort -unique [lmap col $names {lindex $col [expr {$flip ? 0 : 1}]}]]
+    }
+    set nets {}
+    foreach n $names {
+        lassign [dict get $DEV $n] model dn
+        switch $kind {
+            N { lappend nets [lindex [mosnets $n $opt] 2] vss }
+            P { lappend nets [lindex $dn 0] [lindex $dn 1] }
+            C { lappend nets [lindex $dn 1] }
+            R { lappend nets [lindex $dn 1] vss }
+        }
+    }
+    return [lsort -unique $nets]
+}
+
+# Draws one row at Y and returns its top.
+set FACE {}
+proc row {spec} {
+    global Y FACE
+    lassign $spec kind names opt
+    set FACE [expr {$kind eq "N" ? $opt : {}}]
+    set x 1.5
+    switch $kind {
+        N {
+            # p-tap strip along the bottom; sources cross it in Metal2
+            set ys [expr {$Y + 1.4}]
+            set top $ys
+            foreach n $names {
+                lassign [mos $n $x $ys 0] x far
+                set top [expr {max($top, $far)}]
+                set x [expr {$x + 0.6}]
+            }
+            rect psd 0.3 [expr {$Y + 0.3}] $x [expr {$Y + 0.7}]
+            rect psc 0.5 [expr {$Y + 0.4}] [expr {$x - 0.2}] [expr {$Y + 0.6}]
+            rect metal1 0.45 [expr {$Y + 0.35}] [expr {$x - 0.15}] [expr {$Y + 0.65}]
+            via via1 0.75 [expr {$Y + 0.5}]
+            rect metal2 0.6 [expr {$Y + 0.2}] 0.9 [expr {$Y + 0.8}]
+            pin vss dn 0.75 [expr {$Y + 0.5}]
+            set top [expr {$top + 0.3}]
+        }
+        P {
+            # devices hang from the n-tap strip at the top; the row's height
+            # comes from its widest finger
+            set hmax 0
+            foreach n $names {
+                lassign [dict get $::DEV $n] model nets params
+                set w [si [dict get $params w]]
+                set ng [expr {[dict exists $params ng] ? [dict get $params ng] : 1}]
+                set hmax [expr {max($hmax, $w / [fingers $w $ng])}]
+            }
+            set ys [expr {$Y + $hmax + 1.6}]
+            set bot $ys
+            foreach n $names {
+                lassign [mos $n $x $ys 1] x far
+                set bot [expr {min($bot, $far)}]
+                set x [expr {$x + 0.6}]
+            }
+            if {$bot < $Y + 0.3} { fail "P row reaches [expr {$Y + 0.3 - $bot}] um into its channel" }
+            set t1 [expr {$ys + 0.7}]
+            rect nwell 0 $Y [expr {$x + 0.4}] [expr {$t1 + 0.65}]
+            rect nsd 0.3 $t1 $x [expr {$t1 + 0.4}]
+            rect nsc 0.5 [expr {$t1 + 0.1}] [expr {$x - 0.2}] [expr {$t1 + 0.3}]
+            rect metal1 0.45 [expr {$t1 + 0.05}] [expr {$x - 0.15}] [expr {$t1 + 0.35}]
+            via via1 0.75 [expr {$t1 + 0.2}]
+            rect metal2 0.6 [expr {$t1 - 0.1}] 0.9 [expr {$t1 + 0.5}]
+            pin vdd up 0.75 [expr {$t1 + 0.2}]
+            set top [expr {$t1 + 0.65}]
+        }
+        C {
+            set top $Y
+            foreach n $names {
+                lassign [cap $n $x $Y] x t
+                set top [expr {max($top, $t)}]
+            }
+        }
+        A {
+            lassign [lindex $spec 2] rows flip w l
+            set top $Y
+            foreach col $names {
+                lassign $col t b units
+                lassign [column $x $Y $rows $flip $w $l $t $b $units] x tp
+                set top [expr {max($top, $tp)}]
+            }
+        }
+        R {
+            set top $Y
+            foreach n $names {
+                lassign [res $n $x [expr {$Y + 0.5}]] x t
+                set top [expr {max($top, $t + 0.5)}]
+                set x [expr {$x + 1.0}]
+            }
+        }
+    }
+    return [list $top $x]
+}
+
+# ---------------------------------------------------------------- PLAN
+# Bottom to top, the bottom edge facing the patch's logic. Each correlator's
+# array has the switches that meet its top plates on one side and those that
+# meet its bottom plates on the other, so a template net never leaves the
+# channel beside its array; the data comparator sits over the
+# auto-correlator, and comparator_trim, the Vcor2 bus and the trim DAC take
+# the top, furthest from the logic edge.
+set A xauto_; set X xcross_; set D xdata_; set L xlate_
+proc plates {prefix side n} { lmap i $n {set _ ${prefix}${side}$i} }
+set Aa [plates $A a {1 2 3 5 6 7}]; set Ab [plates $A b {1 2 3 5 6 7}]
+set Xa [plates $X a {1 2 3 4 5 6 7}]; set Xb [plates $X b {1 2 3 4 5 6 7}]
+proc swrow {patterns nets dir {more {}}} {
+    set names [touching $patterns $nets]
+    if {[llength $more]} { lappend names {*}[lindex [take N $more] 0 1] }
+    return [list [list N $names [list $dir $nets]]]
+}
+proc drivers {p} {
+    concat [take N [list ${p}xmn1_* ${p}xmnb_* ${p}xmna_* ${p}xmnr* ${p}xmdis ${p}xmnd* ${p}xmns1 ${p}xmnor*]] \
+           [take P [list ${p}xmp1_* ${p}xmpb_* ${p}xmpa_* ${p}xmpr* ${p}xmpd* ${p}xmps1 ${p}xmnor*]]
+}
+# a comparator's rows, its input pair and integration capacitors mirrored
+# about the tail device
+proc comparator {p {more {}}} {
+    concat [take N [list ${p}xmnph* ${p}xmnrs* ${p}xmrep ${p}xmnrep ${p}xmnfi1 ${p}xmndn1 ${p}xmnev* ${p}xmnsa ${p}xmr1 ${p}xmr3 ${p}xm5 ${p}xm6 ${p}xmr4 ${p}xmr2 ${p}xmnsb ${p}xmnl* ${p}xmnob {*}[lmap m $more {set _ ${p}xmn$m}]]] \
+           [take P [list ${p}xmpph* ${p}xmprs* ${p}xmprep ${p}xmpfi1 ${p}xmpdn1 ${p}xmpev* ${p}xmpsa ${p}xm3 ${p}xm1 ${p}xmt ${p}xm2 ${p}xm4 ${p}xmpsb ${p}xmpl* ${p}xmpob {*}[lmap m $more {set _ ${p}xmp$m}]]] \
+           [take C [list ${p}xcrep* ${p}xcpa ${p}xc2 ${p}xcpb]]
+}
+set PLAN [concat \
+    [drivers $A] \
+    [swrow [list ${A}xmsa* ${A}xmsb* ${A}xmrb* ${A}xmrr*] $Ab up] \
+    [unitarray [list ${A}xc?_*] 5 0] \
+    [swrow [list ${A}xmsa* ${A}xmrb* ${A}xmrr*] $Aa dn [list ${A}xmrst]] \
+    [comparator $D] \
+    [take C [list ${A}xcdel ${X}xcdel ${X}xcc]] \
+    [take R [list ${D}xr2 ${A}xrdel ${X}xrbias]] \
+    [swrow [list ${X}xmsa* ${X}xmsb* ${X}xmrb* ${X}xmrr*] $Xa up [list ${X}xmrst]] \
+    [unitarray [list ${X}xc?_*] 5 1] \
+    [swrow [list ${X}xmsb* ${X}xmrb* ${X}xmrr*] $Xb dn] \
+    [drivers $X] \
+    [take R [list ${X}xrdel ${L}xr2]] \
+    [comparator $L {wnb wi te gt? g???}] \
+    [unitarray [list ${L}xca* ${L}xcb* ${L}xct] 4 1] \
+    [take N [list ${L}xmnd?? ${L}xmndt]] \
+    [take P [list ${L}xmpd?? ${L}xmpdt]] \
+    ]
+set left {}
+dict for {n v} $DEV { if {![dict exists $PLACED $n] && ![string match dummy* $n]} { lappend left $n } }
+if {[llength $left]} { fail "not placed: $left" }
+
+# ---------------------------------------------------------------- DRAW
+load core -force
+box 0 0 0 0
+set SENS {vcor1 vcor2 vref vrefx vb cin}
+set Y 0.0
+set CHAN {}      ;# {ybottom lower-tracks upper-tracks}
+set RIGHT 0
+# tracks of one side of a channel, with a Vss track beside each sensitive one
+proc order {nets} {
+    global SENS
+    set out {}
+    foreach n [lsort $nets] {
+        if {$n in $SENS} {
+            if {[lindex $out end] ne "vss"} { lappend out vss }
+            lappend out $n vss
+        } elseif {$n ne "vss"} { lappend out $n }
+    }
+    if {"vss" in $nets && "vss" ni $out} { lappend out vss }
+    return $out
+}
+proc reserve {below above} {
+    global Y CHAN TP
+    set lo [order $below]; set hi [order $above]
+    lappend CHAN [list $Y $lo $hi]
+    set Y [expr {$Y + 0.6 + ([llength $lo] + [llength $hi]) * $TP + 0.6 + ([llength $lo] && [llength $hi] ? 0.4 : 0)}]
+}
+set CURROW 0
+reserve {} [dnnets [lindex $PLAN 0]]
+for {set i 0} {$i < [llength $PLAN]} {incr i} {
+    set CURROW [llength $CHAN]
+    lassign [row [lindex $PLAN $i]] top x
+    set RIGHT [expr {max($RIGHT, $x)}]
+    set Y $top
+    set up {}
+    foreach p $PINS { if {[lindex $p 4] == $CURROW && [lindex $p 1] eq "up"} { lappend up [lindex $p 0] } }
+    set nxt [lindex $PLAN [expr {$i + 1}]]
+    reserve [lsort -unique $up] [expr {$nxt eq "" ? {} : [dnnets $nxt]}]
+}
+puts "core.tcl: [llength $PLAN] rows, [llength $PINS] pins, height $Y"
+
+# ---------------------------------------------------------------- ROUTE
+# track centre of side (lo or hi) index k in channel c
+proc tracky {c side k} {
+    global CHAN TP
+    lassign [lindex $CHAN $c] yb lo hi
+    set gap [expr {[llength $lo] && [llength $hi] ? 0.4 : 0}]
+    if {$side eq "lo"} { return [expr {$yb + 0.75 + $TP * $k}] }
+    return [expr {$yb + 0.75 + $TP * ([llength $lo] + $k) + $gap}]
+}
+set TRK [dict create]   ;# "c side k" -> {net xmin xmax}
+for {set c 0} {$c < [llength $CHAN]} {incr c} {
+    foreach side {lo hi} idx {1 2} {
+        set k 0
+        foreach n [lindex $CHAN $c $idx] { dict set TRK "$c $side $k" [list $n 1e9 -1e9]; incr k }
+    }
+}
+foreach p $PINS {
+    lassign $p net side x y r
+    if {$side eq "up"} { set c $r; set hs lo; set idx 1 } else { set c [expr {$r - 1}]; set hs hi; set idx 2 }
+    set k [lsearch -exact [lindex $CHAN $c $idx] $net]
+    if {$k < 0} { fail "pin of $net at ($x, $y) has no track in channel $c $hs" }
+    set ty [tracky $c $hs $k]
+    rect metal2 [expr {$x - $W/2}] $y [expr {$x + $W/2}] [expr {$ty + ($ty > $y ? $W/2 : -$W/2)}]
+    via via2 $x $ty
+    lassign [dict get $TRK "$c $hs $k"] n x1 x2
+    dict set TRK "$c $hs $k" [list $n [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+}
+# a net with more than one track gets a trunk; Vss shield tracks always do
+set count [dict create]
+dict for {key v} $TRK { dict incr count [lindex $v 0] }
+# A net with its two tracks in one channel, one on each side, is joined
+# there by a Metal4 jumper within the tracks' spans, clear of the other
+# jumpers of that channel.
+set JX [dict create]
+set JUSED [dict create]
+set bynet [dict create]
+dict for {key v} $TRK { dict lappend bynet [lindex $v 0] $key }
+dict for {n keys} $bynet {
+    if {$n in {vss vdd} || $n in $SENS || [llength $keys] != 2} continue
+    lassign $keys k1 k2
+    if {[lindex $k1 0] != [lindex $k2 0]} continue
+    set c [lindex $k1 0]
+    lassign [dict get $TRK $k1] - a1 a2
+    lassign [dict get $TRK $k2] - b1 b2
+    if {$a1 > $a2 || $b1 > $b2} continue
+    set y1 [tracky {*}$k1]; set y2 [tracky {*}$k2]
+    set lo [expr {min($y1,$y2) - 1.0}]; set hi [expr {max($y1,$y2) + 1.0}]
+    set x [expr {max($a1, $b1)}]
+    set used [expr {[dict exists $JUSED $c] ? [dict get $JUSED $c] : {}}]
+    set free 0
+    while {!$free} {
+        set free 1
+        foreach u $used {
+            lassign $u ux uy1 uy2
+            if {abs($ux - $x) < 0.8 && $uy1 < $hi && $uy2 > $lo} { set free 0; set x [expr {$x + 0.8}]; break }
+        }
+    }
+    dict lappend JUSED $c [list $x $lo $hi]
+    dict set JX $n $x
+    dict set TRK $k1 [list $n [expr {min($a1,$x)}] [expr {max($a2,$x)}]]
+    dict set TRK $k2 [list $n [expr {min($b1,$x)}] [expr {max($b2,$x)}]]
+    dict set count $n 1
+}
+# Columns of the trunk field: each sensitive net has its own with a Vss
+# column on each side, then Vdd and Vss; the other nets share columns where
+# their spans do not meet.
+set SPAN [dict create]
+dict for {key v} $TRK {
+    lassign $key c hs k
+    set n [lindex $v 0]; set ty [tracky $c $hs $k]
+    if {[dict exists $SPAN $n]} {
+        lassign [dict get $SPAN $n] y1 y2
+        dict set SPAN $n [list [expr {min($y1,$ty)}] [expr {max($y2,$ty)}]]
+    } else { dict set SPAN $n [list $ty $ty] }
+}
+set KX [dict create]
+set x [expr {$RIGHT + 1.5}]
+set fixed {vss}
+foreach n [lsort [dict keys $count]] {
+    if {$n in $SENS && [dict get $count $n] > 1} { lappend fixed $n vss }
+}
+lappend fixed vdd vss
+foreach n $fixed {
+    if {$n eq "vdd" && [dict get $count vdd] < 2} continue
+    dict lappend KX $n $x
+    set x [expr {$x + $KP}]
+}
+set free {}
+foreach n [dict keys $count] {
+    if {[dict get $count $n] > 1 && ![dict exists $KX $n]} {
+        lappend free [list $n {*}[dict get $SPAN $n]]
+    }
+}
+set colend {}   ;# top of the last span in each shared column
+foreach t [lsort -real -index 1 $free] {
+    lassign $t n y1 y2
+    set i 0
+    while {$i < [llength $colend] && [lindex $colend $i] > $y1 - 1.5} { incr i }
+    if {$i == [llength $colend]} { lappend colend $y2 } else { lset colend $i $y2 }
+    dict set KX $n [expr {$x + $i * $KP}]
+}
+set x [expr {$x + [llength $colend] * $KP}]
+set XMAX $x
+# tracks: from their first pin to their last, or on to their trunks
+set KY [dict create]
+dict for {key v} $TRK {
+    lassign $key c hs k
+    lassign $v n x1 x2
+    set ty [tracky $c $hs $k]
+    if {$x1 > $x2} {
+        # a shield: as long as the pins of its side
+        set x1 1e9; set x2 -1e9
+        dict for {k2 v2} $TRK {
+            if {[lrange $k2 0 1] eq [list $c $hs] && [lindex $v2 1] < 1e8} {
+                set x1 [expr {min($x1, [lindex $v2 1])}]; set x2 [expr {max($x2, [lindex $v2 2])}]
+            }
+        }
+        if {$x1 > $x2} continue
+    }
+    if {[dict exists $KX $n]} {
+        foreach kx [dict get $KX $n] {
+            via via3 $kx $ty
+            set x2 [expr {max($x2, $kx)}]
+            dict lappend KY "$n $kx" $ty
+        }
+    }
+    if {[dict exists $JX $n]} {
+        set jx [dict get $JX $n]
+        via via3 $jx $ty
+        dict lappend KY "$n $jx" $ty
+    }
+    if {$x2 - $x1 < 0.3} { set x2 [expr {$x1 + 0.3}] }   ;# M3.d
+    rect metal3 [expr {$x1 - 0.15}] [expr {$ty - $W/2}] [expr {$x2 + 0.15}] [expr {$ty + $W/2}]
+    if {$n in $ports && ![dict exists $KX $n]} {
+        box values [g $x1]um [g $ty]um [g $x1]um [g $ty]um
+        label $n c metal3
+        port make
+    }
+}
+dict for {n jx} $JX {
+    set ys [lsort -real [dict get $KY "$n $jx"]]
+    rect metal4 [expr {$jx - 0.15}] [expr {[lindex $ys 0] - 0.3}] [expr {$jx + 0.15}] [expr {[lindex $ys end] + 0.3}]
+}
+dict for {n xs} $KX {
+    foreach kx $xs {
+        if {![dict exists $KY "$n $kx"]} continue
+        set ys [lsort -real [dict get $KY "$n $kx"]]
+        set hw [expr {$n in {vss vdd} ? 0.25 : 0.15}]
+        rect metal4 [expr {$kx - $hw}] [expr {[lindex $ys 0] - 0.3}] [expr {$kx + $hw}] [expr {[lindex $ys end] + 0.3}]
+        if {$n in $ports && $kx == [lindex $xs 0]} {
+            box values [g $kx]um [g [lindex $ys 0]]um [g $kx]um [g [lindex $ys 0]]um
+            label $n c metal4
+            port make
+        }
+    }
+}
+foreach n $ports {
+    if {![dict exists $KX $n]} {
+        set found 0
+        dict for {key v} $TRK { if {[lindex $v 0] eq $n} { set found 1 } }
+        if {!$found} { fail "port $n reaches no track" }
+    }
+}
+puts "core.tcl: [dict size $TRK] tracks, [dict size $JX] jumpers, [llength [dict keys $KX]] trunk nets, [format %.1f $XMAX] x [format %.1f $Y] um"
+
+# ---------------------------------------------------------------- WRITE
+select top cell
+save core
+writeall force
+gds write core.gds
+puts "core.tcl: wrote $outdir/core.mag and core.gds"
+quit -noprompt
