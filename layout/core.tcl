@@ -16,8 +16,10 @@
 #   C row   MIM units, top plate up and bottom plate down
 #   R row   rppd resistors lying along the row, ends up and down
 # A channel holds Metal3 tracks, one per net and side; Metal2 stubs run from
-# each terminal to its track. A net with tracks in more than one channel
-# gets a Metal4 trunk in the trunk field on the right. Vcor1, Vcor2, Vref,
+# each terminal to its track. A net with one track on each side of a channel
+# is joined by a Metal4 jumper there; a net with tracks in more channels gets
+# a Metal4 trunk in the trunk field along the left edge, where every row
+# starts. Vcor1, Vcor2, Vref,
 # Vrefx, Vb and cin tracks and trunks have a Vss track or trunk on each side.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -104,16 +106,18 @@ puts "core.tcl: [dict size $DEV] devices"
 # ---------------------------------------------------------------- GEOMETRY
 # Coordinates in um on a 5 nm grid.
 proc g {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
+set M4 {}   ;# Metal4 drawn so far, which the trunks keep clear of
 proc rect {layer x1 y1 x2 y2} {
     if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
     if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    if {$layer in {metal4 via3 via4}} { lappend ::M4 [list $x1 $y1 $x2 $y2] }
     box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
     paint $layer
 }
 proc via {layer x y {s 0.2}} { rect $layer [expr {$x-$s/2}] [expr {$y-$s/2}] [expr {$x+$s/2}] [expr {$y+$s/2}] }
 
 set W 0.3     ;# Metal2 stub and Metal3 track width
-set TP 0.55   ;# track pitch: 0.25 um space, over M3.b (0.21 um)
+set TP 0.8    ;# track pitch: 0.5 um space, for less coupling than M3.b allows
 set KP 0.8    ;# trunk pitch
 
 # Device cells: one cell per size, drawn by the kit's generators, read back
@@ -236,6 +240,7 @@ proc mos {name x ys flip} {
     box 0 0 0 0
     getcell $def child 0 0 parent ${ox}um ${oy}um
     identify $name
+    dict set ::PLACEDX $name $x
     set sgn [expr {$flip ? -1 : 1}]
     # gate: extend the gate bar left to a Via1 pad
     set gyy [expr {$oy + $gy}]
@@ -431,7 +436,11 @@ proc unitarray {patterns rows flip} {
     set names [lindex [take C $patterns] 0 1]
     set up [lindex [dict get $DEV [lindex $names 0]] 2]
     set groups [dict create]
-    foreach u $names { dict lappend groups [lindex [dict get $DEV $u] 1] $u }
+    foreach u $names {
+        set par [lindex [dict get $DEV $u] 2]
+        set m [expr {[dict exists $par m] ? [dict get $par m] : 1}]
+        for {set i 0} {$i < $m} {incr i} { dict lappend groups [lindex [dict get $DEV $u] 1] $u }
+    }
     # columns of each template, and the pairs and single columns to place
     set pairs [dict create]; set singles {}
     dict for {nets units} $groups {
@@ -571,6 +580,15 @@ proc dnnets {spec} {
 
 # Draws one row at Y and returns its top.
 set FACE {}
+set PLACEDX [dict create]
+# the NMOS under a PMOS: the same name with n for p, or the comparator's
+# pairs that share a drain (input pair over its reset switches, cross-coupled
+# PMOS over the cross-coupled NMOS)
+proc partner {name} {
+    set map {_xm1 _xmr1 _xm2 _xmr2 _xm3 _xm5 _xm4 _xm6}
+    foreach {a b} $map { if {[string match *$a $name]} { return [string range $name 0 end-[string length $a]]$b } }
+    return [string map {_xmp _xmn} $name]
+}
 proc row {spec} {
     global Y FACE
     lassign $spec kind names opt
@@ -607,6 +625,9 @@ proc row {spec} {
             set ys [expr {$Y + $hmax + 1.6}]
             set bot $ys
             foreach n $names {
+                # over its partner in the N row below, where there is one
+                set pn [partner $n]
+                if {[dict exists $::PLACEDX $pn]} { set x [expr {max($x, [dict get $::PLACEDX $pn])}] }
                 lassign [mos $n $x $ys 1] x far
                 set bot [expr {min($bot, $far)}]
                 set x [expr {$x + 0.6}]
@@ -666,19 +687,22 @@ proc swrow {patterns nets dir {more {}}} {
     if {[llength $more]} { lappend names {*}[lindex [take N $more] 0 1] }
     return [list [list N $names [list $dir $nets]]]
 }
-proc drivers {p} {
-    concat [take N [list ${p}xmn1_* ${p}xmnb_* ${p}xmna_* ${p}xmnr* ${p}xmdis ${p}xmnd* ${p}xmns1 ${p}xmnor*]] \
-           [take P [list ${p}xmp1_* ${p}xmpb_* ${p}xmpa_* ${p}xmpr* ${p}xmpd* ${p}xmps1 ${p}xmnor*]]
+proc drivers {p phases} {
+    set n {}; set q {}
+    foreach k $phases { lappend n ${p}xmn1_$k ${p}xmnb_$k ${p}xmna_$k; lappend q ${p}xmp1_$k ${p}xmpb_$k ${p}xmpa_$k }
+    concat [take N [list {*}$n ${p}xmnr* ${p}xmdis ${p}xmnd* ${p}xmns1 ${p}xmnor*]] \
+           [take P [list {*}$q ${p}xmpr* ${p}xmpd* ${p}xmps1 ${p}xmnor*]]
 }
 # a comparator's rows, its input pair and integration capacitors mirrored
 # about the tail device
 proc comparator {p {more {}}} {
     concat [take N [list ${p}xmnph* ${p}xmnrs* ${p}xmrep ${p}xmnrep ${p}xmnfi1 ${p}xmndn1 ${p}xmnev* ${p}xmnsa ${p}xmr1 ${p}xmr3 ${p}xm5 ${p}xm6 ${p}xmr4 ${p}xmr2 ${p}xmnsb ${p}xmnl* ${p}xmnob {*}[lmap m $more {set _ ${p}xmn$m}]]] \
            [take P [list ${p}xmpph* ${p}xmprs* ${p}xmprep ${p}xmpfi1 ${p}xmpdn1 ${p}xmpev* ${p}xmpsa ${p}xm3 ${p}xm1 ${p}xmt ${p}xm2 ${p}xm4 ${p}xmpsb ${p}xmpl* ${p}xmpob {*}[lmap m $more {set _ ${p}xmp$m}]]] \
-           [take C [list ${p}xcrep* ${p}xcpa ${p}xc2 ${p}xcpb]]
+           [unitarray [list ${p}xcpa ${p}xcpb] 3 1] \
+           [take C [list ${p}xcrep* ${p}xc2]]
 }
 set PLAN [concat \
-    [drivers $A] \
+    [drivers $A {1 2 3 5 6 7}] \
     [swrow [list ${A}xmsa* ${A}xmsb* ${A}xmrb* ${A}xmrr*] $Ab up] \
     [unitarray [list ${A}xc?_*] 5 0] \
     [swrow [list ${A}xmsa* ${A}xmrb* ${A}xmrr*] $Aa dn [list ${A}xmrst]] \
@@ -688,7 +712,7 @@ set PLAN [concat \
     [swrow [list ${X}xmsa* ${X}xmsb* ${X}xmrb* ${X}xmrr*] $Xa up [list ${X}xmrst]] \
     [unitarray [list ${X}xc?_*] 5 1] \
     [swrow [list ${X}xmsb* ${X}xmrb* ${X}xmrr*] $Xb dn] \
-    [drivers $X] \
+    [drivers $X {1 2 3 4 5 6 7}] \
     [take R [list ${X}xrdel ${L}xr2]] \
     [comparator $L {wnb wi te gt? g???}] \
     [unitarray [list ${L}xca* ${L}xcb* ${L}xct] 4 1] \
@@ -702,7 +726,9 @@ if {[llength $left]} { fail "not placed: $left" }
 # ---------------------------------------------------------------- DRAW
 load core -force
 box 0 0 0 0
-set SENS {vcor1 vcor2 vref vrefx vb cin}
+set SENS [list vcor1 vcor2 vref vrefx vb cin {*}$Aa {*}$Ab {*}$Xa {*}$Xb]
+foreach c {xdata_ xlate_} { foreach n {pa pb outa outb} { lappend SENS $c$n } }
+lappend SENS xauto_rd xcross_rd
 set Y 0.0
 set CHAN {}      ;# {ybottom lower-tracks upper-tracks}
 set RIGHT 0
@@ -719,11 +745,22 @@ proc order {nets} {
     if {"vss" in $nets && "vss" ni $out} { lappend out vss }
     return $out
 }
+# A channel: tracks for the row below (lo), spare slots (lx), tracks that
+# both rows reach (sh: a net on both sides that is neither Vss nor
+# sensitive), spare slots (hx), tracks for the row above (hi). The order of
+# the shared tracks is fixed once both rows are drawn: a stub coming up to a
+# shared track must stop below any stub coming down at the same place.
+set SPARE 3
 proc reserve {below above} {
-    global Y CHAN TP
-    set lo [order $below]; set hi [order $above]
-    lappend CHAN [list $Y $lo $hi]
-    set Y [expr {$Y + 0.6 + ([llength $lo] + [llength $hi]) * $TP + 0.6 + ([llength $lo] && [llength $hi] ? 0.4 : 0)}]
+    global Y CHAN TP SENS SPARE
+    set sh {}
+    foreach n $below { if {$n in $above && $n ne "vss" && $n ni $SENS} { lappend sh $n } }
+    set lo [order [lmap n $below {expr {$n in $sh ? [continue] : $n}}]]
+    set hi [order [lmap n $above {expr {$n in $sh ? [continue] : $n}}]]
+    set sp [expr {[llength $sh] ? $SPARE + [llength $sh] / 4 : 0}]
+    lappend CHAN [list $Y $lo $sh $hi {} {} $sp]
+    set nt [expr {[llength $lo] + [llength $sh] + [llength $hi] + 2 * $sp}]
+    set Y [expr {$Y + 1.2 + $nt * $TP + 0.3}]
 }
 set CURROW 0
 reserve {} [dnnets [lindex $PLAN 0]]
@@ -740,108 +777,159 @@ for {set i 0} {$i < [llength $PLAN]} {incr i} {
 puts "core.tcl: [llength $PLAN] rows, [llength $PINS] pins, height $Y"
 
 # ---------------------------------------------------------------- ROUTE
-# track centre of side (lo or hi) index k in channel c
-proc tracky {c side k} {
-    global CHAN TP
-    lassign [lindex $CHAN $c] yb lo hi
-    set gap [expr {[llength $lo] && [llength $hi] ? 0.4 : 0}]
-    if {$side eq "lo"} { return [expr {$yb + 0.75 + $TP * $k}] }
-    return [expr {$yb + 0.75 + $TP * ([llength $lo] + $k) + $gap}]
+# track centre of a part (lo lx sh hx hi) index k in channel c
+proc tracky {c part k} {
+    global CHAN TP SPARE
+    lassign [lindex $CHAN $c] yb lo sh hi lx hx s
+    set base [dict create lo 0 lx [llength $lo] sh [expr {[llength $lo] + $s}] \
+        hx [expr {[llength $lo] + $s + [llength $sh]}] hi [expr {[llength $lo] + 2 * $s + [llength $sh]}]]
+    return [expr {$yb + 0.75 + $TP * ([dict get $base $part] + $k)}]
 }
-set TRK [dict create]   ;# "c side k" -> {net xmin xmax}
+# order the shared tracks of each channel; a net caught in a cycle of
+# constraints gets a spare track on each side instead
 for {set c 0} {$c < [llength $CHAN]} {incr c} {
-    foreach side {lo hi} idx {1 2} {
-        set k 0
-        foreach n [lindex $CHAN $c $idx] { dict set TRK "$c $side $k" [list $n 1e9 -1e9]; incr k }
+    lassign [lindex $CHAN $c] yb lo sh hi - - sp
+    if {![llength $sh]} continue
+    set ups {}; set dns {}
+    foreach p $PINS {
+        lassign $p net side x y r
+        if {$net ni $sh} continue
+        if {$side eq "up" && $r == $c} { lappend ups [list $net $x] }
+        if {$side eq "dn" && $r == $c + 1} { lappend dns [list $net $x] }
     }
+    # edges a -> b: a's track must lie below b's
+    set succ [dict create]; set npred [dict create]
+    foreach n $sh { dict set succ $n {}; dict set npred $n 0 }
+    foreach u $ups {
+        lassign $u a xa
+        foreach d $dns {
+            lassign $d b xb
+            if {$a ne $b && abs($xa - $xb) < 0.6 && $b ni [dict get $succ $a]} {
+                dict lappend succ $a $b; dict incr npred $b
+            }
+        }
+    }
+    set order {}; set lx {}; set hx {}
+    set left $sh
+    while {[llength $left]} {
+        set ready [lmap n $left {expr {[dict get $npred $n] == 0 ? $n : [continue]}}]
+        if {![llength $ready]} {
+            # break the cycle: the net with most constraints leaves the shared part
+            set worst [lindex $left 0]; set wd -1
+            foreach n $left {
+                set d [expr {[llength [dict get $succ $n]] + [dict get $npred $n]}]
+                if {$d > $wd} { set wd $d; set worst $n }
+            }
+            lappend lx $worst; lappend hx $worst
+            set ready [list $worst]
+            if {[llength $lx] > $sp} { fail "channel $c: more than $sp shared nets in cycles" }
+        } else {
+            set ready [list [lindex $ready 0]]
+            lappend order [lindex $ready 0]
+        }
+        set n [lindex $ready 0]
+        set left [lsearch -all -inline -not -exact $left $n]
+        foreach b [dict get $succ $n] { dict incr npred $b -1 }
+    }
+    lset CHAN $c [list $yb $lo $order $hi $lx $hx $sp]
+}
+set TRK [dict create]   ;# "c part k" -> {net xmin xmax}
+for {set c 0} {$c < [llength $CHAN]} {incr c} {
+    lassign [lindex $CHAN $c] yb lo sh hi lx hx
+    foreach part {lo lx sh hx hi} {
+        set k 0
+        foreach n [set $part] { dict set TRK "$c $part $k" [list $n 1e9 -1e9]; incr k }
+    }
+}
+set STUBS [dict create]
+proc findtrack {c side net} {
+    lassign [lindex $::CHAN $c] yb lo sh hi lx hx
+    set parts [expr {$side eq "up" ? {lo lx sh} : {hi hx sh}}]
+    foreach part $parts {
+        set k [lsearch -exact [set $part] $net]
+        if {$k >= 0} { return [list $part $k] }
+    }
+    return {}
 }
 foreach p $PINS {
     lassign $p net side x y r
-    if {$side eq "up"} { set c $r; set hs lo; set idx 1 } else { set c [expr {$r - 1}]; set hs hi; set idx 2 }
-    set k [lsearch -exact [lindex $CHAN $c $idx] $net]
-    if {$k < 0} { fail "pin of $net at ($x, $y) has no track in channel $c $hs" }
+    set c [expr {$side eq "up" ? $r : $r - 1}]
+    set t [findtrack $c $side $net]
+    if {![llength $t]} { fail "pin of $net at ($x, $y) has no track in channel $c" }
+    lassign $t hs k
     set ty [tracky $c $hs $k]
-    rect metal2 [expr {$x - $W/2}] $y [expr {$x + $W/2}] [expr {$ty + ($ty > $y ? $W/2 : -$W/2)}]
-    via via2 $x $ty
+    set ye [expr {$ty + ($ty > $y ? $W/2 : -$W/2)}]
+    rect metal2 [expr {$x - $W/2}] $y [expr {$x + $W/2}] $ye
+    # a stub of the same track closer than M2.b allows is merged with this
+    # one over their common length, and their Via2s become one
+    set near ""
+    foreach o [expr {[dict exists $STUBS "$c $hs $k"] ? [dict get $STUBS "$c $hs $k"] : {}}] {
+        lassign $o ox oy
+        if {abs($ox - $x) < 0.51} { set near $o }
+    }
+    if {$near ne ""} {
+        lassign $near ox oy
+        set f1 [expr {$ty > $y ? max($y, $oy) : min($y, $oy)}]
+        rect metal2 [expr {min($x,$ox) - $W/2}] $f1 [expr {max($x,$ox) + $W/2}] $ye
+    }
+    if {$near eq "" || abs([lindex $near 0] - $x) >= 0.45} { via via2 $x $ty }
+    dict lappend STUBS "$c $hs $k" [list $x $y]
     lassign [dict get $TRK "$c $hs $k"] n x1 x2
     dict set TRK "$c $hs $k" [list $n [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
 }
 # a net with more than one track gets a trunk; Vss shield tracks always do
 set count [dict create]
 dict for {key v} $TRK { dict incr count [lindex $v 0] }
-# A net with its two tracks in one channel, one on each side, is joined
-# there by a Metal4 jumper within the tracks' spans, clear of the other
-# jumpers of that channel.
-set JX [dict create]
-set JUSED [dict create]
+# Trunks: Vdd and Vss run in the field along the left edge, where every row
+# starts, with a Vss column between them. Every other net with more than one
+# track gets its own Metal4 trunk within its tracks' spans, at the first
+# place clear of the Metal4 already drawn (the capacitors' via stacks and the
+# trunks placed before it), so that its tracks stay short.
 set bynet [dict create]
 dict for {key v} $TRK { dict lappend bynet [lindex $v 0] $key }
-dict for {n keys} $bynet {
-    if {$n in {vss vdd} || $n in $SENS || [llength $keys] != 2} continue
-    lassign $keys k1 k2
-    if {[lindex $k1 0] != [lindex $k2 0]} continue
-    set c [lindex $k1 0]
-    lassign [dict get $TRK $k1] - a1 a2
-    lassign [dict get $TRK $k2] - b1 b2
-    if {$a1 > $a2 || $b1 > $b2} continue
-    set y1 [tracky {*}$k1]; set y2 [tracky {*}$k2]
-    set lo [expr {min($y1,$y2) - 1.0}]; set hi [expr {max($y1,$y2) + 1.0}]
-    set x [expr {max($a1, $b1)}]
-    set used [expr {[dict exists $JUSED $c] ? [dict get $JUSED $c] : {}}]
-    set free 0
-    while {!$free} {
-        set free 1
-        foreach u $used {
-            lassign $u ux uy1 uy2
-            if {abs($ux - $x) < 0.8 && $uy1 < $hi && $uy2 > $lo} { set free 0; set x [expr {$x + 0.8}]; break }
-        }
-    }
-    dict lappend JUSED $c [list $x $lo $hi]
-    dict set JX $n $x
-    dict set TRK $k1 [list $n [expr {min($a1,$x)}] [expr {max($a2,$x)}]]
-    dict set TRK $k2 [list $n [expr {min($b1,$x)}] [expr {max($b2,$x)}]]
-    dict set count $n 1
-}
-# Columns of the trunk field: each sensitive net has its own with a Vss
-# column on each side, then Vdd and Vss; the other nets share columns where
-# their spans do not meet.
-set SPAN [dict create]
-dict for {key v} $TRK {
-    lassign $key c hs k
-    set n [lindex $v 0]; set ty [tracky $c $hs $k]
-    if {[dict exists $SPAN $n]} {
-        lassign [dict get $SPAN $n] y1 y2
-        dict set SPAN $n [list [expr {min($y1,$ty)}] [expr {max($y2,$ty)}]]
-    } else { dict set SPAN $n [list $ty $ty] }
-}
 set KX [dict create]
-set x [expr {$RIGHT + 1.5}]
-set fixed {vss}
-foreach n [lsort [dict keys $count]] {
-    if {$n in $SENS && [dict get $count $n] > 1} { lappend fixed $n vss }
-}
-lappend fixed vdd vss
-foreach n $fixed {
-    if {$n eq "vdd" && [dict get $count vdd] < 2} continue
+set x -1.5
+foreach n {vss vdd vss} {
+    if {![dict exists $bynet $n]} continue
     dict lappend KX $n $x
-    set x [expr {$x + $KP}]
+    set x [expr {$x - $KP}]
 }
-set free {}
-foreach n [dict keys $count] {
-    if {[dict get $count $n] > 1 && ![dict exists $KX $n]} {
-        lappend free [list $n {*}[dict get $SPAN $n]]
+set XMIN $x
+set JX [dict create]
+# A sensitive net's trunk keeps 2 um from other trunks, the rest 0.21 um.
+proc clear {x y1 y2 sens} {
+    foreach o $::M4 {
+        lassign $o a b c d os
+        set m [expr {($sens || $os eq "s") ? 2.15 : 0.36}]
+        if {$x - $m < $c && $x + $m > $a && $y1 - 0.21 < $d && $y2 + 0.21 > $b} { return 0 }
+    }
+    return 1
+}
+set todo {}
+dict for {n keys} $bynet {
+    if {$n in {vss vdd} || [llength $keys] < 2} continue
+    set ys [lmap k $keys {tracky {*}$k}]
+    lappend todo [list $n [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}] $keys]
+}
+foreach t [lsort -real -decreasing -index 2 [lsort -real -index 1 $todo]] {
+    lassign $t n y1 y2 keys
+    set lo 1e9; set hi -1e9
+    foreach k $keys { lassign [dict get $TRK $k] - a b; set lo [expr {min($lo,$a)}]; set hi [expr {max($hi,$b)}] }
+    set c0 [expr {($lo + $hi) / 2.0}]
+    set x ""
+    for {set i 0} {$i < 600} {incr i} {
+        set cand [expr {$c0 + (($i % 2) ? 1 : -1) * (($i + 1) / 2) * 0.4}]
+        if {$cand < 0.5} continue
+        if {[clear $cand $y1 $y2 [expr {$n in $SENS}]]} { set x [g $cand]; break }
+    }
+    if {$x eq ""} { fail "no room for the trunk of $n" }
+    lappend M4 [list [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2 [expr {$n in $SENS ? "s" : ""}]]
+    dict set JX $n $x
+    foreach k $keys {
+        lassign [dict get $TRK $k] - a b
+        dict set TRK $k [list $n [expr {min($a,$x)}] [expr {max($b,$x)}]]
     }
 }
-set colend {}   ;# top of the last span in each shared column
-foreach t [lsort -real -index 1 $free] {
-    lassign $t n y1 y2
-    set i 0
-    while {$i < [llength $colend] && [lindex $colend $i] > $y1 - 1.5} { incr i }
-    if {$i == [llength $colend]} { lappend colend $y2 } else { lset colend $i $y2 }
-    dict set KX $n [expr {$x + $i * $KP}]
-}
-set x [expr {$x + [llength $colend] * $KP}]
-set XMAX $x
 # tracks: from their first pin to their last, or on to their trunks
 set KY [dict create]
 dict for {key v} $TRK {
@@ -861,7 +949,7 @@ dict for {key v} $TRK {
     if {[dict exists $KX $n]} {
         foreach kx [dict get $KX $n] {
             via via3 $kx $ty
-            set x2 [expr {max($x2, $kx)}]
+            set x1 [expr {min($x1, $kx)}]
             dict lappend KY "$n $kx" $ty
         }
     }
@@ -902,7 +990,7 @@ foreach n $ports {
         if {!$found} { fail "port $n reaches no track" }
     }
 }
-puts "core.tcl: [dict size $TRK] tracks, [dict size $JX] jumpers, [llength [dict keys $KX]] trunk nets, [format %.1f $XMAX] x [format %.1f $Y] um"
+puts "core.tcl: [dict size $TRK] tracks, [dict size $JX] trunks, [format %.1f [expr {$RIGHT - $XMIN}]] x [format %.1f $Y] um"
 
 # ---------------------------------------------------------------- WRITE
 select top cell
