@@ -400,6 +400,7 @@ proc take {kind patterns} {
             if {$kind eq "N" && $model ne "sg13_lv_nmos"} continue
             if {$kind eq "P" && $model ne "sg13_lv_pmos"} continue
             if {$kind eq "C" && $model ne "cap_cmim"} continue
+            if {$kind eq "M" && $model ni {cap_cmim rppd}} continue
             if {$kind eq "R" && $model ne "rppd"} continue
             lappend out $n; dict set PLACED $n 1; set hit 1
         }
@@ -572,6 +573,7 @@ proc dnnets {spec} {
             N { lappend nets [lindex [mosnets $n $opt] 2] vss }
             P { lappend nets [lindex $dn 0] [lindex $dn 1] }
             C { lappend nets [lindex $dn 1] }
+            M { lappend nets [lindex $dn [expr {$model eq "rppd" ? 1 : 0}]]; if {$model eq "rppd"} { lappend nets vss } }
             R { lappend nets [lindex $dn 1] vss }
         }
     }
@@ -643,6 +645,22 @@ proc row {spec} {
             pin vdd up 0.75 [expr {$t1 + 0.2}]
             set top [expr {$t1 + 0.65}]
         }
+        M {
+            # capacitors and resistors of one delay side by side
+            set top $Y
+            foreach n $names {
+                if {[lindex [dict get $::DEV $n] 0] eq "rppd"} {
+                    lassign [res $n $x [expr {$Y + 0.5}]] x t
+                    set t [expr {$t + 0.5}]; set x [expr {$x + 1.0}]
+                } else {
+                    # a one-unit column, top plate down to the logic under it
+                    lassign [dict get $::DEV $n] model nets par
+                    set m [expr {[dict exists $par m] ? [dict get $par m] : 1}]
+                    lassign [column $x $Y $m 1 [dict get $par w] [dict get $par l] {*}$nets [lrepeat $m $n]] x t
+                }
+                set top [expr {max($top, $t)}]
+            }
+        }
         C {
             set top $Y
             foreach n $names {
@@ -687,37 +705,53 @@ proc swrow {patterns nets dir {more {}}} {
     if {[llength $more]} { lappend names {*}[lindex [take N $more] 0 1] }
     return [list [list N $names [list $dir $nets]]]
 }
+# a correlator's phase drivers, the reset and delay logic first so that it
+# sits under its delay resistor and capacitor
 proc drivers {p phases} {
     set n {}; set q {}
     foreach k $phases { lappend n ${p}xmn1_$k ${p}xmnb_$k ${p}xmna_$k; lappend q ${p}xmp1_$k ${p}xmpb_$k ${p}xmpa_$k }
-    concat [take N [list {*}$n ${p}xmnr* ${p}xmdis ${p}xmnd* ${p}xmns1 ${p}xmnor*]] \
-           [take P [list {*}$q ${p}xmpr* ${p}xmpd* ${p}xmps1 ${p}xmnor*]]
+    concat [take N [list ${p}xmnd* ${p}xmdis ${p}xmnr* ${p}xmns1 ${p}xmnor* {*}$n]] \
+           [take P [list ${p}xmpd* ${p}xmpr* ${p}xmps1 ${p}xmnor* {*}$q]]
 }
-# a comparator's rows, its input pair and integration capacitors mirrored
-# about the tail device
-proc comparator {p {more {}}} {
-    concat [take N [list ${p}xmnph* ${p}xmnrs* ${p}xmrep ${p}xmnrep ${p}xmnfi1 ${p}xmndn1 ${p}xmnev* ${p}xmnsa ${p}xmr1 ${p}xmr3 ${p}xm5 ${p}xm6 ${p}xmr4 ${p}xmr2 ${p}xmnsb ${p}xmnl* ${p}xmnob {*}[lmap m $more {set _ ${p}xmn$m}]]] \
-           [take P [list ${p}xmpph* ${p}xmprs* ${p}xmprep ${p}xmpfi1 ${p}xmpdn1 ${p}xmpev* ${p}xmpsa ${p}xm3 ${p}xm1 ${p}xmt ${p}xm2 ${p}xm4 ${p}xmpsb ${p}xmpl* ${p}xmpob {*}[lmap m $more {set _ ${p}xmp$m}]]] \
+# a comparator in three pairs of rows, so that each channel carries few
+# nets: its clock and fire logic; the StrongARM core, input pair and
+# integration capacitors mirrored about the tail device; the output latch
+proc comparator {p} {
+    concat [take N [list ${p}xmnph* ${p}xmnrs* ${p}xmrep ${p}xmnrep ${p}xmnfi1 ${p}xmndn1 ${p}xmnev*]] \
+           [take P [list ${p}xmpph* ${p}xmprs* ${p}xmprep ${p}xmpfi1 ${p}xmpdn1 ${p}xmpev*]] \
+           [take M [list ${p}xcrep* ${p}xc2 ${p}xr2]] \
+           [take N [list ${p}xmr3 ${p}xm5 ${p}xmr1 ${p}xmr2 ${p}xm6 ${p}xmr4]] \
+           [take P [list ${p}xm3 ${p}xm1 ${p}xmt ${p}xm2 ${p}xm4]] \
            [unitarray [list ${p}xcpa ${p}xcpb] 3 1] \
-           [take C [list ${p}xcrep* ${p}xc2]]
+           [take N [list ${p}xmnsa ${p}xmnsb ${p}xmnl* ${p}xmnob]] \
+           [take P [list ${p}xmpsa ${p}xmpsb ${p}xmpl* ${p}xmpob]]
+}
+# the trim DAC's drivers, their outputs facing the array under them
+proc dacrows {p} {
+    set nets {}
+    foreach k {0 1 2 3 4} { lappend nets ${p}da$k ${p}db$k }
+    lappend nets ${p}dt
+    set n [lindex [take N [list ${p}xmnd?? ${p}xmndt]] 0 1]
+    list [list N $n [list dn $nets]] {*}[take P [list ${p}xmpd?? ${p}xmpdt]]
 }
 set PLAN [concat \
     [drivers $A {1 2 3 5 6 7}] \
+    [take M [list ${A}xrdel ${A}xcdel]] \
     [swrow [list ${A}xmsa* ${A}xmsb* ${A}xmrb* ${A}xmrr*] $Ab up] \
     [unitarray [list ${A}xc?_*] 5 0] \
     [swrow [list ${A}xmsa* ${A}xmrb* ${A}xmrr*] $Aa dn [list ${A}xmrst]] \
     [comparator $D] \
-    [take C [list ${A}xcdel ${X}xcdel ${X}xcc]] \
-    [take R [list ${D}xr2 ${A}xrdel ${X}xrbias]] \
+    [take M [list ${X}xcc ${X}xrbias]] \
     [swrow [list ${X}xmsa* ${X}xmsb* ${X}xmrb* ${X}xmrr*] $Xa up [list ${X}xmrst]] \
     [unitarray [list ${X}xc?_*] 5 1] \
     [swrow [list ${X}xmsb* ${X}xmrb* ${X}xmrr*] $Xb dn] \
     [drivers $X {1 2 3 4 5 6 7}] \
-    [take R [list ${X}xrdel ${L}xr2]] \
-    [comparator $L {wnb wi te gt? g???}] \
+    [take M [list ${X}xrdel ${X}xcdel]] \
+    [comparator $L] \
     [unitarray [list ${L}xca* ${L}xcb* ${L}xct] 4 1] \
-    [take N [list ${L}xmnd?? ${L}xmndt]] \
-    [take P [list ${L}xmpd?? ${L}xmpdt]] \
+    [dacrows $L] \
+    [take N [list ${L}xmnwnb ${L}xmnwi ${L}xmnte ${L}xmngt? ${L}xmng???]] \
+    [take P [list ${L}xmpwnb ${L}xmpwi ${L}xmpte ${L}xmpgt? ${L}xmpg???]] \
     ]
 set left {}
 dict for {n v} $DEV { if {![dict exists $PLACED $n] && ![string match dummy* $n]} { lappend left $n } }
@@ -757,10 +791,23 @@ proc reserve {below above} {
     foreach n $below { if {$n in $above && $n ne "vss" && $n ni $SENS} { lappend sh $n } }
     set lo [order [lmap n $below {expr {$n in $sh ? [continue] : $n}}]]
     set hi [order [lmap n $above {expr {$n in $sh ? [continue] : $n}}]]
-    set sp [expr {[llength $sh] ? $SPARE + [llength $sh] / 4 : 0}]
+    set c [llength $CHAN]
+    if {$::PASS == 1} { set sp [expr {[llength $sh] ? $SPARE + [llength $sh] / 4 : 0}] } \
+    else { set sp [expr {[dict exists $::NEED $c] ? [dict get $::NEED $c] : 0}] }
     lappend CHAN [list $Y $lo $sh $hi {} {} $sp]
     set nt [expr {[llength $lo] + [llength $sh] + [llength $hi] + 2 * $sp}]
     set Y [expr {$Y + 1.2 + $nt * $TP + 0.3}]
+}
+# Two passes: the first finds how many nets of each channel's shared part
+# fall into cycles, the second draws with that many spare tracks.
+set NEED [dict create]
+foreach PASS {1 2} {
+if {$PASS == 2} {
+    box values -10000um -10000um 10000um 10000um
+    select area
+    delete
+    set PINS {}; set M4 {}; set PLACEDX [dict create]
+    set CHAN {}; set Y 0.0; set RIGHT 0
 }
 set CURROW 0
 reserve {} [dnnets [lindex $PLAN 0]]
@@ -832,6 +879,8 @@ for {set c 0} {$c < [llength $CHAN]} {incr c} {
         foreach b [dict get $succ $n] { dict incr npred $b -1 }
     }
     lset CHAN $c [list $yb $lo $order $hi $lx $hx $sp]
+    if {[llength $lx]} { dict set NEED $c [llength $lx] }
+}
 }
 set TRK [dict create]   ;# "c part k" -> {net xmin xmax}
 for {set c 0} {$c < [llength $CHAN]} {incr c} {
@@ -869,7 +918,9 @@ foreach p $PINS {
     }
     if {$near ne ""} {
         lassign $near ox oy
-        set f1 [expr {$ty > $y ? max($y, $oy) : min($y, $oy)}]
+        if {($oy < $ty) == ($y < $ty)} {
+            set f1 [expr {$ty > $y ? max($y, $oy) : min($y, $oy)}]
+        } else { set f1 [expr {$ty > $y ? $ty - $W/2 : $ty + $W/2}] }
         rect metal2 [expr {min($x,$ox) - $W/2}] $f1 [expr {max($x,$ox) + $W/2}] $ye
     }
     if {$near eq "" || abs([lindex $near 0] - $x) >= 0.45} { via via2 $x $ty }
