@@ -52,9 +52,10 @@ Xdut vdd 0 vga_out cin vb vref vref phi1 phi2 phi3 phi4 phi5 phi6 phi7 phir
 Cdata data 0 20f
 Clate late 0 20f
 
-* The template plates float between phases; 1 Tohm is far too large to matter
-* within a frame.
-.options method=gear reltol=1e-4 rshunt=1e12
+* The template plates float between phases. The extracted core's operating
+* point fails to converge with a 1 Tohm shunt and converges with 10 Gohm,
+* which moves a held 18 fF plate by under 10 uV in a frame.
+.options method=gear reltol=1e-4 rshunt=1e10
 .tran 50p 71n
 
 .control
