@@ -710,8 +710,8 @@ proc swrow {patterns nets dir {more {}}} {
 proc drivers {p phases} {
     set n {}; set q {}
     foreach k $phases { lappend n ${p}xmn1_$k ${p}xmnb_$k ${p}xmna_$k; lappend q ${p}xmp1_$k ${p}xmpb_$k ${p}xmpa_$k }
-    concat [take N [list ${p}xmnd* ${p}xmdis ${p}xmnr* ${p}xmns1 ${p}xmnor* {*}$n]] \
-           [take P [list ${p}xmpd* ${p}xmpr* ${p}xmps1 ${p}xmnor* {*}$q]]
+    concat [take N [list ${p}xmnd* ${p}xmdis ${p}xmnr* {*}$n]] \
+           [take P [list ${p}xmpd* ${p}xmpr* {*}$q]]
 }
 # a comparator in three pairs of rows, so that each channel carries few
 # nets: its clock and fire logic; the StrongARM core, input pair and
@@ -760,20 +760,29 @@ if {[llength $left]} { fail "not placed: $left" }
 # ---------------------------------------------------------------- DRAW
 load core -force
 box 0 0 0 0
-set SENS [list vcor1 vcor2 vref vrefx vb cin {*}$Aa {*}$Ab {*}$Xa {*}$Xb]
-foreach c {xdata_ xlate_} { foreach n {pa pb outa outb} { lappend SENS $c$n } }
-lappend SENS xauto_rd xcross_rd
+# Nets kept apart from the others: the references, cin and the comparators'
+# inner nodes between Vss tracks (SHIELD); the Vcor buses and the template
+# plates, whose capacitance to ground costs signal, with an empty track on
+# each side instead (SPACED). The buses only settle while phir is high, when
+# no sampling phase moves.
+set SHIELD [list vref vrefx vb cin xauto_rd xcross_rd]
+foreach c {xdata_ xlate_} { foreach n {pa pb outa outb} { lappend SHIELD $c$n } }
+set SPACED [list vcor1 vcor2 {*}$Aa {*}$Ab {*}$Xa {*}$Xb]
+set SENS [concat $SHIELD $SPACED]
 set Y 0.0
 set CHAN {}      ;# {ybottom lower-tracks upper-tracks}
 set RIGHT 0
 # tracks of one side of a channel, with a Vss track beside each sensitive one
 proc order {nets} {
-    global SENS
+    global SHIELD
     set out {}
     foreach n [lsort $nets] {
-        if {$n in $SENS} {
+        if {$n in $SHIELD} {
             if {[lindex $out end] ne "vss"} { lappend out vss }
             lappend out $n vss
+        } elseif {$n in $::SPACED} {
+            if {[lindex $out end] ne ""} { lappend out "" }
+            lappend out $n ""
         } elseif {$n ne "vss"} { lappend out $n }
     }
     if {"vss" in $nets && "vss" ni $out} { lappend out vss }
@@ -887,7 +896,7 @@ for {set c 0} {$c < [llength $CHAN]} {incr c} {
     lassign [lindex $CHAN $c] yb lo sh hi lx hx
     foreach part {lo lx sh hx hi} {
         set k 0
-        foreach n [set $part] { dict set TRK "$c $part $k" [list $n 1e9 -1e9]; incr k }
+        foreach n [set $part] { if {$n ne ""} { dict set TRK "$c $part $k" [list $n 1e9 -1e9] }; incr k }
     }
 }
 set STUBS [dict create]
