@@ -123,6 +123,7 @@ set KP 0.8    ;# trunk pitch
 # Device cells: one cell per size, drawn by the kit's generators, read back
 # from the .mag to find the stripes, gate contacts and labels.
 set DEFS [dict create]
+set NDEF 0
 proc magread {def} {
     set fh [open $def.mag]; set text [read $fh]; close $fh
     set scale 0.01
@@ -147,17 +148,24 @@ proc mkdef {gen args} {
     magic::gencell sg13g2::$gen tmpdev {*}$args
     set def [instance list celldef tmpdev]
     select cell tmpdev; delete
+    # the kit's generator names its cells by a short hash, which can repeat
+    # for other sizes: each size gets a name of its own
+    set own ${gen}_[incr ::NDEF]
+    cellname rename $def $own
+    set def $own
     load $def; save $def; load core
     dict set DEFS $key [list $def {*}[magread $def]]
     return [dict get $DEFS $key]
 }
 
-# Layout finger count: the schematic's, unless its fingers would be under
-# 0.3 um (the kit's cells lose their contacts there) or off the kit cell's
-# 10 nm grid; then the most fingers that keep W within 0.5%. LVS compares
-# total W.
+# Layout finger count: fingers of FWMAX at most, and no narrower than 0.3 um
+# (the kit's cells lose their contacts there), on the kit cell's 10 nm grid
+# with W kept within 0.5%. Magic extracts each finger as a device, so fewer,
+# wider fingers than the schematic's ng keep the extracted netlist quick to
+# simulate; LVS compares total W.
+set FWMAX 4.0
 proc fingers {w ng} {
-    for {set nf [expr {min($ng, max(1, int(floor($w / 0.3 + 1e-9))))}]} {$nf >= 1} {incr nf -1} {
+    for {set nf [expr {max(1, int(ceil($w / $::FWMAX - 1e-9)))}]} {$nf <= max(1, int($w / 0.3))} {incr nf} {
         set fw [expr {round($w / $nf / 0.01) * 0.01}]
         if {($fw >= 0.3 || $nf == 1) && abs($fw * $nf - $w) <= 0.005 * $w} { return $nf }
     }
@@ -539,8 +547,9 @@ proc column {x y rows flip w l top bot units} {
     foreach m {metal4 metal3} { rect $m [expr {$cx - 0.3}] [cv $Y $sg 0.15] [expr {$cx + 0.3}] [cv $Y $sg 0.75] }
     rect metal2 [expr {$cx - $W/2}] [cv $Y $sg 0.15] [expr {$cx + $W/2}] [cv $Y $sg 0.75]
     pin $bot [expr {$flip ? "up" : "dn"}] $cx [cv $Y $sg 0.45]
-    # the next column: Metal5 0.3 um and TopMetal1 1.7 um (TM1.b) away
-    set xn [expr {$cx + max($w/2 + $m5 + 0.3, $hw + 1.7 - ($w/2 + $m5 - $hw))}]
+    # the next column: Metal5 1.2 um away, for little coupling between the
+    # bottom plates of two templates, and TopMetal1 at least 1.7 um (TM1.b)
+    set xn [expr {$cx + max($w/2 + $m5 + 1.2, $hw + 1.7 - ($w/2 + $m5 - $hw))}]
     return [list $xn [expr {$y + $vend}]]
 }
 
