@@ -74,11 +74,14 @@ meas tran late_late find v(late) at=47.45n
 meas tran late_early find v(late) at=67.45n
 let vcor1_lock_mv = 1000*c1_lock
 let slope_mv_per_ps = 1000*(c2_early - c2_late)/200
+* Vcor2 halfway between the late and early frames: the offset before trim
+let vcor2_offset_mv = 1000*(c2_early + c2_late)/2
 let vhi = 0.7*v(vdd)[0]
 let vlo = 0.3*v(vdd)[0]
 let decisions_ok = (data_lock gt vhi)*(data_zero lt vlo)*(late_late gt vhi)*(late_early lt vlo)
 echo "vcor1_lock_mv = $&vcor1_lock_mv"
 echo "slope_mv_per_ps = $&slope_mv_per_ps"
+echo "vcor2_offset_mv = $&vcor2_offset_mv"
 echo "decisions_ok = $&decisions_ok"
 .endc
 .end

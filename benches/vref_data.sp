@@ -47,7 +47,7 @@ vtcentre ptcentre 0 {tcentre}
 .control
 set num_threads=1
 save v(vdd) v(sign) v(ptstart) v(ptcentre) v(xdut.vref) v(xdut.vrefx)
-+ v(xdut.xlate.fire) v(xdut.xdata.fire)
++ v(xdut.xcore.xlate.fire) v(xdut.xcore.xdata.fire)
 tran 10p 172n 0 100p
 let vdd_level = v(vdd)[0]
 let half = vdd_level/2
@@ -71,8 +71,8 @@ while k lt frames
   let vrefx_level = -1
   let vref_level = -1
   meas tran bit_sign find v(sign) at=$&t_bit
-  meas tran t_trim when v(xdut.xlate.fire)=$&half rise=1 td=$&t_phir
-  meas tran t_data when v(xdut.xdata.fire)=$&half rise=1 td=$&t_phir
+  meas tran t_trim when v(xdut.xcore.xlate.fire)=$&half rise=1 td=$&t_phir
+  meas tran t_data when v(xdut.xcore.xdata.fire)=$&half rise=1 td=$&t_phir
   if t_trim gt t_phir and t_trim lt t_close and t_data gt t_phir and t_data lt t_close
     meas tran vrefx_level find v(xdut.vrefx) at=$&t_trim
     meas tran vref_level find v(xdut.vref) at=$&t_data

@@ -12,15 +12,20 @@
 # lines, trim bits). Rows of devices alternate with routing channels:
 #   N row   NMOS, sources down to the channel below, drains and gates up
 #   P row   PMOS mirrored, sources up, drains and gates down, so an N row and
-#           the P row above it share one channel for their drains and gates
-#   C row   MIM units, top plate up and bottom plate down
-#   R row   rppd resistors lying along the row, ends up and down
-# A channel holds Metal3 tracks, one per net and side; Metal2 stubs run from
-# each terminal to its track. A net with one track on each side of a channel
-# is joined by a Metal4 jumper there; a net with tracks in more channels gets
-# a Metal4 trunk in the trunk field along the left edge, where every row
-# starts. Vcor1, Vcor2, Vref,
-# Vrefx, Vb and cin tracks and trunks have a Vss track or trunk on each side.
+#           the P row above it share one channel for their drains and gates;
+#           each PMOS stands over its NMOS partner
+#   A row   a unit array: columns of MIM units on one Metal5 plate and one
+#           TopMetal1 strap, the top plate leaving at one end and the bottom
+#           plate at the other, a dummy column at each side
+#   C, M    single capacitors, and capacitors and resistors of one delay
+# A channel holds Metal3 tracks: those of the row below, those that both rows
+# reach, those of the row above. Metal2 stubs run from each terminal to its
+# track. A net with more than one track gets a Metal4 trunk within its
+# tracks' spans; Vdd and Vss run in a field along the left edge, where every
+# row starts. The references and cin have Vss tracks beside them, the Vcor
+# buses and the template plates empty tracks.
+# The switches beside an array are split, one part at the end of each of
+# their template's columns, W in proportion to its units.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set outdir $root/build/layout
@@ -431,7 +436,15 @@ proc touching {patterns nets} {
         }
     }
     if {![llength $out]} { fail "no switch of $patterns touches $nets" }
-    return $out
+    # in the order of the templates, so that each sits by its columns
+    set keyed {}
+    foreach n $out {
+        lassign [dict get $DEV $n] model dn
+        set k [lsearch -exact $nets [lindex $dn 0]]
+        if {$k < 0} { set k [lsearch -exact $nets [lindex $dn 2]] }
+        lappend keyed [list $n $k]
+    }
+    return [lmap x [lsort -integer -index 1 [lsort -dictionary -index 0 $keyed]] {lindex $x 0}]
 }
 
 # A unit array: one column of rows units for each share of a template,
@@ -440,7 +453,7 @@ proc touching {patterns nets} {
 # side. In a column the units share one Metal5 plate and one TopMetal1 strap,
 # so a template's plates reach its switches without crossing the array. The
 # top plates leave at the top (flip 0) or the bottom (flip 1).
-proc unitarray {patterns rows flip} {
+proc unitarray {patterns rows flip {grouped {}}} {
     global DEV
     set names [lindex [take C $patterns] 0 1]
     set up [lindex [dict get $DEV [lindex $names 0]] 2]
@@ -493,15 +506,46 @@ proc unitarray {patterns rows flip} {
         }
         if {!$moved} { fail "array places left over" }
     }
+    if {[llength $grouped]} {
+        # each template's columns side by side, the templates in the order
+        # given (mirror pairs about the centre)
+        set slot [dict create]; set i 0
+        foreach key $grouped {
+            if {![dict exists $groups $key]} { fail "no units of $key in the array" }
+            set units [dict get $groups $key]
+            for {set j 0} {$j < [llength $units]} {incr j $rows} {
+                dict set slot $i [list {*}$key [lrange $units $j [expr {$j + $rows - 1}]]]; incr i
+            }
+        }
+        if {$i != $n} { fail "grouped array places $i of $n columns" }
+    }
     set line [list [list vss vss [lrepeat $rows dummy]]]
     for {set i 0} {$i < $n} {incr i} { lappend line [dict get $slot $i] }
     lappend line [list vss vss [lrepeat $rows dummy]]
+    # where each template's columns will stand, for the switches beside them
+    set x 1.5
+    set ::COLS {}
+    foreach col $line {
+        lassign [colgeom $x [si [dict get $up w]] [si [dict get $up l]]] cx x
+        lappend ::COLS [list [lrange $col 0 1] [llength [lindex $col 2]] $cx]
+    }
     return [list [list A $line [list $rows $flip [dict get $up w] [dict get $up l]]]]
 }
 
 # One column of an array at x, y: units stacked 0.6 um apart (MIM.b) on a
 # shared Metal5 plate, a TopMetal1 strap over their contacts, the top plate
 # out at one end and the bottom plate at the other.
+# a column's centre from its left edge, and the next column's left edge
+proc colgeom {x w l} {
+    set m5 0.6
+    if {min($w,$l) >= 8} { set ccw [expr {$w - 0.4}] } else { set ccw [expr {min($w, 1.98)}] }
+    set hw [expr {max(0.82, $ccw / 2)}]
+    set cx [expr {$x + max($w/2 + $m5, $hw)}]
+    # the next column: Metal5 1.2 um away, for little coupling between the
+    # bottom plates of two templates, and TopMetal1 at least 1.7 um (TM1.b)
+    set xn [expr {$cx + max($w/2 + $m5 + 1.2, $hw + 1.7 - ($w/2 + $m5 - $hw))}]
+    return [list $cx $xn]
+}
 proc column {x y rows flip w l top bot units} {
     global W
     set m5 0.6
@@ -510,7 +554,7 @@ proc column {x y rows flip w l top bot units} {
     if {min($w,$l) >= 8} { set ccw [expr {$w - 0.4}]; set ccl [expr {$l - 0.4}] } \
     else { set ccw [expr {min($w, 1.98)}]; set ccl [expr {min($l, 1.98)}] }
     set hw [expr {max(0.82, $ccw / 2)}]
-    set cx [expr {$x + max($w/2 + $m5, $hw)}]
+    lassign [colgeom $x $w $l] cx xn
     set n [llength $units]
     # in the column's own frame v runs from the bottom-plate end: the
     # bottom plate's via stack at v = 0.45, the plate from 0.9
@@ -547,9 +591,6 @@ proc column {x y rows flip w l top bot units} {
     foreach m {metal4 metal3} { rect $m [expr {$cx - 0.3}] [cv $Y $sg 0.15] [expr {$cx + 0.3}] [cv $Y $sg 0.75] }
     rect metal2 [expr {$cx - $W/2}] [cv $Y $sg 0.15] [expr {$cx + $W/2}] [cv $Y $sg 0.75]
     pin $bot [expr {$flip ? "up" : "dn"}] $cx [cv $Y $sg 0.45]
-    # the next column: Metal5 1.2 um away, for little coupling between the
-    # bottom plates of two templates, and TopMetal1 at least 1.7 um (TM1.b)
-    set xn [expr {$cx + max($w/2 + $m5 + 1.2, $hw + 1.7 - ($w/2 + $m5 - $hw))}]
     return [list $xn [expr {$y + $vend}]]
 }
 
@@ -611,6 +652,7 @@ proc row {spec} {
             set ys [expr {$Y + 1.4}]
             set top $ys
             foreach n $names {
+                if {[dict exists $::TARGETX $n]} { set x [expr {max($x, [dict get $::TARGETX $n] - 1.2)}] }
                 lassign [mos $n $x $ys 0] x far
                 set top [expr {max($top, $far)}]
                 set x [expr {$x + 0.6}]
@@ -709,8 +751,41 @@ set A xauto_; set X xcross_; set D xdata_; set L xlate_
 proc plates {prefix side n} { lmap i $n {set _ ${prefix}${side}$i} }
 set Aa [plates $A a {1 2 3 5 6 7}]; set Ab [plates $A b {1 2 3 5 6 7}]
 set Xa [plates $X a {1 2 3 4 5 6 7}]; set Xb [plates $X b {1 2 3 4 5 6 7}]
+# The switches that meet one side of the array just drawn (or about to be),
+# each split into one device for every column of its template, with W in
+# proportion to the column's units (the schematic's switches are a fixed
+# width a unit), so that every column's plate meets its switches at its own
+# end; LVS merges the parallel parts.
+set TARGETX [dict create]
 proc swrow {patterns nets dir {more {}}} {
-    set names [touching $patterns $nets]
+    global DEV COLS TARGETX
+    set names {}
+    foreach n [touching $patterns $nets] {
+        lassign [dict get $DEV $n] model dn par
+        set plate [expr {[lindex $dn 0] in $nets ? [lindex $dn 0] : [lindex $dn 2]}]
+        set cols {}
+        foreach c $COLS { lassign $c key units cx; if {$plate in $key} { lappend cols [list $units $cx] } }
+        if {![llength $cols]} { fail "$n: no column of $plate" }
+        set total 0; foreach c $cols { incr total [lindex $c 0] }
+        set w [si [dict get $par w]]
+        # shares on the 10 nm grid that add up to W
+        set done 0.0; set i 0
+        foreach c $cols {
+            lassign $c units cx
+            incr i
+            if {$i == [llength $cols]} { set ws [expr {$w - $done}] } \
+            else { set ws [expr {round($w * $units / $total / 0.01) * 0.01}] }
+            set done [expr {$done + $ws}]
+            set part ${n}__$i
+            dict set DEV $part [list $model $dn [dict create w [format %.2fu $ws] l [dict get $par l] ng 1]]
+            dict set TARGETX $part $cx
+            dict set ::PLACED $part 1
+            lappend names $part
+        }
+        dict unset DEV $n
+    }
+    # left to right by column
+    set names [lmap x [lsort -real -index 1 [lmap n $names {list $n [dict get $TARGETX $n]}]] {lindex $x 0}]
     if {[llength $more]} { lappend names {*}[lindex [take N $more] 0 1] }
     return [list [list N $names [list $dir $nets]]]
 }
@@ -743,21 +818,25 @@ proc dacrows {p} {
     set n [lindex [take N [list ${p}xmnd?? ${p}xmndt]] 0 1]
     list [list N $n [list dn $nets]] {*}[take P [list ${p}xmpd?? ${p}xmpdt]]
 }
+set arrA [unitarray [list ${A}xc?_*] 5 0]
+set colsA $COLS
+set arrX [unitarray [list ${X}xc?_*] 5 1]
+set colsX $COLS
 set PLAN [concat \
     [drivers $A {1 2 3 5 6 7}] \
     [take M [list ${A}xrdel ${A}xcdel]] \
-    [swrow [list ${A}xmsa* ${A}xmsb* ${A}xmrb* ${A}xmrr*] $Ab up] \
-    [unitarray [list ${A}xc?_*] 5 0] \
+    [set COLS $colsA; swrow [list ${A}xmsa* ${A}xmsb* ${A}xmrb* ${A}xmrr*] $Ab up] \
+    $arrA \
     [swrow [list ${A}xmsa* ${A}xmrb* ${A}xmrr*] $Aa dn [list ${A}xmrst]] \
     [comparator $D] \
     [take M [list ${X}xcc ${X}xrbias]] \
-    [swrow [list ${X}xmsa* ${X}xmsb* ${X}xmrb* ${X}xmrr*] $Xa up [list ${X}xmrst]] \
-    [unitarray [list ${X}xc?_*] 5 1] \
+    [set COLS $colsX; swrow [list ${X}xmsa* ${X}xmsb* ${X}xmrb* ${X}xmrr*] $Xa up [list ${X}xmrst]] \
+    $arrX \
     [swrow [list ${X}xmsb* ${X}xmrb* ${X}xmrr*] $Xb dn] \
     [drivers $X {1 2 3 4 5 6 7}] \
     [take M [list ${X}xrdel ${X}xcdel]] \
     [comparator $L] \
-    [unitarray [list ${L}xca* ${L}xcb* ${L}xct] 4 1] \
+    [unitarray [list ${L}xca* ${L}xcb* ${L}xct] 4 1 [lmap b {dt da0 da1 da2 da3 da4 db4 db3 db2 db1 db0} {list vcor2 ${L}$b}]] \
     [dacrows $L] \
     [take N [list ${L}xmnwnb ${L}xmnwi ${L}xmnte ${L}xmngt? ${L}xmng???]] \
     [take P [list ${L}xmpwnb ${L}xmpwi ${L}xmpte ${L}xmpgt? ${L}xmpg???]] \
@@ -769,13 +848,12 @@ if {[llength $left]} { fail "not placed: $left" }
 # ---------------------------------------------------------------- DRAW
 load core -force
 box 0 0 0 0
-# Nets kept apart from the others: the references, cin and the comparators'
-# inner nodes between Vss tracks (SHIELD); the Vcor buses and the template
+# Nets kept apart from the others: the references, cin and the reset delay
+# node between Vss tracks (SHIELD); the Vcor buses and the template
 # plates, whose capacitance to ground costs signal, with an empty track on
 # each side instead (SPACED). The buses only settle while phir is high, when
 # no sampling phase moves.
 set SHIELD [list vref vrefx vb cin xauto_rd xcross_rd]
-foreach c {xdata_ xlate_} { foreach n {pa pb outa outb} { lappend SHIELD $c$n } }
 set SPACED [list vcor1 vcor2 {*}$Aa {*}$Ab {*}$Xa {*}$Xb]
 set SENS [concat $SHIELD $SPACED]
 set Y 0.0
