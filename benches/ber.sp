@@ -7,9 +7,7 @@ novcorr 64-bit BPSK pattern through the whole macro
 .param dvga=0.07n
 .param tcentre={tstart + 2n - dvga}
 
-* rshunt: 10 Gohm, at which the extracted core's operating point converges (not at
-* 1 Tohm); a held 18 fF template plate moves by under 10 uV in a frame.
-.options method=gear maxord=2 rshunt=1e10 gmin=1e-15 abstol=1e-11
+.options method=gear maxord=2 rshunt=1e12 gmin=1e-15 abstol=1e-11
 .include $ROOT/spice/novcorr.spice
 
 * SUPPLY AND PINS

@@ -3,9 +3,7 @@ novcorr VGA output after a gain code change with the input at rest
 .param g1from=1 g1to=1 g0from=1 g0to=1
 .param tchange={tstart + 25n}
 
-* rshunt: 10 Gohm, at which the extracted core's operating point converges (not at
-* 1 Tohm); a held 18 fF template plate moves by under 10 uV in a frame.
-.options method=gear maxord=2 rshunt=1e10
+.options method=gear maxord=2 rshunt=1e12
 .include $ROOT/spice/novcorr.spice
 
 * SUPPLY AND PINS

@@ -235,3 +235,76 @@ from that reading.
        switch opens, which shortens the tracking window.
      - no bench yet; listed in signoff/pending. ber, dt and ripple run every
        phase and include it.
+
+The drawn core was then extracted (`signoff extract signoff/core.toml core`,
+capacitance only) and its own bench (core: known lock, late and early frames)
+run on the schematic and on the extracted netlist of the same cell. Cases L1
+to L5 came from comparing the two and from the extracted capacitances. The
+fixes of L1 to L3 were tried on the drawn core in a copy of the project and
+then taken out again, because they move figures that the whole-macro rows
+hold on the schematic (below); they wait for L4, with which the whole-macro
+benches move to the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - Between frames the Vcor buses float from the end of phir to the next
+       sharing and fall to about 0.13 V (schematic) and near 0 V
+       (extracted); with 50 to 100 fF of wiring on a bus, that charge moves
+       Vcor1 by tens of mV at sharing.
+     - blocking
+     - Open. Tried: the bus reset as the NAND of phir and the delayed rdb,
+       which holds the bus at Vref until phir rises, three stages before sh.
+       It brought the extracted bus to Vref before sharing, and on the
+       schematic it left Vcor1 and the slope as they were (94.2 mV, 0.1855
+       mV/ps at tt), but it moved the Vcor2 offset that the trim DAC is
+       centred for: dt chose codes 31 and 0 at ss_cold and ff_hot (crossing
+       34.4 and 19.5 ps) and its tt trim search stopped on a timestep.
+     - core bench, schematic and extracted; dt, schematic, in a copy.
+   * - L2
+     - The reset delay's first stage (0.3/2 um NMOS against a 2 um PMOS)
+       cannot pull rdx down through its 10 to 27 fF of wiring before phir
+       falls, so the reset after each decision never comes in the extracted
+       core.
+     - serious
+     - Open. Tried: 0.6/1 um against 8 um, the same skewed threshold at four
+       times the drive, with a 6 um series reset pull-down.
+     - core bench, extracted (rdb fell within phir with the fix).
+   * - L3
+     - The comparators' latch and output stage (0.3 to 0.6 um) drive 10 to
+       19 fF of wiring each on q, qn, sa_n and sb_n: data settles 2.5 ns
+       after phir at tt, past the capture.
+     - serious
+     - Open. Tried: latch, its input inverters and output buffer twice as
+       wide, which brought data before the capture at tt and ff_hot but not
+       at ss_cold.
+     - core bench, extracted.
+   * - L4
+     - Each template plate carries 10 to 60 fF of switch metal and wiring,
+       charged at Vb (0.1 VDD) and shared onto buses reset to Vref (0.3
+       VDD). With L1 to L3 fixed the extracted core read Vcor1 65 mV against
+       94 mV on the schematic, a Vcor2 slope of 0.153 against 0.186 mV/ps
+       and a Vcor2 offset before trim of -28 mV against -5.5 mV at tt.
+     - blocking
+     - Open. The layout was tried three ways (templates spread over the
+       array, grouped by template, spread with every switch split at its
+       columns) for offsets of 21 to 40 mV; the circuit must take up the
+       plates' common level, or cancel its charge, before the whole-macro
+       benches move to the extracted core.
+     - core bench at all three corners; listed in signoff/pending
+       (core:spec:core_decisions, core_extracted).
+   * - L5
+     - The extracted core's operating point does not converge with a 1 Tohm
+       shunt.
+     - serious
+     - 10 Gohm in the core bench, which moves a held 18 fF plate by under
+       10 uV in a frame. The whole-macro decks keep 1 Tohm while they
+       simulate the schematic.
+     - core bench.

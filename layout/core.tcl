@@ -301,65 +301,6 @@ proc mos {name x ys flip} {
     return [list $right $far $sbar]
 }
 
-# MIM unit drawn here (the kit's cell keeps to 2 um and more): Metal5 plate,
-# MIM, its contact, TopMetal1 up to a TopVia1 beside the plate, and a via
-# stack down to Metal2 for each plate.
-proc mim {name x y w l top bot} {
-    global W
-    set m5 0.6                       ;# MIM.c: Metal5 around the MIM
-    set cx [expr {$x + $w/2 + $m5}]; set cy [expr {$y + 0.9 + $l/2 + $m5}]
-    set x1 [expr {$cx - $w/2}]; set x2 [expr {$cx + $w/2}]
-    set y1 [expr {$cy - $l/2}]; set y2 [expr {$cy + $l/2}]
-    rect metal5 [expr {$x1 - $m5}] [expr {$y1 - $m5}] [expr {$x2 + $m5}] [expr {$y2 + $m5}]
-    # Vmim: a 1.98 um contact (four TopVia1 cuts) on a unit, all but 0.2 um
-    # of the plate on a large MIM; the whole MIM on a 1.14 um one
-    rect mimcap $x1 $y1 $x2 $y2
-    if {min($w,$l) >= 8} {
-        set ccw [expr {$w - 0.4}]; set ccl [expr {$l - 0.4}]
-    } else {
-        set ccw [expr {min($w, 1.98)}]; set ccl [expr {min($l, 1.98)}]
-    }
-    rect mimcc [expr {$cx - $ccw/2}] [expr {$cy - $ccl/2}] [expr {$cx + $ccw/2}] [expr {$cy + $ccl/2}]
-    set in [expr {($l - $ccl) / 2}]
-    set hw [expr {max(0.82, $ccw / 2)}]
-    set tw 0.82                      ;# TopMetal1 strap half width (1.64 um)
-    rect metal6 [expr {$cx - $hw}] [expr {$y1 + $in}] [expr {$cx + $hw}] [expr {$y2 - $in}]
-    # top plate: TopMetal1 up past the plate to TopVia1 on a Metal5 island
-    set iy1 [expr {$y2 + $m5 + 0.3}]
-    set vy [expr {$iy1 + 0.1 + 0.31}]
-    rect metal6 [expr {$cx - $tw}] [expr {$y1 + $in}] [expr {$cx + $tw}] [expr {$vy + 0.31 + 0.32}]
-    rect metal5 [expr {$cx - 0.5}] $iy1 [expr {$cx + 0.5}] [expr {$vy + 0.41}]
-    via via5 $cx $vy 0.62
-    set sy [expr {$vy + 0.41 - 0.3}]
-    foreach v {via4 via3 via2} { via $v $cx $sy }
-    foreach m {metal4 metal3} { rect $m [expr {$cx - 0.3}] [expr {$sy - 0.3}] [expr {$cx + 0.3}] [expr {$sy + 0.3}] }
-    rect metal2 [expr {$cx - $W/2}] [expr {$sy - 0.3}] [expr {$cx + $W/2}] [expr {$sy + 0.3}]
-    pin $top up $cx $sy
-    # bottom plate: a Metal5 tab down, the via stack 0.81 um from the MIM
-    set by [expr {$y1 - $m5 - 0.45}]
-    rect metal5 [expr {$cx - 0.5}] [expr {$by - 0.3}] [expr {$cx + 0.5}] [expr {$y1 - $m5}]
-    foreach v {via4 via3 via2} { via $v $cx $by }
-    foreach m {metal4 metal3} { rect $m [expr {$cx - 0.3}] [expr {$by - 0.3}] [expr {$cx + 0.3}] [expr {$by + 0.3}] }
-    rect metal2 [expr {$cx - $W/2}] [expr {$by - 0.3}] [expr {$cx + $W/2}] [expr {$by + 0.3}]
-    pin $bot dn $cx $by
-    # the next unit: Metal5 0.3 um and TopMetal1 1.7 um (TM1.b) away
-    set xn [expr {$cx + max($w/2 + $m5 + 0.3, $hw + 1.7)}]
-    return [list $xn [expr {$vy + 0.75}] [expr {$by - 0.35}]]
-}
-proc cap {name x y} {
-    global DEV
-    lassign [dict get $DEV $name] model nets params
-    lassign $nets top bot
-    set w [si [dict get $params w]]; set l [si [dict get $params l]]
-    set m [expr {[dict exists $params m] ? [dict get $params m] : 1}]
-    set res {}
-    for {set i 0} {$i < $m} {incr i} {
-        set res [mim $name $x $y $w $l $top $bot]
-        set x [lindex $res 0]
-    }
-    return $res
-}
-
 # rppd lying along the row (the kit's cell turned a quarter), bar 0
 proc res {name x y} {
     global DEV W
@@ -453,7 +394,7 @@ proc touching {patterns nets} {
 # side. In a column the units share one Metal5 plate and one TopMetal1 strap,
 # so a template's plates reach its switches without crossing the array. The
 # top plates leave at the top (flip 0) or the bottom (flip 1).
-proc unitarray {patterns rows flip {grouped {}}} {
+proc unitarray {patterns rows flip} {
     global DEV
     set names [lindex [take C $patterns] 0 1]
     set up [lindex [dict get $DEV [lindex $names 0]] 2]
@@ -505,19 +446,6 @@ proc unitarray {patterns rows flip {grouped {}}} {
             if {![llength $order]} break
         }
         if {!$moved} { fail "array places left over" }
-    }
-    if {[llength $grouped]} {
-        # each template's columns side by side, the templates in the order
-        # given (mirror pairs about the centre)
-        set slot [dict create]; set i 0
-        foreach key $grouped {
-            if {![dict exists $groups $key]} { fail "no units of $key in the array" }
-            set units [dict get $groups $key]
-            for {set j 0} {$j < [llength $units]} {incr j $rows} {
-                dict set slot $i [list {*}$key [lrange $units $j [expr {$j + $rows - 1}]]]; incr i
-            }
-        }
-        if {$i != $n} { fail "grouped array places $i of $n columns" }
     }
     set line [list [list vss vss [lrepeat $rows dummy]]]
     for {set i 0} {$i < $n} {incr i} { lappend line [dict get $slot $i] }
@@ -622,9 +550,7 @@ proc dnnets {spec} {
         switch $kind {
             N { lappend nets [lindex [mosnets $n $opt] 2] vss }
             P { lappend nets [lindex $dn 0] [lindex $dn 1] }
-            C { lappend nets [lindex $dn 1] }
             M { lappend nets [lindex $dn [expr {$model eq "rppd" ? 1 : 0}]]; if {$model eq "rppd"} { lappend nets vss } }
-            R { lappend nets [lindex $dn 1] vss }
         }
     }
     return [lsort -unique $nets]
@@ -712,28 +638,13 @@ proc row {spec} {
                 set top [expr {max($top, $t)}]
             }
         }
-        C {
-            set top $Y
-            foreach n $names {
-                lassign [cap $n $x $Y] x t
-                set top [expr {max($top, $t)}]
-            }
-        }
         A {
-            lassign [lindex $spec 2] rows flip w l
+            lassign $opt rows flip w l
             set top $Y
             foreach col $names {
                 lassign $col t b units
                 lassign [column $x $Y $rows $flip $w $l $t $b $units] x tp
                 set top [expr {max($top, $tp)}]
-            }
-        }
-        R {
-            set top $Y
-            foreach n $names {
-                lassign [res $n $x [expr {$Y + 0.5}]] x t
-                set top [expr {max($top, $t + 0.5)}]
-                set x [expr {$x + 1.0}]
             }
         }
     }
@@ -794,8 +705,8 @@ proc swrow {patterns nets dir {more {}}} {
 proc drivers {p phases} {
     set n {}; set q {}
     foreach k $phases { lappend n ${p}xmn1_$k ${p}xmnb_$k ${p}xmna_$k; lappend q ${p}xmp1_$k ${p}xmpb_$k ${p}xmpa_$k }
-    concat [take N [list ${p}xmnd* ${p}xmdis ${p}xmnr* {*}$n]] \
-           [take P [list ${p}xmpd* ${p}xmpr* {*}$q]]
+    concat [take N [list ${p}xmnd* ${p}xmdis ${p}xmnr* ${p}xmns1 ${p}xmnor* {*}$n]] \
+           [take P [list ${p}xmpd* ${p}xmpr* ${p}xmps1 ${p}xmnor* {*}$q]]
 }
 # a comparator in three pairs of rows, so that each channel carries few
 # nets: its clock and fire logic; the StrongARM core, input pair and
@@ -836,7 +747,7 @@ set PLAN [concat \
     [drivers $X {1 2 3 4 5 6 7}] \
     [take M [list ${X}xrdel ${X}xcdel]] \
     [comparator $L] \
-    [unitarray [list ${L}xca* ${L}xcb* ${L}xct] 4 1 [lmap b {dt da0 da1 da2 da3 da4 db4 db3 db2 db1 db0} {list vcor2 ${L}$b}]] \
+    [unitarray [list ${L}xca* ${L}xcb* ${L}xct] 4 1] \
     [dacrows $L] \
     [take N [list ${L}xmnwnb ${L}xmnwi ${L}xmnte ${L}xmngt? ${L}xmng???]] \
     [take P [list ${L}xmpwnb ${L}xmpwi ${L}xmpte ${L}xmpgt? ${L}xmpg???]] \
@@ -1024,9 +935,6 @@ foreach p $PINS {
     lassign [dict get $TRK "$c $hs $k"] n x1 x2
     dict set TRK "$c $hs $k" [list $n [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
 }
-# a net with more than one track gets a trunk; Vss shield tracks always do
-set count [dict create]
-dict for {key v} $TRK { dict incr count [lindex $v 0] }
 # Trunks: Vdd and Vss run in the field along the left edge, where every row
 # starts, with a Vss column between them. Every other net with more than one
 # track gets its own Metal4 trunk within its tracks' spans, at the first

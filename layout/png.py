@@ -2,7 +2,8 @@
 
     $PYTHON_EXE layout/png.py build/layout/core.gds doc/core_layout.png
 
-Metal layers only, over the whole cell, 800 pixels high.
+Active, poly, Metal1 to Metal5, TopMetal1 and MIM, over the whole cell, 800
+pixels high. The file is generated: make layout-png writes it again.
 """
 import sys
 import klayout.db as db
@@ -30,9 +31,11 @@ while not it.at_end():
         lp.dither_pattern = 5
     view.set_layer_properties(it, lp)
     it.next()
-view.zoom_fit()
-box = view.box()
+cv = view.cellview(0)
+box = cv.layout().top_cell().dbbox().enlarged(2.0, 2.0)
 height = 800
-width = int(height * box.width() / box.height())
+width = max(100, int(height * box.width() / box.height()))
+view.resize(width, height)
+view.zoom_box(box)
 view.save_image(png, width, height)
 print(f"png.py: wrote {png} ({width} x {height})")

@@ -89,8 +89,7 @@ proc frames::deck {options} {
     set centre [expr {$tstart + 2e-9 - $dvga}]
     set stop [expr {$tstart + $count * 10e-9}]
 
-    # rshunt: 10 Gohm, at which the extracted core's operating point converges
-    set lines [list "novcorr frame bench" ".options method=gear maxord=2 rshunt=1e10"]
+    set lines [list "novcorr frame bench" ".options method=gear maxord=2 rshunt=1e12"]
     lappend lines ".include $header" ".include $netlist"
 
     # supply, with ripple at the frame rate when asked
@@ -184,7 +183,7 @@ proc frames::tester {name dir options} {
     return [tester::ngspice $name -dir [file join $dir $name] -header $header -netlist $netlist \
         -body [join [body $vdd $gain $amplitude $dvga] \n] -vdd $vdd -pins $pins -outputs {late late} \
         -phase [expr {$tstart + $phir_rise + 3.5e-9}] -step 10e-12 -maxstep 100e-12 -horizon 1e-6 \
-        -options "method=gear maxord=2 rshunt=1e10"]
+        -options "method=gear maxord=2 rshunt=1e12"]
 }
 
 # RUNS

@@ -215,75 +215,75 @@ C {lab_pin.sym} 2340 850 0 1 {name=l109 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 2300 880 0 0 {name=l110 sig_type=std_logic lab=eval_n}
 C {lab_pin.sym} 2340 910 0 1 {name=l111 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2340 880 0 1 {name=l112 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2640 880 0 0 {name=MPSA l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2640 880 0 0 {name=MPSA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2660 910 0 1 {name=l113 sig_type=std_logic lab=sa_n}
 C {lab_pin.sym} 2620 880 0 0 {name=l114 sig_type=std_logic lab=outa}
 C {lab_pin.sym} 2660 850 0 1 {name=l115 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2660 880 0 1 {name=l116 sig_type=std_logic lab=vdd}
 T {strong PMOS puts the threshold above the common rise of both outputs (0.55 V at ss_cold)} 2580 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1140 0 0 {name=MNSA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1140 0 0 {name=MNSA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1110 0 1 {name=l117 sig_type=std_logic lab=sa_n}
 C {lab_pin.sym} 380 1140 0 0 {name=l118 sig_type=std_logic lab=outa}
 C {lab_pin.sym} 420 1170 0 1 {name=l119 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 1140 0 1 {name=l120 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 1140 0 0 {name=MPSB l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1140 0 0 {name=MPSB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 1170 0 1 {name=l121 sig_type=std_logic lab=sb_n}
 C {lab_pin.sym} 700 1140 0 0 {name=l122 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 740 1110 0 1 {name=l123 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 740 1140 0 1 {name=l124 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1140 0 0 {name=MNSB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1140 0 0 {name=MNSB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1110 0 1 {name=l125 sig_type=std_logic lab=sb_n}
 C {lab_pin.sym} 1020 1140 0 0 {name=l126 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 1060 1170 0 1 {name=l127 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 1140 0 1 {name=l128 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1140 0 0 {name=MPLQA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1140 0 0 {name=MPLQA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 1170 0 1 {name=l129 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1340 1140 0 0 {name=l130 sig_type=std_logic lab=sb_n}
 C {lab_pin.sym} 1380 1110 0 1 {name=l131 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1380 1140 0 1 {name=l132 sig_type=std_logic lab=vdd}
-T {NAND SR latch holds the decision until the next fire; it, its input inverters and the output buffer are twice their first sizes, for the 10 to 19 fF of wiring on q, qn, sa_n and sb_n in the drawn core} 1300 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1140 0 0 {name=MPLQB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NAND SR latch holds the decision until the next fire} 1300 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1140 0 0 {name=MPLQB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 1170 0 1 {name=l133 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1660 1140 0 0 {name=l134 sig_type=std_logic lab=qn}
 C {lab_pin.sym} 1700 1110 0 1 {name=l135 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1700 1140 0 1 {name=l136 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1140 0 0 {name=MNLQA l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1140 0 0 {name=MNLQA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 1110 0 1 {name=l137 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1980 1140 0 0 {name=l138 sig_type=std_logic lab=sb_n}
 C {lab_pin.sym} 2020 1170 0 1 {name=l139 sig_type=std_logic lab=lq_x}
 C {lab_pin.sym} 2020 1140 0 1 {name=l140 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2320 1140 0 0 {name=MNLQB l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 1140 0 0 {name=MNLQB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2340 1110 0 1 {name=l141 sig_type=std_logic lab=lq_x}
 C {lab_pin.sym} 2300 1140 0 0 {name=l142 sig_type=std_logic lab=qn}
 C {lab_pin.sym} 2340 1170 0 1 {name=l143 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2340 1140 0 1 {name=l144 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2640 1140 0 0 {name=MPLNA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2640 1140 0 0 {name=MPLNA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2660 1170 0 1 {name=l145 sig_type=std_logic lab=qn}
 C {lab_pin.sym} 2620 1140 0 0 {name=l146 sig_type=std_logic lab=sa_n}
 C {lab_pin.sym} 2660 1110 0 1 {name=l147 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2660 1140 0 1 {name=l148 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1400 0 0 {name=MPLNB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1400 0 0 {name=MPLNB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1430 0 1 {name=l149 sig_type=std_logic lab=qn}
 C {lab_pin.sym} 380 1400 0 0 {name=l150 sig_type=std_logic lab=q}
 C {lab_pin.sym} 420 1370 0 1 {name=l151 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 1400 0 1 {name=l152 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1400 0 0 {name=MNLNA l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1400 0 0 {name=MNLNA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 1370 0 1 {name=l153 sig_type=std_logic lab=qn}
 C {lab_pin.sym} 700 1400 0 0 {name=l154 sig_type=std_logic lab=sa_n}
 C {lab_pin.sym} 740 1430 0 1 {name=l155 sig_type=std_logic lab=ln_x}
 C {lab_pin.sym} 740 1400 0 1 {name=l156 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1400 0 0 {name=MNLNB l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1400 0 0 {name=MNLNB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1370 0 1 {name=l157 sig_type=std_logic lab=ln_x}
 C {lab_pin.sym} 1020 1400 0 0 {name=l158 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1060 1430 0 1 {name=l159 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 1400 0 1 {name=l160 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1400 0 0 {name=MPOB l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1400 0 0 {name=MPOB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 1430 0 1 {name=l161 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1340 1400 0 0 {name=l162 sig_type=std_logic lab=qn}
 C {lab_pin.sym} 1380 1370 0 1 {name=l163 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1380 1400 0 1 {name=l164 sig_type=std_logic lab=vdd}
 T {drives 20 fF} 1300 1450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1400 0 0 {name=MNOB l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1400 0 0 {name=MNOB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 1370 0 1 {name=l165 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1660 1400 0 0 {name=l166 sig_type=std_logic lab=qn}
 C {lab_pin.sym} 1700 1430 0 1 {name=l167 sig_type=std_logic lab=vss}

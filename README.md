@@ -97,6 +97,41 @@ noise figure is 4.2 dB at 24 dB and 14.4 dB at 6 dB (vga_noise under `signoff si
 .noise, tt). The corr, vga_noise and trim_ramp benches carry no row, so `signoff run` leaves them out and
 they are run with `signoff sim`. The crossed corners are recorded in `doc/crossed_corners.md`.
 
+## Layout
+
+The core (both correlators and both comparators, `spice/core.spice`) is drawn by one Magic script,
+`layout/core.tcl` (`make layout`), from the kit's device cells and its own wiring, and signed off alone in
+`signoff/core.toml`: DRC (the kit's KLayout deck), LVS and extraction pass, and the planted layout fault
+(the gate Via1 dropped from every PMOS, `tests/faults/pmos_gate_via.patch`) fails LVS. The script reads the
+core's netlist, so what connects to what comes from the schematic; it places rows of NMOS and mirrored
+PMOS, each PMOS over its NMOS partner, with Metal3 channels between them and Metal4 trunks within each
+net's span. Each correlator's unit capacitors stand in one array of columns, every template's columns
+spread in mirror pairs about the centre, a dummy column at each side, and each column's units on one
+Metal5 plate and one TopMetal1 strap. Every sampling and sharing switch is split into one part at the end
+of each of its template's columns, sized to the column's units. comparator_trim, the Vcor2 bus and the
+trim DAC array take the top, furthest from the edge that faces the patch's logic. The references and cin
+run between Vss tracks, the Vcor buses and template plates between empty tracks.
+
+![core layout](doc/core_layout.png)
+
+`doc/core_layout.png` is written by `make layout-png` (`layout/png.py`, KLayout) from the built GDS.
+
+The extracted core does not yet do what the schematic does, so the whole-macro benches of
+`signoff/novcorr.toml` still simulate the core from its schematic (`core_extracted` in `signoff/pending`).
+The core bench (known lock, late and early frames, trim code 16, bench `core` of `signoff/core.toml`) side
+by side, schematic (`signoff sim signoff/core.toml core --schematic`) and extracted (`signoff run
+signoff/core.toml`), both on this commit's netlists:
+
+| Figure | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted |
+|---|---|---|---|---|---|---|
+| Vcor1, locked 1 bit | 94.2 mV | 48.6 mV | 82.0 mV | 49.2 mV | 100.8 mV | 74.6 mV |
+| Vcor2 slope | 0.186 mV/ps | 0.149 mV/ps | 0.187 mV/ps | 0.149 mV/ps | 0.178 mV/ps | 0.146 mV/ps |
+| Vcor2 offset before trim | -5.5 mV | -34.6 mV | -11.9 mV | -26.8 mV | -0.2 mV | -9.2 mV |
+| decisions right at the capture (data of a 1 and a 0 bit, late of a late and an early frame) | 4 of 4 | 2 of 4 | 4 of 4 | 1 of 4 | 4 of 4 | 3 of 4 |
+
+The template plates carry 10 to 60 fF of switch metal and wiring each, charged at Vb and shared onto buses
+reset to Vref; the design review (cases L1 to L5) has the analysis and what was tried.
+
 ## Set-up
 
 The project needs the IHP SG13G2 kit under `PDK_ROOT` and the tools listed below.
@@ -117,11 +152,13 @@ make netlist
 | `make sim CORNER=tt GAIN=3` | 64-bit PRBS7 pattern through the whole macro, prints bit errors and power |
 | `make sweep-dt CORNER=ss_cold` | trim search, then the early/late decision against input delay |
 | `make trim CORNER=ff_hot SEED=4` | production trim on one corner and mismatch sample, prints code and offsets |
+| `make layout` | draws the core with Magic into `build/layout/core.gds` (from `build/netlist/core.spice`) |
+| `make layout-png` | writes `doc/core_layout.png` from the built GDS |
 | `make crossed` | each block's shortest bench at the crossed corners of `corners/crossed.toml`, one table (not in CI) |
 | `make test` | tests of the project's own measurement code and trim procedure |
 
 Corners are tt, ss_cold and ff_hot, gain codes 0 to 3 and seeds 1 or more. Anything else is refused with a
-non-zero exit. `make model`, `make layout` and `make datasheet` are not written yet (see `signoff/pending`).
+non-zero exit. `make model` and `make datasheet` are not written yet (see `signoff/pending`).
 
 ## Tools
 
@@ -130,6 +167,8 @@ non-zero exit. `make model`, `make layout` and `make datasheet` are not written 
 | signoff | the project's sign-off: `signoff run signoff/novcorr.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice | every bench |
 | xschem | netlists the leaf cells |
+| magic | draws the core (`layout/core.tcl`), with the kit's magicrc |
+| KLayout Python module (`$PYTHON_EXE`) | adds EXTBlock over the rppd resistors to the GDS, writes the layout picture |
 | tclsh, make | benches, trim procedure, tests, targets |
 
 ## Files
@@ -138,10 +177,12 @@ non-zero exit. `make model`, `make layout` and `make datasheet` are not written 
 |---|---|
 | `xschem/` | leaf cells: vga, refgen, autocorr, crosscorr, comparator, comparator_trim |
 | `spice/novcorr.spice` | top level with estimated wire loads |
+| `spice/core.spice` | the core: both correlators and both comparators, the drawn cell |
+| `layout/` | the core's Magic script, the EXTBlock step and the picture writer |
 | `benches/` | ngspice decks and Tcl command benches |
 | `tcl/` | trim procedure and its ngspice tester, frame decks, measurement code |
 | `tests/` | tests of `tcl/`, run by `make test`; inputs in `tests/cases/` |
-| `signoff/` | sign-off configuration, the locked limits and the list of open items |
+| `signoff/` | sign-off configurations (`novcorr.toml` for the macro, `core.toml` for the drawn core), the locked limits and the list of open items |
 | `corners/` | the crossed corners, a configuration that includes the sign-off one |
 | `tests/faults/` | planted faults, patches that `signoff run` applies to a copy |
 | `doc/` | design review findings, design failures and the crossed-corner record |

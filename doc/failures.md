@@ -334,3 +334,50 @@ minutes, still in the wait. It is a bench of its own (trim_ramp) that CI leaves 
 took 59 minutes of wall time on a shared machine. The search from the ramp chose code 16, as the searches
 from a 0 V bus and after off-lock pulses did, and the residual at that code is -0.89 mV (span 44.6 mV, LSB
 2.878 mV, schematic).
+
+## Trim DAC unit under the kit's least MIM area
+
+The 1.14 um square DAC unit and the comparators' 1.14 um integration units are 1.2996 um2, under the
+kit's MIM.f (1.30 um2), which the KLayout deck flagged on the first drawn core. They are now 1.14 x 1.15 um
+(1.311 um2), 0.9% more capacitance a unit. The trim LSB rises by about as much, within its window at the
+last measured 3.35 mV against 3.4 mV.
+
+## Kit cell for the 0.15/1 um NMOS
+
+The kit's Magic cell for a 0.15 um wide, 1 um long NMOS with its gate contact on one side draws Metal1
+0.12 um from its diffusion contacts (M1.b), at both stripes. The weak pull-down of the reset delay became
+0.3/2 um, the same W/L, which the cell draws clean.
+
+## Kit device cells named by a hash that repeats
+
+The kit's generator names each device cell by a short hash of its parameters, and two sizes (1 um with one
+finger, 2 um with five) came out with the same name, so one size was drawn where the other was meant: LVS
+found wrong device counts and shorts to the substrate. layout/core.tcl renames every generated cell to a
+name of its own. The same generator leaves the last source/drain stripe unlabelled when the finger count is
+even; the script finds the stripes from their Via1 columns instead.
+
+## Template plates routed across the array
+
+The first drawn core wired each unit capacitor on its own tracks to the switches, with every template's
+units spread over the array. The extracted template plates carried 250 to 290 fF of coupling to each other
+and Vcor2 550 fF to ground, and the core bench gave a Vcor1 of a third of the schematic's. Columns of units
+on one plate and one TopMetal1 strap, one channel on each side of the array, trunks inside each net's span,
+tracks shared by the rows above and below a channel, and spaced bus and plate tracks brought Vcor2 to 85 to
+105 fF and the plates to 10 to 60 fF. The Vcor2 offset that remains is case L4 of the design review.
+
+## Extracted core: bus, reset delay and latch
+
+In the extracted core the Vcor buses float between frames to near 0 V, the first stage of the reset delay
+(0.3/2 um against 2 um) cannot pull rdx through its wiring before phir falls, and the comparators' latch
+(0.3 to 0.6 um) settles data past the capture. Fixes for all three were tried in a copy of the project
+(a bus held at Vref until phir rises, a four times stronger delay stage, a latch twice as wide) and taken
+out again: the held bus moved the Vcor2 offset that the trim DAC is centred for, so that dt on the
+schematic chose codes 31 and 0 at ss_cold and ff_hot. They wait for the circuit change of case L4 in the
+design review, with which the whole-macro benches move to the extracted core.
+
+## Extracted operating point
+
+With a 1 Tohm shunt the extracted core's operating point failed to converge (gmin and source stepping both
+failed, then NaN on every node), with and without its parasitic capacitors. The core bench uses 10 Gohm.
+One extracted run had no resistors at all, because the GDS was being written again while signoff read it;
+the layout work and the simulations of the drawn core then ran in separate copies of the project.
