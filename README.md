@@ -48,47 +48,52 @@ which is 1 mV at the least Vcor2 slope of 0.18 mV/ps.
 
 ## Results
 
-All figures are from the schematic (xschem netlists with the kit's models, estimated wire loads at the top
-level), from the benches of `signoff/novcorr.toml`. Nothing is drawn or extracted yet. They come from one
-`.ci/run` on a clean clone of commit 31bc1d6 with an empty HOME (29 minutes on 8 cores, SIGNOFF OPEN with
-every failing row in `signoff/pending`). A figure that misses its limit is listed in `signoff/pending` with
-its reason.
+The figures below come from one `.ci/run` on a clean clone of commit f2a5f44 with an empty HOME (34 minutes
+on 8 cores; SIGNOFF OPEN for both configurations, every failing row in `signoff/pending`). The Netlist
+column says what each figure was simulated on: the schematic (xschem netlists with the kit's models,
+estimated wire loads at the top level) or the extracted layout. The whole-macro benches of
+`signoff/novcorr.toml` simulate the core from its schematic (see Layout); the core's own row in
+`signoff/core.toml` simulates its extracted layout. A figure that misses its limit is listed in
+`signoff/pending` with its reason.
 
 Rows of the specification (the locked limits):
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| function_tt (sim) | 0 bit errors | 0 | | | met |
-| bit_errors (ber, gain 0 and 3) | 0 bit errors | 0, 0 | 0, 0 | 0, 0 | met |
-| decision_window (dt) | +-125 ps | 4.9 ps | -3.3 ps | 9.6 ps | met (stretch +-62.5 ps met) |
-| trim_residual (trim, 10 samples) | +-2 mV | -1.45 to 1.27 mV | -1.48 to 1.05 mV | -1.59 to 1.11 mV | met |
-| trim_span (trim, 10 samples) | 40 mV or more | 44.5 to 47.1 mV | 40.5 to 42.2 mV | 48.4 to 51.9 mV | met |
-| vga_bandwidth (vga_ac, 24 dB) | 1.2 GHz or more | 1.30 GHz | 1.11 GHz | 1.47 GHz | open |
-| vga_gain_error (vga_ac, all codes) | 1 dB at most | 0.49 dB | 0.56 dB | 0.89 dB | met |
-| vga_peaking (vga_ac, all codes) | 1 dB at most | 0.06 dB | 0.12 dB | 0.02 dB | met |
-| ripple_shift (ripple) | 62.5 ps at most | 3.5 ps | 7.9 ps | 3.5 ps | met (stretch 31 ps met) |
-| power (sim) | 4.4 mW at most | 3.56 mW | | | met |
-| buffer_phase_margin (ota_loop, both buffers) | 60 deg or more | 70.8 deg | 71.5 deg | 69.3 deg | met |
-| startup (startup) | 5 us at most | 2.94 us | 3.78 us | 2.19 us | met |
-| model_slope (model) | 15% at most | not built | | | open |
+| Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
+|---|---|---|---|---|---|---|
+| function_tt (sim) | 0 bit errors | 0 | | | schematic | met |
+| bit_errors (ber, gain 0 and 3) | 0 bit errors | 0, 0 | 0, 0 | 0, 0 | schematic | met |
+| decision_window (dt) | +-125 ps | 3.0 ps | -6.6 ps | 8.7 ps | schematic | met (stretch +-62.5 ps met) |
+| trim_residual (trim, 10 samples) | +-2 mV | -1.45 to 1.27 mV | -1.39 to 1.05 mV | -1.06 to 1.37 mV | schematic | met |
+| trim_span (trim, 10 samples) | 40 mV or more | 44.9 to 47.6 mV | 40.7 to 42.5 mV | 48.5 to 52.2 mV | schematic | met |
+| vga_bandwidth (vga_ac, 24 dB) | 1.2 GHz or more | 1.30 GHz | 1.11 GHz | 1.47 GHz | schematic | open |
+| vga_gain_error (vga_ac, all codes) | 1 dB at most | 0.49 dB | 0.56 dB | 0.89 dB | schematic | met |
+| vga_peaking (vga_ac, all codes) | 1 dB at most | 0.06 dB | 0.12 dB | 0.02 dB | schematic | met |
+| ripple_shift (ripple) | 62.5 ps at most | 3.5 ps | 7.9 ps | 10.6 ps | schematic | met (stretch 31 ps met) |
+| power (sim) | 4.4 mW at most | 3.56 mW | | | schematic | met |
+| buffer_phase_margin (ota_loop, both buffers) | 60 deg or more | 70.8 deg | 71.5 deg | 69.3 deg | schematic | met |
+| startup (startup) | 5 us at most | 2.94 us | 3.78 us | 2.19 us | schematic | met |
+| model_slope (model) | 15% at most | not built | | | | open |
 
 The project's own rows, from the design review and the plan's budgets:
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| tracking_error (track) | 1% at most | 0.24% | 2.49% | 0.04% | open |
-| vga_supply_gain (vga_ac, all codes) | 1.8 at most | 1.41 | 1.27 | 1.60 | met |
-| vga_input_impedance (vga_ac, all codes) | 1 kohm or more | 1.56 kohm | 1.64 kohm | 1.46 kohm | met |
-| trim_lsb (trim, 10 samples) | 2.6 to 3.4 mV | 2.87 to 3.04 mV | 2.61 to 2.72 mV | 3.12 to 3.35 mV | met |
-| vcor2_slope (dt) | 0.18 mV/ps or more | 0.206 | 0.187 | 0.214 | met |
-| comparator_noise (cmp_noise, .noise estimate) | 500 uV at most | 361 uV | 279 uV | 441 uV | met |
-| comparator_decision (cmp) | 2 ns at most | 0.99 ns | 2.02 ns | 0.64 ns | open |
-| bus_settle (settle) | 0.5 mV at most | 0.15 mV | 0.31 mV | 0.13 mV | met |
-| reference_data_step (vref_data) | 0.3 mV at most | 0.074 mV | 0.036 mV | 0.171 mV | met |
-| gain_step (gain_step) | 50 ns at most | 4.87 ns | 4.87 ns | 4.87 ns | met |
+| Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
+|---|---|---|---|---|---|---|
+| tracking_error (track) | 1% at most | 0.24% | 2.49% | 0.04% | schematic | open |
+| vga_supply_gain (vga_ac, all codes) | 1.8 at most | 1.41 | 1.27 | 1.60 | schematic | met |
+| vga_input_impedance (vga_ac, all codes) | 1 kohm or more | 1.56 kohm | 1.64 kohm | 1.46 kohm | schematic | met |
+| trim_lsb (trim, 10 samples) | 2.6 to 3.4 mV | 2.90 to 3.07 mV | 2.63 to 2.74 mV | 3.13 to 3.37 mV | schematic | met |
+| vcor2_slope (dt) | 0.18 mV/ps or more | 0.204 | 0.187 | 0.212 | schematic | met |
+| comparator_noise (cmp_noise, .noise estimate) | 500 uV at most | 361 uV | 273 uV | 441 uV | schematic | met |
+| comparator_decision (cmp) | 2 ns at most | 0.99 ns | 2.02 ns | 0.64 ns | schematic | open |
+| bus_settle (settle) | 0.5 mV at most | 0.14 mV | 0.32 mV | 0.11 mV | schematic | met |
+| reference_data_step (vref_data) | 0.3 mV at most | 0.073 mV | 0.047 mV | 0.169 mV | schematic | met |
+| gain_step (gain_step) | 50 ns at most | 4.87 ns | 4.87 ns | 4.87 ns | schematic | met |
+| core_decisions (core, signoff/core.toml) | 1 (all four decisions right) | 0 | 0 | 0 | extracted | open |
 
 Where a row gives one figure a corner it is the worst over the codes or polarities. The planted fault that
-removes the start-up device of refgen fails the startup row (the faults check of the same run). The trim
+removes the start-up device of refgen fails the startup row, and the planted layout fault fails LVS of the
+core (the faults checks of the same run). The core's trim DAC and integration units are now 1.14 x 1.15 um
+(the kit's least MIM area), which is why trim_lsb reads up to 3.37 mV against 3.35 mV before. The trim
 search from a supply ramp (trim_ramp, tt, no mismatch sample, on commit 0107114 with the previous 1.135 um
 DAC unit) chose code 16, as the searches from a 0 V bus and after off-lock pulses did, with a residual of
 -0.89 mV. At tt the
@@ -119,14 +124,14 @@ run between Vss tracks, the Vcor buses and template plates between empty tracks.
 The extracted core does not yet do what the schematic does, so the whole-macro benches of
 `signoff/novcorr.toml` still simulate the core from its schematic (`core_extracted` in `signoff/pending`).
 The core bench (known lock, late and early frames, trim code 16, bench `core` of `signoff/core.toml`) side
-by side, schematic (`signoff sim signoff/core.toml core --schematic`) and extracted (`signoff run
-signoff/core.toml`), both on this commit's netlists:
+by side, on commit f2a5f44: schematic from `signoff sim signoff/core.toml core --corner tt,ss_cold,ff_hot
+--schematic`, extracted from the CI run above:
 
 | Figure | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted |
 |---|---|---|---|---|---|---|
-| Vcor1, locked 1 bit | 94.2 mV | 48.6 mV | 82.0 mV | 49.2 mV | 100.8 mV | 74.6 mV |
-| Vcor2 slope | 0.186 mV/ps | 0.149 mV/ps | 0.187 mV/ps | 0.149 mV/ps | 0.178 mV/ps | 0.146 mV/ps |
-| Vcor2 offset before trim | -5.5 mV | -34.6 mV | -11.9 mV | -26.8 mV | -0.2 mV | -9.2 mV |
+| Vcor1, locked 1 bit | 95.4 mV | 48.6 mV | 82.5 mV | 49.2 mV | 101.8 mV | 74.6 mV |
+| Vcor2 slope | 0.186 mV/ps | 0.149 mV/ps | 0.187 mV/ps | 0.149 mV/ps | 0.179 mV/ps | 0.146 mV/ps |
+| Vcor2 offset before trim | -3.9 mV | -34.6 mV | -10.9 mV | -26.8 mV | 1.0 mV | -9.2 mV |
 | decisions right at the capture (data of a 1 and a 0 bit, late of a late and an early frame) | 4 of 4 | 2 of 4 | 4 of 4 | 1 of 4 | 4 of 4 | 3 of 4 |
 
 The template plates carry 10 to 60 fF of switch metal and wiring each, charged at Vb and shared onto buses
