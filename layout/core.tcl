@@ -17,7 +17,7 @@
 #   A row   a unit array: columns of MIM units on one Metal5 plate and one
 #           TopMetal1 strap, the top plate leaving at one end and the bottom
 #           plate at the other, a dummy column at each side
-#   C, M    single capacitors, and capacitors and resistors of one delay
+#   M row   the capacitors and resistors of one delay, side by side
 # A channel holds Metal3 tracks: those of the row below, those that both rows
 # reach, those of the row above. Metal2 stubs run from each terminal to its
 # track. A net with more than one track gets a Metal4 trunk within its
@@ -177,8 +177,8 @@ proc fingers {w ng} {
     fail "no finger count draws W=$w"
 }
 
-# TERMINALS: each device records its pins as {net side x y}, where side is
-# up or dn (the channel the stub goes to) and (x, y) a point on Metal2.
+# TERMINALS: each device records its pins as {net side x y row}, where side
+# is up or dn (the channel the stub goes to) and (x, y) a point on Metal2.
 set PINS {}
 set CURROW 0
 proc pin {net side x y} { global PINS CURROW; lappend PINS [list $net $side [g $x] [g $y] $CURROW] }
@@ -339,9 +339,8 @@ proc res {name x y} {
 }
 
 # ---------------------------------------------------------------- ROWS
-# Row kinds: N P (MOS), C (MIM units), R (resistors). A unit array becomes C
-# rows: every inner place holds a unit, the ring and spare places hold
-# dummies whose plates are both on Vss, which LVS drops as shorted.
+# Row kinds: N and P (MOS), A (a unit array), M (the capacitors and
+# resistors of one delay). take picks a row's devices by name.
 set PLACED [dict create]
 proc take {kind patterns} {
     global DEV PLACED
@@ -460,10 +459,7 @@ proc unitarray {patterns rows flip} {
     return [list [list A $line [list $rows $flip [dict get $up w] [dict get $up l]]]]
 }
 
-# One column of an array at x, y: units stacked 0.6 um apart (MIM.b) on a
-# shared Metal5 plate, a TopMetal1 strap over their contacts, the top plate
-# out at one end and the bottom plate at the other.
-# a column's centre from its left edge, and the next column's left edge
+# A column's centre from its left edge, and the next column's left edge.
 proc colgeom {x w l} {
     set m5 0.6
     if {min($w,$l) >= 8} { set ccw [expr {$w - 0.4}] } else { set ccw [expr {min($w, 1.98)}] }
@@ -474,6 +470,9 @@ proc colgeom {x w l} {
     set xn [expr {$cx + max($w/2 + $m5 + 1.2, $hw + 1.7 - ($w/2 + $m5 - $hw))}]
     return [list $cx $xn]
 }
+# One column of an array at x, y: units stacked 0.6 um apart (MIM.b) on a
+# shared Metal5 plate, a TopMetal1 strap over their contacts, the top plate
+# out at one end and the bottom plate at the other.
 proc column {x y rows flip w l top bot units} {
     global W
     set m5 0.6
@@ -654,7 +653,7 @@ proc row {spec} {
 # ---------------------------------------------------------------- PLAN
 # Bottom to top, the bottom edge facing the patch's logic. Each correlator's
 # array has the switches that meet its top plates on one side and those that
-# meet its bottom plates on the other, so a template net never leaves the
+# meet its bottom plates on the other, so a template net stays in the
 # channel beside its array; the data comparator sits over the
 # auto-correlator, and comparator_trim, the Vcor2 bus and the trim DAC take
 # the top, furthest from the logic edge.
