@@ -14,21 +14,9 @@ Rvb vbs vb 10
 Cvb vb 0 10p
 
 * CLOCKS
-Vp1 p1s 0 PULSE(0 {vdd} 0.975n 50p 50p 450p 10n)
-Vp2 p2s 0 PULSE(0 {vdd} 1.475n 50p 50p 450p 10n)
-Vp3 p3s 0 PULSE(0 {vdd} 1.975n 50p 50p 450p 10n)
-Vp4 p4s 0 PULSE(0 {vdd} 2.475n 50p 50p 450p 10n)
-Vp5 p5s 0 PULSE(0 {vdd} 2.975n 50p 50p 450p 10n)
-Vp6 p6s 0 PULSE(0 {vdd} 3.475n 50p 50p 450p 10n)
-Vp7 p7s 0 PULSE(0 {vdd} 3.975n 50p 50p 450p 10n)
-Vpr prs 0 PULSE(0 {vdd} 5.475n 50p 50p 4.45n 10n)
-Rp1 p1s phi1 50
-Rp2 p2s phi2 50
-Rp3 p3s phi3 50
-Rp4 p4s phi4 50
-Rp5 p5s phi5 50
-Rp6 p6s phi6 50
-Rp7 p7s phi7 50
+.param tstart=1n
+.include $ROOT/benches/phases.inc
+Vpr prs 0 PULSE(0 {vdd} {tstart + 4.5n - 25p} 50p 50p 4.45n 10n)
 Rpr prs phir 50
 Vte trim_en 0 0
 * trim code 10000, the centre of the range

@@ -239,7 +239,9 @@ from that reading.
 The drawn core was then extracted (`signoff extract signoff/core.toml core`,
 capacitance only) and its own bench (core: known lock, late and early frames)
 run on the schematic and on the extracted netlist of the same cell. Cases L1
-to L5 came from comparing the two and from the extracted capacitances. The
+to L5 came from comparing the two and from the extracted capacitances (sums
+over the netlists of `signoff extract signoff/core.toml core` for the
+layouts drawn in this round; the plate figures hold for commit 034d299). The
 fixes of L1 to L3 were tried on the drawn core in a copy of the project and
 then taken out again, because they move figures that the whole-macro rows
 hold on the schematic (below); they wait for L4, with which the whole-macro
@@ -262,11 +264,12 @@ benches move to the extracted core.
      - blocking
      - Open. Tried: the bus reset as the NAND of phir and the delayed rdb,
        which holds the bus at Vref until phir rises, three stages before sh.
-       It brought the extracted bus to Vref before sharing, and on the
-       schematic it left Vcor1 and the slope as they were (94.2 mV, 0.1855
-       mV/ps at tt), but it moved the Vcor2 offset that the trim DAC is
-       centred for: dt chose codes 31 and 0 at ss_cold and ff_hot (crossing
-       34.4 and 19.5 ps) and its tt trim search stopped on a timestep.
+       On commit 81201de it brought the extracted bus to Vref before
+       sharing, and on the schematic it left Vcor1 and the slope as they
+       were (94.2 mV, 0.1855 mV/ps at tt, core bench), but it moved the Vcor2
+       offset that the trim DAC is centred for: dt (schematic) chose codes 31
+       and 0 at ss_cold and ff_hot (crossing 34.4 and 19.5 ps) and its tt
+       trim search stopped on a timestep.
      - core bench, schematic and extracted; dt, schematic, in a copy.
    * - L2
      - The reset delay's first stage (0.3/2 um NMOS against a 2 um PMOS)
@@ -289,9 +292,11 @@ benches move to the extracted core.
    * - L4
      - Each template plate carries 10 to 60 fF of switch metal and wiring,
        charged at Vb (0.1 VDD) and shared onto buses reset to Vref (0.3
-       VDD). With L1 to L3 fixed the extracted core read Vcor1 65 mV against
-       94 mV on the schematic, a Vcor2 slope of 0.153 against 0.186 mV/ps
-       and a Vcor2 offset before trim of -28 mV against -5.5 mV at tt.
+       VDD). With L1 to L3 fixed (commit 81201de, core bench at tt) the
+       extracted core read Vcor1 65 mV against 94 mV on the schematic, a
+       Vcor2 slope of 0.153 against 0.186 mV/ps and a Vcor2 offset before
+       trim of -28 mV against -5.5 mV. Without them (as landed) the figures
+       are in the README, from the clean-clone CI run.
      - blocking
      - Open. The layout was tried three ways (templates spread over the
        array, grouped by template, spread with every switch split at its

@@ -36,7 +36,7 @@ foreach f [glob -nocomplain $outdir/*.mag] { file delete $f }
 proc fail {msg} { puts stderr "core.tcl: error: $msg"; quit -noprompt; exit 1 }
 
 # ---------------------------------------------------------------- NETLIST
-# Reads .subckt blocks: name -> {ports lines}
+# Reads .subckt blocks: name -> {ports {instance lines}}
 proc read_spice {file} {
     set fh [open $file]; set text [read $fh]; close $fh
     set lines {}
@@ -169,7 +169,7 @@ proc mkdef {gen args} {
 # wider fingers than the schematic's ng keep the extracted netlist quick to
 # simulate; LVS compares total W.
 set FWMAX 4.0
-proc fingers {w ng} {
+proc fingers {w} {
     for {set nf [expr {max(1, int(ceil($w / $::FWMAX - 1e-9)))}]} {$nf <= max(1, int($w / 0.3))} {incr nf} {
         set fw [expr {round($w / $nf / 0.01) * 0.01}]
         if {($fw >= 0.3 || $nf == 1) && abs($fw * $nf - $w) <= 0.005 * $w} { return $nf }
@@ -195,8 +195,7 @@ proc mos {name x ys flip} {
     if {$type eq "n" && $nb ne "vss"} { fail "$name: NMOS body on $nb" }
     if {$type eq "p" && $nb ne "vdd"} { fail "$name: PMOS body on $nb" }
     set w [si [dict get $params w]]; set l [si [dict get $params l]]
-    set ng [expr {[dict exists $params ng] ? [dict get $params ng] : 1}]
-    set nf [fingers $w $ng]
+    set nf [fingers $w]
     set fw [expr {round($w / $nf / 0.01) * 0.01}]
     if {abs($fw * $nf - $w) > 0.01 * $w} { fail "$name: $nf fingers of $fw um miss W=$w" }
     set topc [expr {$flip ? 0 : 1}]
@@ -211,7 +210,7 @@ proc mos {name x ys flip} {
             set dy1 [expr {min($dy1,$b)}]; set dy2 [expr {max($dy2,$d)}]
         }
     }
-    set sd {}; set gy ""; set gx1 1e9; set gx2 -1e9
+    set sd {}; set gy ""; set gx2 -1e9
     foreach lab $labels {
         lassign $lab n lx ly
         if {[string match G* $n]} {
@@ -219,7 +218,7 @@ proc mos {name x ys flip} {
             foreach r $rects {
                 lassign $r lay a b c d
                 if {$lay in {metal1 polycont} && $a <= $lx && $lx <= $c && $b <= $ly && $ly <= $d} {
-                    set gx1 [expr {min($gx1,$a)}]; set gx2 [expr {max($gx2,$c)}]
+                    set gx2 [expr {max($gx2,$c)}]
                     set gb1 $b; set gb2 $d
                 }
             }
@@ -254,7 +253,6 @@ proc mos {name x ys flip} {
     getcell $def child 0 0 parent ${ox}um ${oy}um
     identify $name
     dict set ::PLACEDX $name $x
-    set sgn [expr {$flip ? -1 : 1}]
     # gate: extend the gate bar left to a Via1 pad
     set gyy [expr {$oy + $gy}]
     rect metal1 [expr {$ox + $gpx - 0.15}] [expr {$oy + $gb1}] [expr {$ox + $gx2}] [expr {$oy + $gb2}]
@@ -354,7 +352,6 @@ proc take {kind patterns} {
             if {$kind eq "P" && $model ne "sg13_lv_pmos"} continue
             if {$kind eq "C" && $model ne "cap_cmim"} continue
             if {$kind eq "M" && $model ni {cap_cmim rppd}} continue
-            if {$kind eq "R" && $model ne "rppd"} continue
             lappend out $n; dict set PLACED $n 1; set hit 1
         }
         if {!$hit} { fail "pattern $p ($kind) matches no unplaced device" }
@@ -376,15 +373,7 @@ proc touching {patterns nets} {
         }
     }
     if {![llength $out]} { fail "no switch of $patterns touches $nets" }
-    # in the order of the templates, so that each sits by its columns
-    set keyed {}
-    foreach n $out {
-        lassign [dict get $DEV $n] model dn
-        set k [lsearch -exact $nets [lindex $dn 0]]
-        if {$k < 0} { set k [lsearch -exact $nets [lindex $dn 2]] }
-        lappend keyed [list $n $k]
-    }
-    return [lmap x [lsort -integer -index 1 [lsort -dictionary -index 0 $keyed]] {lindex $x 0}]
+    return $out
 }
 
 # A unit array: one column of rows units for each share of a template,
@@ -470,6 +459,8 @@ proc colgeom {x w l} {
     set xn [expr {$cx + max($w/2 + $m5 + 1.2, $hw + 1.7 - ($w/2 + $m5 - $hw))}]
     return [list $cx $xn]
 }
+# a column's coordinate v from its bottom-plate end, as y
+proc cv {Y sg v} { return [expr {$Y + $sg * $v}] }
 # One column of an array at x, y: units stacked 0.6 um apart (MIM.b) on a
 # shared Metal5 plate, a TopMetal1 strap over their contacts, the top plate
 # out at one end and the bottom plate at the other.
@@ -495,7 +486,6 @@ proc column {x y rows flip w l top bot units} {
     set vend [expr {$vv + 0.75}]
     set Y [expr {$flip ? $y + $vend : $y}]
     set sg [expr {$flip ? -1 : 1}]
-    proc ::cv {Y sg v} { return [expr {$Y + $sg * $v}] }
     rect metal5 [expr {$cx - $w/2 - $m5}] [cv $Y $sg $v0] [expr {$cx + $w/2 + $m5}] [cv $Y $sg $ptop]
     for {set k 0} {$k < $n} {incr k} {
         set e1 [expr {$pb + $k * $pv}]; set e2 [expr {$e1 + $l}]
@@ -597,8 +587,7 @@ proc row {spec} {
             foreach n $names {
                 lassign [dict get $::DEV $n] model nets params
                 set w [si [dict get $params w]]
-                set ng [expr {[dict exists $params ng] ? [dict get $params ng] : 1}]
-                set hmax [expr {max($hmax, $w / [fingers $w $ng])}]
+                set hmax [expr {max($hmax, $w / [fingers $w])}]
             }
             set ys [expr {$Y + $hmax + 1.6}]
             set bot $ys
@@ -695,7 +684,7 @@ proc swrow {patterns nets dir {more {}}} {
         dict unset DEV $n
     }
     # left to right by column
-    set names [lmap x [lsort -real -index 1 [lmap n $names {list $n [dict get $TARGETX $n]}]] {lindex $x 0}]
+    set names [lmap x [lsort -real -index 1 [lmap n [lsort -dictionary $names] {list $n [dict get $TARGETX $n]}]] {lindex $x 0}]
     if {[llength $more]} { lappend names {*}[lindex [take N $more] 0 1] }
     return [list [list N $names [list $dir $nets]]]
 }
@@ -752,7 +741,7 @@ set PLAN [concat \
     [take P [list ${L}xmpwnb ${L}xmpwi ${L}xmpte ${L}xmpgt? ${L}xmpg???]] \
     ]
 set left {}
-dict for {n v} $DEV { if {![dict exists $PLACED $n] && ![string match dummy* $n]} { lappend left $n } }
+dict for {n v} $DEV { if {![dict exists $PLACED $n]} { lappend left $n } }
 if {[llength $left]} { fail "not placed: $left" }
 
 # ---------------------------------------------------------------- DRAW
@@ -767,7 +756,7 @@ set SHIELD [list vref vrefx vb cin xauto_rd xcross_rd]
 set SPACED [list vcor1 vcor2 {*}$Aa {*}$Ab {*}$Xa {*}$Xb]
 set SENS [concat $SHIELD $SPACED]
 set Y 0.0
-set CHAN {}      ;# {ybottom lower-tracks upper-tracks}
+set CHAN {}      ;# {ybottom lo sh hi lx hx spares}, the parts of reserve
 set RIGHT 0
 # tracks of one side of a channel, with a Vss track beside each sensitive one
 proc order {nets} {
@@ -949,7 +938,7 @@ foreach n {vss vdd vss} {
     set x [expr {$x - $KP}]
 }
 set XMIN $x
-set JX [dict create]
+set JX [dict create]   ;# the Metal4 trunk of every other net
 # A sensitive net's trunk keeps 2 um from other trunks, the rest 0.21 um.
 proc clear {x y1 y2 sens} {
     foreach o $::M4 {

@@ -190,7 +190,7 @@ C {lab_pin.sym} 420 880 0 1 {name=l92 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 720 880 0 0 {name=CPA model=cap_cmim w=1.14e-6 l=1.15e-6 m=3 spiceprefix=X}
 C {lab_pin.sym} 720 850 0 1 {name=l93 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 720 910 0 1 {name=l94 sig_type=std_logic lab=vss}
-T {integration capacitance, three MIMs: noise 0.36 to 0.44 mV rms and a 1 mV decision near 2 ns at ss_cold} 660 930 0 0 0.2 0.2 {}
+T {integration capacitance, three MIMs of 1.14 x 1.15 um (the least MIM area, MIM.f): noise 0.36 to 0.44 mV rms and a 1 mV decision near 2 ns at ss_cold} 660 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 880 0 0 {name=CPB model=cap_cmim w=1.14e-6 l=1.15e-6 m=3 spiceprefix=X}
 C {lab_pin.sym} 1040 850 0 1 {name=l95 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1040 910 0 1 {name=l96 sig_type=std_logic lab=vss}

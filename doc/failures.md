@@ -339,8 +339,8 @@ from a 0 V bus and after off-lock pulses did, and the residual at that code is -
 
 The 1.14 um square DAC unit and the comparators' 1.14 um integration units are 1.2996 um2, under the
 kit's MIM.f (1.30 um2), which the KLayout deck flagged on the first drawn core. They are now 1.14 x 1.15 um
-(1.311 um2), 0.9% more capacitance a unit. The trim LSB rises by about as much, within its window at the
-last measured 3.35 mV against 3.4 mV.
+(1.311 um2), 0.9% more capacitance a unit. The trim LSB rose by about as much: 3.37 mV at most against
+3.4 mV in the clean-clone CI run of commit f2a5f44 (trim, schematic), from 3.35 mV in the run before.
 
 ## Kit cell for the 0.15/1 um NMOS
 
@@ -358,21 +358,23 @@ even; the script finds the stripes from their Via1 columns instead.
 
 ## Template plates routed across the array
 
-The first drawn core wired each unit capacitor on its own tracks to the switches, with every template's
-units spread over the array. The extracted template plates carried 250 to 290 fF of coupling to each other
-and Vcor2 550 fF to ground, and the core bench gave a Vcor1 of a third of the schematic's. Columns of units
+The first drawn core (a version never committed) wired each unit capacitor on its own tracks to the
+switches, with every template's units spread over the array. Its extracted template plates carried 250 to
+290 fF of coupling to each other and Vcor2 550 fF to ground (`signoff sim signoff/core.toml core --corner
+tt`, extracted), and the core bench gave a Vcor1 of a third of the schematic's. Columns of units
 on one plate and one TopMetal1 strap, one channel on each side of the array, trunks inside each net's span,
-tracks shared by the rows above and below a channel, and spaced bus and plate tracks brought Vcor2 to 85 to
-105 fF and the plates to 10 to 60 fF. The Vcor2 offset that remains is case L4 of the design review.
+tracks shared by the rows above and below a channel, and spaced bus and plate tracks brought Vcor2 to about
+100 fF and the plates to 10 to 60 fF of extracted capacitance (`signoff extract signoff/core.toml core` on
+commit 034d299, summed from its netlist). The Vcor2 offset that remains is case L4 of the design review.
 
 ## Extracted core: bus, reset delay and latch
 
 In the extracted core the Vcor buses float between frames to near 0 V, the first stage of the reset delay
 (0.3/2 um against 2 um) cannot pull rdx through its wiring before phir falls, and the comparators' latch
 (0.3 to 0.6 um) settles data past the capture. Fixes for all three were tried in a copy of the project
-(a bus held at Vref until phir rises, a four times stronger delay stage, a latch twice as wide) and taken
-out again: the held bus moved the Vcor2 offset that the trim DAC is centred for, so that dt on the
-schematic chose codes 31 and 0 at ss_cold and ff_hot. They wait for the circuit change of case L4 in the
+(a bus held at Vref until phir rises, a four times stronger delay stage, a latch twice as wide; commit
+81201de) and taken out again: the held bus moved the Vcor2 offset that the trim DAC is centred for, so that
+dt on the schematic of that commit chose codes 31 and 0 at ss_cold and ff_hot. They wait for the circuit change of case L4 in the
 design review, with which the whole-macro benches move to the extracted core.
 
 ## Extracted operating point
