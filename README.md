@@ -48,7 +48,7 @@ which is 1 mV at the least Vcor2 slope of 0.18 mV/ps.
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit f2a5f44 with an empty HOME (34 minutes
+The figures below come from one `.ci/run` on a clean clone of commit df5df1b with an empty HOME (28 minutes
 on 8 cores; SIGNOFF OPEN for both configurations, every failing row in `signoff/pending`). The Netlist
 column says what each figure was simulated on: the schematic (xschem netlists with the kit's models,
 estimated wire loads at the top level) or the extracted layout. The whole-macro benches of
@@ -97,9 +97,10 @@ core (the faults checks of the same run). The core's trim DAC and integration un
 search from a supply ramp (trim_ramp, tt, no mismatch sample, on commit 0107114 with the previous 1.135 um
 DAC unit) chose code 16, as the searches from a 0 V bus and after off-lock pulses did, with a residual of
 -0.89 mV. At tt the
-VGA draws 2.88 mW (vga_ac), the refgen 0.32 mW (ota_loop) and the data comparator 35 uW (cmp). The VGA
-noise figure is 4.2 dB at 24 dB and 14.4 dB at 6 dB (vga_noise under `signoff sim`, an estimate from
-.noise, tt). The corr, vga_noise and trim_ramp benches carry no row, so `signoff run` leaves them out and
+VGA draws 2.88 mW (vga_ac), the refgen 0.32 mW (ota_loop) and the data comparator 35 uW (cmp), printed by
+the same CI run (schematic). The VGA noise figure is 4.2 dB at 24 dB and 14.4 dB at 6 dB (vga_noise under
+`signoff sim`, an estimate from .noise, tt, schematic), from an earlier round's run that was not repeated
+in this one. The corr, vga_noise and trim_ramp benches carry no row, so `signoff run` leaves them out and
 they are run with `signoff sim`. The crossed corners are recorded in `doc/crossed_corners.md`.
 
 ## Layout
@@ -124,13 +125,13 @@ run between Vss tracks, the Vcor buses and template plates between empty tracks.
 The extracted core does not yet do what the schematic does, so the whole-macro benches of
 `signoff/novcorr.toml` still simulate the core from its schematic (`core_extracted` in `signoff/pending`).
 The core bench (known lock, late and early frames, trim code 16, bench `core` of `signoff/core.toml`) side
-by side, on commit f2a5f44: schematic from `signoff sim signoff/core.toml core --corner tt,ss_cold,ff_hot
+by side, on commit df5df1b: schematic from `signoff sim signoff/core.toml core --corner tt,ss_cold,ff_hot
 --schematic`, extracted from the CI run above:
 
 | Figure | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted |
 |---|---|---|---|---|---|---|
 | Vcor1, locked 1 bit | 95.4 mV | 48.6 mV | 82.5 mV | 49.2 mV | 101.8 mV | 74.6 mV |
-| Vcor2 slope | 0.186 mV/ps | 0.149 mV/ps | 0.187 mV/ps | 0.149 mV/ps | 0.179 mV/ps | 0.146 mV/ps |
+| Vcor2 slope | 0.186 mV/ps | 0.148 mV/ps | 0.187 mV/ps | 0.149 mV/ps | 0.179 mV/ps | 0.146 mV/ps |
 | Vcor2 offset before trim | -3.9 mV | -34.6 mV | -10.9 mV | -26.8 mV | 1.0 mV | -9.2 mV |
 | decisions right at the capture (data of a 1 and a 0 bit, late of a late and an early frame) | 4 of 4 | 2 of 4 | 4 of 4 | 1 of 4 | 4 of 4 | 3 of 4 |
 

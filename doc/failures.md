@@ -340,7 +340,7 @@ from a 0 V bus and after off-lock pulses did, and the residual at that code is -
 The 1.14 um square DAC unit and the comparators' 1.14 um integration units are 1.2996 um2, under the
 kit's MIM.f (1.30 um2), which the KLayout deck flagged on the first drawn core. They are now 1.14 x 1.15 um
 (1.311 um2), 0.9% more capacitance a unit. The trim LSB rose by about as much: 3.37 mV at most against
-3.4 mV in the clean-clone CI run of commit f2a5f44 (trim, schematic), from 3.35 mV in the run before.
+3.4 mV in the clean-clone CI runs of commits f2a5f44 and df5df1b (trim, schematic), from 3.35 mV in the run before.
 
 ## Kit cell for the 0.15/1 um NMOS
 
