@@ -7,7 +7,9 @@ novcorr 64-bit BPSK pattern through the whole macro
 .param dvga=0.07n
 .param tcentre={tstart + 2n - dvga}
 
-.options method=gear maxord=2 rshunt=1e12 gmin=1e-15 abstol=1e-11
+* 10 Gohm shunt, as in the core bench, where the extracted core needs it: it
+* moves a held 18 fF plate by under 10 uV in a frame
+.options method=gear maxord=2 rshunt=1e10 gmin=1e-15 abstol=1e-11
 .include $ROOT/spice/novcorr.spice
 
 * SUPPLY AND PINS
@@ -44,7 +46,7 @@ vtcentre ptcentre 0 {tcentre}
 
 .control
 set num_threads=1
-save v(data) v(sign) v(vdd) i(vsupply) v(ptstart) v(ptcentre) v(xdut.vcor1) v(xdut.vref)
+save v(data) v(sign) v(vdd) i(vsupply) v(ptstart) v(ptcentre) v(xdut.vcor1) v(xdut.vcor1n)
 tran 10p 695n 0 100p
 let vdd_level = v(vdd)[0]
 let t_start = v(ptstart)[0]
@@ -74,11 +76,11 @@ while k lt 69
     let failed = failed + 1
   end
   meas tran vcor_level find v(xdut.vcor1) at=$&t_settled
-  meas tran vref_level find v(xdut.vref) at=$&t_settled
+  meas tran vcorn_level find v(xdut.vcor1n) at=$&t_settled
   let expected = bit_sign gt 0
   let high = data_capture gt 0.7*vdd_level and data_hold gt vdd_level/2
   let low = data_capture lt 0.3*vdd_level and data_hold lt vdd_level/2
-  let positive = vcor_level gt vref_level
+  let positive = vcor_level gt vcorn_level
   if high eq 0 and low eq 0
     let unsettled = unsettled + 1
     let errors = errors + 1

@@ -35,8 +35,8 @@ X6 s6 s5 bitpulse amp={amp} td={tf0+60n-125p}
 Rsrc s6 vga_out 150  $ output resistance of the VGA
 
 * CORE (one Vref for both comparators here)
-Xdut vdd 0 vga_out cin vb vref vref phi1 phi2 phi3 phi4 phi5 phi6 phi7 phir
-+ trim4 0 0 0 0 trim_en vcor1 vcor2 data late core
+Xdut vdd 0 vga_out cin vb vref vref phi1 phi2 phi3 phi4 phi5 phi6 phi7 phir phir
++ trim4 0 0 0 0 trim_en vcor1 vcor1n vcor2 vcor2n data late core
 Cdata data 0 20f
 Clate late 0 20f
 
@@ -48,14 +48,19 @@ Clate late 0 20f
 
 .control
 set num_threads=1
-save v(vcor1) v(vcor2) v(vref) v(vdd) v(data) v(late)
+save v(vcor1) v(vcor1n) v(vcor2) v(vcor2n) v(vref) v(vdd) v(data) v(late)
 run
-let vcor1 = v(vcor1) - v(vref)
-let vcor2 = v(vcor2) - v(vref)
+* the common level of the Vcor2 buses, before vcor2 is redefined below
+* (which would shadow the node vector)
+let cm2 = (v(vcor2) + v(vcor2n))/2
+* each correlator's output is the difference of its two buses
+let vcor1 = v(vcor1) - v(vcor1n)
+let vcor2 = v(vcor2) - v(vcor2n)
 * levels at phir + 1 ns, decisions at phir + 2 ns (the capture)
 meas tran c1_lock find vcor1 at=26.45n
 meas tran c2_late find vcor2 at=46.45n
 meas tran c2_early find vcor2 at=66.45n
+meas tran c2_cm find cm2 at=66.45n
 meas tran data_lock find v(data) at=27.45n
 meas tran data_zero find v(data) at=37.45n
 meas tran late_late find v(late) at=47.45n
@@ -70,6 +75,8 @@ let decisions_ok = (data_lock gt vhi)*(data_zero lt vlo)*(late_late gt vhi)*(lat
 echo "vcor1_lock_mv = $&vcor1_lock_mv"
 echo "slope_mv_per_ps = $&slope_mv_per_ps"
 echo "vcor2_offset_mv = $&vcor2_offset_mv"
+let vcor2_common_v = c2_cm
+echo "vcor2_common_v = $&vcor2_common_v"
 echo "decisions_ok = $&decisions_ok"
 .endc
 .end

@@ -51,14 +51,14 @@ Vstep src s11 PWL(0 0 100.475n 0 100.525n 0.1 108.675n 0.1 108.725n 0)
 Rsrc src vga_out 150  $ output resistance of the VGA
 
 * CORRELATORS
-Xauto vdd 0 cin vb vref phi1 phi2 phi3 phi5 phi6 phi7 phir vcor1 autocorr
-Xcross vdd 0 vga_out cin vb vref phi1 phi2 phi3 phi4 phi5 phi6 phi7 phir trim_en vcor2 crosscorr
+Xauto vdd 0 cin vb vref phi1 phi2 phi3 phi5 phi6 phi7 phir vcor1 vcor1n autocorr
+Xcross vdd 0 vga_out cin vb vref phi1 phi2 phi3 phi4 phi5 phi6 phi7 phir trim_en vcor2 vcor2n rst2 crosscorr
 
 * COMPARATORS
 * trim code 10000, the centre of the range, with trim mode off
 Vtrim4 trim4 0 {vdd}
-Xdata vdd 0 vcor1 vref phir data comparator
-Xlate vdd 0 vcor2 vref phir trim4 0 0 0 0 trim_en late comparator_trim
+Xdata vdd 0 vcor1 vcor1n phir data comparator
+Xlate vdd 0 vcor2 vcor2n vref phir rst2 trim4 0 0 0 0 trim_en late comparator_trim
 Cdata data 0 20f
 Clate late 0 20f
 
@@ -73,15 +73,23 @@ Cinj inj vcor2 5f
 * The template plates float between phases, and the operating point fails at
 * ss_cold without a shunt; 1 Tohm is far too large to matter within a frame.
 .options method=gear reltol=1e-4 rshunt=1e12
-.tran 50p 131n
+.tran 50p 133n
 
 .control
 set num_threads=1
-save v(cin) v(vga_out) v(vcor1) v(vcor2) v(vref) v(vb) v(vdd) v(xcross.gb2) v(xcross.gb3) v(data) v(late) i(vbs) i(vrefs)
+save v(cin) v(vga_out) v(vcor1) v(vcor1n) v(vcor2) v(vcor2n) v(xauto.rst) v(rst2) v(vref) v(vb) v(vdd) v(xcross.gb2) v(xcross.gb3) v(data) v(late) i(vbs) i(vrefs)
 run
 
-let vcor1 = v(vcor1) - v(vref)
-let vcor2 = v(vcor2) - v(vref)
+* each bus against Vref, for the reset residual (before vcor1 and vcor2 are
+* redefined below, which would shadow the node vectors)
+let bus1 = v(vcor1) - v(vref)
+let bus1n = v(vcor1n) - v(vref)
+let bus2 = v(vcor2) - v(vref)
+let bus2n = v(vcor2n) - v(vref)
+
+* each correlator's output is the difference of its two buses
+let vcor1 = v(vcor1) - v(vcor1n)
+let vcor2 = v(vcor2) - v(vcor2n)
 
 * LEVELS JUST BEFORE PHIR + 1 NS
 meas tran c1_lock find vcor1 at=26.45n
@@ -126,21 +134,46 @@ meas tran data_late0 find v(data) at=90.9n
 meas tran late_late0 find v(late) at=90.9n
 
 * RESET RESIDUAL
-* worst of both buses just before phir falls, frames 1 to 12; a failed
-* measure leaves 1 V
+* worst of the four buses against Vref 200 ps before each bus reset ends (the
+* reset is a pulse after phir falls), frames 1 to 12; a failed measure
+* leaves 1 V
+meas tran vdd_level avg v(vdd) from=1n to=5n
+let half_vdd = vdd_level/2
+set half_vdd = "$&half_vdd"
 let residual = 0
 let k = 1
 while k < 13
-  let t_end = 9.95e-9 + k*10e-9
+  let t_fall = 9.9e-9 + k*10e-9
+  let t_stop = t_fall + 2e-9
+  let e_a = -1
+  let e_x = -1
+  meas tran e_a when v(xauto.rst)=$half_vdd fall=1 from=$&t_fall to=$&t_stop
+  meas tran e_x when v(rst2)=$half_vdd fall=1 from=$&t_fall to=$&t_stop
   let r1 = 1
+  let r1n = 1
   let r2 = 1
-  meas tran r1 find vcor1 at=$&t_end
-  meas tran r2 find vcor2 at=$&t_end
+  let r2n = 1
+  if e_a gt 0
+    let t_a = e_a - 200p
+    meas tran r1 find bus1 at=$&t_a
+    meas tran r1n find bus1n at=$&t_a
+  end
+  if e_x gt 0
+    let t_x = e_x - 200p
+    meas tran r2 find bus2 at=$&t_x
+    meas tran r2n find bus2n at=$&t_x
+  end
   if abs(r1) > residual
     let residual = abs(r1)
   end
+  if abs(r1n) > residual
+    let residual = abs(r1n)
+  end
   if abs(r2) > residual
     let residual = abs(r2)
+  end
+  if abs(r2n) > residual
+    let residual = abs(r2n)
   end
   let k = k + 1
 end

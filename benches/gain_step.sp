@@ -3,7 +3,9 @@ novcorr VGA output after a gain code change with the input at rest
 .param g1from=1 g1to=1 g0from=1 g0to=1
 .param tchange={tstart + 25n}
 
-.options method=gear maxord=2 rshunt=1e12
+* 10 Gohm shunt, as in the core bench, where the extracted core needs it: it
+* moves a held 18 fF plate by under 10 uV in a frame
+.options method=gear maxord=2 rshunt=1e10
 .include $ROOT/spice/novcorr.spice
 
 * SUPPLY AND PINS

@@ -23,15 +23,17 @@ Rhi his hi 50
 Rvga vga vb 100
 
 * VREF LOAD: AUTO-CORRELATOR AND DATA COMPARATOR
-Xauto vdd 0 cin vb vref lo lo lo lo lo lo phir vcor1 autocorr
-Xdata vdd 0 vcor1 vref phir data comparator
+Xauto vdd 0 cin vb vref lo lo lo lo lo lo phir vcor1 vcor1n autocorr
+Xdata vdd 0 vcor1 vcor1n phir data comparator
 Cv1 vcor1 0 8f
+Cv1n vcor1n 0 8f
 Cdata data 0 20f
 
 * VREFX LOAD: CROSS-CORRELATOR, TRIM COMPARATOR AND ITS DAC AT CODE 16
-Xcross vdd 0 vga cin vb vrefx lo lo lo lo lo lo lo phir lo vcor2 crosscorr
-Xlate vdd 0 vcor2 vrefx phir hi lo lo lo lo lo late comparator_trim
+Xcross vdd 0 vga cin vb vrefx lo lo lo lo lo lo lo phir lo vcor2 vcor2n rst2 crosscorr
+Xlate vdd 0 vcor2 vcor2n vrefx phir rst2 hi lo lo lo lo lo late comparator_trim
 Cv2 vcor2 0 8f
+Cv2n vcor2n 0 8f
 Clate late 0 20f
 
 * rshunt keeps the operating point solvable at ss_cold with the correlators attached

@@ -67,29 +67,32 @@ X4 s4 s3 bitpulse amp={-amp} td={tf0+40n-125p}
 X5 src s4 bitpulse amp={amp} td={tf0+50n+75p}
 Rsrc src vga_out 150  $ output resistance of the VGA
 
-* CORRELATORS
-Xauto vdd 0 cin vb vref phi1 phi2 phi3 phi5 phi6 phi7 phir vcor1 autocorr
-Xcross vdd 0 vga_out cin vb vrefx phi1 phi2 phi3 phi4 phi5 phi6 phi7 phir trim_en vcor2 crosscorr
-cw_cin cin 0 15f
-cw_vcor1 vcor1 0 8f
-cw_vcor2 vcor2 0 8f
-
-* COMPARATORS
-* The comparators take phir from their own 50 ohm source, so that a second run
-* can hold them idle and give each bus's settled value without their kickback.
-* Trim code 16, normal mode.
+* CORE
+* Its comparators take phir on their own port (phirc) from their own 50 ohm
+* source, so that a second run can hold them idle and give each bus's settled
+* value without their kickback. Trim code 16, normal mode. The internal nodes
+* read below are named as in the core's schematic (signoff/novcorr.toml),
+* with the cross-correlator's bus reset on the core's net rst2.
 Vte trim_en 0 0
 Vtrim4 trim4 0 {vdd}
-Xdata vdd 0 vcor1 vref phirc data comparator
-Xlate vdd 0 vcor2 vrefx phirc trim4 0 0 0 0 trim_en late comparator_trim
+Xcore vdd 0 vga_out cin vb vref vrefx phi1 phi2 phi3 phi4 phi5 phi6 phi7 phir phirc
++ trim4 0 0 0 0 trim_en vcor1 vcor1n vcor2 vcor2n data late core
+* wire estimates, as in the top level
+cw_cin cin 0 15f
+cw_vcor1 vcor1 0 8f
+cw_vcor1n vcor1n 0 8f
+cw_vcor2 vcor2 0 8f
+cw_vcor2n vcor2n 0 8f
 Cdata data 0 20f
 Clate late 0 20f
 
-.options method=gear reltol=1e-4 rshunt=1e12
+* A 10 Gohm shunt, as in the core bench, moves a held 18 fF plate by under
+* 10 uV in a frame.
+.options method=gear reltol=1e-4 rshunt=1e10
 
 .control
 set num_threads=1
-save v(vdd) v(vcor1) v(vcor2) v(vref) v(vrefx) v(phir) v(late) v(xcross.sh) v(xcross.rst) v(xauto.rst) v(xlate.fire) v(xdata.fire)
+save v(vdd) v(vcor1) v(vcor1n) v(vcor2) v(vcor2n) v(vref) v(vrefx) v(phir) v(late) v(xcore.xcross.sh) v(xcore.rst2) v(xcore.xauto.rst) v(xcore.xlate.fire) v(xcore.xdata.fire)
 
 * per-frame results live in the constant plot, which both runs can read
 setplot const
@@ -106,8 +109,8 @@ let failed = 0
 
 * FIRING RUN, FRAMES 1 TO 5
 tran 10p 61n
-let bus1 = v(vcor1) - v(vref)
-let bus2 = v(vcor2) - v(vrefx)
+let bus1 = v(vcor1) - v(vcor1n)
+let bus2 = v(vcor2) - v(vcor2n)
 meas tran supply avg v(vdd) from=1n to=5n
 let half = supply/2
 let level_up = 0.9*supply
@@ -118,7 +121,7 @@ set level_down = "$&level_down"
 let k = 1
 while k le nframes
   let t_lo = k*10n + 5n
-  let t_hi = k*10n + 10.5n
+  let t_hi = k*10n + 11n
   let e_phir = -1
   let e_sh = -1
   let e_fire1 = -1
@@ -127,11 +130,11 @@ while k le nframes
   let e_rst2 = -1
   let e_fall = -1
   meas tran e_phir when v(phir)=$half rise=1 from=$&t_lo to=$&t_hi
-  meas tran e_sh when v(xcross.sh)=$half rise=1 from=$&t_lo to=$&t_hi
-  meas tran e_fire1 when v(xdata.fire)=$half rise=1 from=$&t_lo to=$&t_hi
-  meas tran e_fire2 when v(xlate.fire)=$half rise=1 from=$&t_lo to=$&t_hi
-  meas tran e_rst1 when v(xauto.rst)=$level_down rise=1 from=$&t_lo to=$&t_hi
-  meas tran e_rst2 when v(xcross.rst)=$level_down rise=1 from=$&t_lo to=$&t_hi
+  meas tran e_sh when v(xcore.xcross.sh)=$half rise=1 from=$&t_lo to=$&t_hi
+  meas tran e_fire1 when v(xcore.xdata.fire)=$half rise=1 from=$&t_lo to=$&t_hi
+  meas tran e_fire2 when v(xcore.xlate.fire)=$half rise=1 from=$&t_lo to=$&t_hi
+  meas tran e_rst1 when v(xcore.xauto.rst)=$level_down rise=1 from=$&t_lo to=$&t_hi
+  meas tran e_rst2 when v(xcore.rst2)=$level_down rise=1 from=$&t_lo to=$&t_hi
   meas tran e_fall when v(phir)=$half fall=1 from=$&t_lo to=$&t_hi
   if e_phir lt 0 | e_sh lt 0 | e_fire1 lt 0 | e_fire2 lt 0 | e_rst1 lt 0 | e_rst2 lt 0 | e_fall lt 0
     echo "frame $&k: a timing edge is missing"
@@ -168,8 +171,8 @@ end
 alterparam fire=0
 reset
 tran 10p 61n
-let bus1 = v(vcor1) - v(vref)
-let bus2 = v(vcor2) - v(vrefx)
+let bus1 = v(vcor1) - v(vcor1n)
+let bus2 = v(vcor2) - v(vcor2n)
 let worst1 = -1
 let worst2 = -1
 let k = 1
@@ -177,10 +180,10 @@ while k le nframes
   if failed eq 1
     break
   end
-  * The reset gate's edge reaches the bus through its overlap before the switch
-  * conducts, so the settled level is read 100 ps ahead of 10 % of that edge.
-  let t_end1 = t_rst1[k] - 100p
-  let t_end2 = t_rst2[k] - 100p
+  * The settled level is read 100 ps before phir falls: sh and the reset
+  * follow that edge, and their gates reach the bus through their overlap.
+  let t_end1 = t_fall[k] - 100p
+  let t_end2 = t_fall[k] - 100p
   let t_at1 = t_fire1[k]
   let t_at2 = t_fire2[k]
   let end1 = 1

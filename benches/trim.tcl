@@ -39,10 +39,10 @@ proc body {vdd offlock} {
     lappend lines "rsignal signal vga_out 100"
 
     # cross-correlator
-    lappend lines "xcross vdd 0 vga_out cin vb vref_gen phi1 phi2 phi3 phi4 phi5 phi6 phi7 phir trim_en vcor crosscorr"
+    lappend lines "xcross vdd 0 vga_out cin vb vref_gen phi1 phi2 phi3 phi4 phi5 phi6 phi7 phir trim_en vcor vcorn busrst crosscorr"
 
-    # comparator, with the tester's analog pin v_pin_vos in series with its vref input
-    lappend lines "xtrim vdd 0 vcor vref_cmp phir trim4 trim3 trim2 trim1 trim0 trim_en late comparator_trim"
+    # comparator, with the tester's analog pin v_pin_vos in series with its vcorn input
+    lappend lines "xtrim vdd 0 vcor vcorn_cmp vref_gen phir busrst trim4 trim3 trim2 trim1 trim0 trim_en late comparator_trim"
     lappend lines "clate late 0 20f"
     return [join $lines \n]
 }
@@ -50,7 +50,7 @@ proc body {vdd offlock} {
 proc new_tester {name dir vdd args} {
     array set option {-offlock 0 -ic {} -powerup dc}
     array set option $args
-    set pins [dict create vos {vref_gen vref_cmp analog 0} trim_en {trim_en 0 digital 0}]
+    set pins [dict create vos {vcorn vcorn_cmp analog 0} trim_en {trim_en 0 digital 0}]
     foreach {pin value} [trim::pins $trim::centre] {
         dict set pins $pin [list $pin 0 digital $value]
     }
@@ -95,7 +95,7 @@ if {[catch {
 
     # search from a bus at 0 V, from a supply ramp when asked, then after
     # off-lock pulses, one tester at a time
-    new_tester zero_bus $dir $vdd -ic {vcor 0}
+    new_tester zero_bus $dir $vdd -ic {vcor 0 vcorn 0}
     set codes(zero_bus) [trim::search zero_bus]
     zero_bus close
     if {"ramp" in $argv} {

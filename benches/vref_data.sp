@@ -7,7 +7,9 @@ novcorr comparator references against the data bit, alternating bits at lock
 .param dvga=0.07n
 .param tcentre={tstart + 2n - dvga}
 
-.options method=gear maxord=2 rshunt=1e12
+* 10 Gohm shunt, as in the core bench, where the extracted core needs it: it
+* moves a held 18 fF plate by under 10 uV in a frame
+.options method=gear maxord=2 rshunt=1e10
 .include $ROOT/spice/novcorr.spice
 
 * SUPPLY AND PINS, TRIM CODE 16

@@ -195,7 +195,9 @@ from that reading.
        and 20 pF. The cross-correlator and comparator_trim use vrefx, and the
        auto-correlator and the data comparator stay on vref. Vcor2 follows
        its own plates' return node, so that node and the trim comparator's
-       reference are one.
+       reference are one. Since the differential readout (case L4)
+       the plates return no charge to Vref or Vrefx at all: these are the
+       buses' reset level and the trim DAC's low level.
      - vref_data (project row reference_data_step, 0.3 mV at most, every
        corner); ota_loop holds both loops to 60 degrees.
    * - R15
@@ -237,15 +239,14 @@ from that reading.
        phase and include it.
 
 The drawn core was then extracted (`signoff extract signoff/core.toml core`,
-capacitance only) and its own bench (core: known lock, late and early frames)
-run on the schematic and on the extracted netlist of the same cell. Cases L1
-to L5 came from comparing the two and from the extracted capacitances (sums
-over the netlists of `signoff extract signoff/core.toml core` for the
-layouts drawn in this round; the plate figures hold for commit 034d299). The
-fixes of L1 to L3 were tried on the drawn core in a copy of the project and
-then taken out again, because they move figures that the whole-macro rows
-hold on the schematic (below); they wait for L4, with which the whole-macro
-benches move to the extracted core.
+capacitance only) and its own bench (core: known lock, late and early frames,
+trim code 16) run on the schematic and on the extracted netlist of the same
+cell. Cases L1 to L8 came from comparing the two, from the extracted
+capacitances (sums over the netlist of `signoff extract signoff/core.toml
+core`) and from waveforms of the extracted core bench. The whole-macro
+benches still simulate the core from its schematic, because the extracted
+core does not yet decide in time at ss_cold (L3) or without an offset beyond
+the fixed code (L6).
 
 .. list-table::
    :header-rows: 1
@@ -257,59 +258,87 @@ benches move to the extracted core.
      - Fix
      - Test or run
    * - L1
-     - Between frames the Vcor buses float from the end of phir to the next
-       sharing and fall to about 0.13 V (schematic) and near 0 V
-       (extracted); with 50 to 100 fF of wiring on a bus, that charge moves
-       Vcor1 by tens of mV at sharing.
+     - Between frames the Vcor buses floated from the end of phir to the
+       next sharing and fell to near 0 V on the extracted core, and holding
+       them at Vref instead (tried on commit 81201de) left the trim DAC,
+       which injects while phir is low, nothing to inject into: dt chose
+       codes 31 and 0.
      - blocking
-     - Open. Tried: the bus reset as the NAND of phir and the delayed rdb,
-       which holds the bus at Vref until phir rises, three stages before sh.
-       On commit 81201de it brought the extracted bus to Vref before
-       sharing, and on the schematic it left Vcor1 and the slope as they
-       were (94.2 mV, 0.1855 mV/ps at tt, core bench), but it moved the Vcor2
-       offset that the trim DAC is centred for: dt (schematic) chose codes 31
-       and 0 at ss_cold and ff_hot (crossing 34.4 and 19.5 ps) and its tt
-       trim search stopped on a timestep.
-     - core bench, schematic and extracted; dt, schematic, in a copy.
+     - The bus reset is a pulse after phir falls (0.5 to 1 ns), and
+       comparator_trim opens its DAC window when that pulse lets go (port
+       busrst, the cross-correlator's rst); the buses then float only with
+       the DAC's code on them, the same in every frame.
+     - corr (reset residual, no row), core bench, dt (schematic); trim rows.
    * - L2
-     - The reset delay's first stage (0.3/2 um NMOS against a 2 um PMOS)
-       cannot pull rdx down through its 10 to 27 fF of wiring before phir
-       falls, so the reset after each decision never comes in the extracted
-       core.
+     - The reset delay (rd through RDEL into CDEL, read by a skewed
+       inverter) could not bring the reset before phir fell on the extracted
+       core, and with 33 um of rppd its pulse after phir falls lasted 4.8 ns
+       at ss_cold, past the opening of the DAC window.
      - serious
-     - Open. Tried: 0.6/1 um against 8 um, the same skewed threshold at four
-       times the drive, with a 6 um series reset pull-down.
-     - core bench, extracted (rdb fell within phir with the fix).
+     - The reset follows phir falling and needs no wait for the decision;
+       RDEL is 10 um, for a pulse of 0.6 to 0.9 ns, and MPCH fills CDEL
+       while phir is high.
+     - settle (reset instant, schematic) and the core bench waveforms.
    * - L3
-     - The comparators' latch and output stage (0.3 to 0.6 um) drive 10 to
-       19 fF of wiring each on q, qn, sa_n and sb_n: data settles 2.5 ns
-       after phir at tt, past the capture.
+     - The comparators were too slow on the extracted core: at ss_cold data
+       reached VDD/2 3.03 ns after phir (sh at 0.6 ns, fire at 1.7 ns, then
+       eval, regeneration, two latch stages and the output inverter).
      - serious
-     - Open. Tried: latch, its input inverters and output buffer twice as
-       wide, which brought data before the capture at tt and ff_hot but not
-       at ss_cold.
-     - core bench, extracted.
+     - Partly met. The inverters that read the StrongARM sit at the ends of
+       its rows; the output is the latch's q side itself (one stage less);
+       phir buffers, eval and latch are wider; the fire replica has 1.5 kohm
+       of rppd in series with its 1.5 um switch, so that its delay scales
+       less than a MOS delay over the corners. comparator_decision is met on
+       the schematic (1.81 ns at ss_cold). On the extracted core data comes
+       at about 2.0 ns at ss_cold, still past the capture.
+     - cmp (comparator_decision), settle (bus_settle), core bench at
+       ss_cold; listed in signoff/pending (core:spec:core_decisions,
+       core_extracted).
    * - L4
-     - Each template plate carries 10 to 60 fF of switch metal and wiring,
-       charged at Vb (0.1 VDD) and shared onto buses reset to Vref (0.3
-       VDD). With L1 to L3 fixed (commit 81201de, core bench at tt) the
-       extracted core read Vcor1 65 mV against 94 mV on the schematic, a
-       Vcor2 slope of 0.153 against 0.186 mV/ps and a Vcor2 offset before
-       trim of -28 mV against -5.5 mV. Without them (as landed) the figures
-       are in the README, from the clean-clone CI run.
+     - Each template plate carries 10 to 60 fF of switch junctions and
+       wiring, charged at Vb and shared onto one bus read against Vref:
+       whatever the template's sign, each plate the bus takes adds the same
+       charge, so the extracted Vcor2 sat 35 mV below Vref at tt and Vcor1
+       read half the schematic's.
      - blocking
-     - Open. The layout was tried three ways (templates spread over the
-       array, grouped by template, spread with every switch split at its
-       columns) for offsets of 21 to 40 mV; the circuit must take up the
-       plates' common level, or cancel its charge, before the whole-macro
-       benches move to the extracted core.
-     - core bench at all three corners; listed in signoff/pending
-       (core:spec:core_decisions, core_extracted).
+     - Met by a differential readout: each correlator has two buses, vcor
+       and vcorn, each unit's plates go one to each at readout through
+       sharing switches of equal width, and the comparators compare the two
+       buses. Each bus takes the same mix of plates, so their charge moves
+       both alike. Extracted, the offset before trim is -6 to +5 mV and
+       Vcor1 92 mV against 100 mV on the schematic (core bench).
+     - core bench at all three corners.
    * - L5
      - The extracted core's operating point does not converge with a 1 Tohm
        shunt.
      - serious
-     - 10 Gohm in the core bench, which moves a held 18 fF plate by under
-       10 uV in a frame. The whole-macro decks keep 1 Tohm while they
-       simulate the schematic.
+     - 10 Gohm in every deck that holds the core, which moves a held 18 fF
+       plate by under 10 uV in a frame.
      - core bench.
+   * - L6
+     - The channel router gave pb 3.2 to 4.1 fF more wiring than pa in both
+       StrongARMs (12% of the integration node), about 18 mV of input offset.
+     - serious
+     - The input pair is drawn as two halves each (b a tail a b) and the
+       NMOS row mirrored: pa and pb within 0.7 fF, outa and outb within
+       0.2 fF. The extracted late comparator still decides late for a
+       +12 mV early frame at code 16 at tt, which the trim must take up.
+     - core bench (extracted); open in signoff/pending
+       (core:spec:core_decisions).
+   * - L7
+     - comparator_trim's end-of-evaluation timer (125 um rppd, 4.4 um MIM)
+       reached only 0.67 V at ss_cold on the extracted core and did not
+       empty between frames: done_n sat at 0.45 to 0.8 V.
+     - serious
+     - Removed from both comparators: evaluation lasts until phir falls,
+       the latch holds the decision, and the buses are reset only after.
+     - core bench waveforms, extracted, ss_cold.
+   * - L8
+     - The trim DAC on vcor alone moved both buses together through the
+       templates, and their difference by a third: trim_lsb 0.79 to 1.53 mV.
+     - blocking
+     - The DAC is differential: a set bit takes its A plates on vcorn down
+       to Vref, a clear bit its B plates on vcor, so that every code lowers
+       both buses alike (a first version stepped up and lifted the
+       comparator input to 0.5 V at ss_cold), with 1.72 x 1.72 um units.
+     - trim (trim_lsb, trim_span, trim_residual), dt.

@@ -693,21 +693,37 @@ proc swrow {patterns nets dir {more {}}} {
 proc drivers {p phases} {
     set n {}; set q {}
     foreach k $phases { lappend n ${p}xmn1_$k ${p}xmnb_$k ${p}xmna_$k; lappend q ${p}xmp1_$k ${p}xmpb_$k ${p}xmpa_$k }
-    concat [take N [list ${p}xmnd* ${p}xmdis ${p}xmnr* ${p}xmns1 ${p}xmnor* {*}$n]] \
-           [take P [list ${p}xmpd* ${p}xmpr* ${p}xmps1 ${p}xmnor* {*}$q]]
+    concat [take N [list ${p}xmnd* ${p}xmnr* ${p}xmnor* {*}$n]] \
+           [take P [list ${p}xmpd* ${p}xmpch ${p}xmpr* ${p}xmnor* {*}$q]]
 }
 # a comparator in three pairs of rows, so that each channel carries few
 # nets: its clock and fire logic; the StrongARM core, input pair and
-# integration capacitors mirrored about the tail device; the output latch
+# integration capacitors mirrored about the tail device, with the inverters
+# that read its outputs at either end, so that outa and outb stay short;
+# the output latch
+# halves: DEV entries for two parts of device n, W split equally (LVS merges
+# them), so that a net can sit on both sides of a row's centre
+proc halves {n} {
+    global DEV
+    lassign [dict get $DEV $n] model dn par
+    set w [expr {round([si [dict get $par w]] / 2 / 0.01) * 0.01}]
+    foreach i {1 2} {
+        dict set DEV ${n}__$i [list $model $dn [dict create w [format %.2fu $w] l [dict get $par l] ng 1]]
+    }
+    dict unset DEV $n
+    return [list ${n}__1 ${n}__2]
+}
 proc comparator {p} {
-    concat [take N [list ${p}xmnph* ${p}xmnrs* ${p}xmrep ${p}xmnrep ${p}xmnfi1 ${p}xmndn1 ${p}xmnev*]] \
-           [take P [list ${p}xmpph* ${p}xmprs* ${p}xmprep ${p}xmpfi1 ${p}xmpdn1 ${p}xmpev*]] \
-           [take M [list ${p}xcrep* ${p}xc2 ${p}xr2]] \
-           [take N [list ${p}xmr3 ${p}xm5 ${p}xmr1 ${p}xmr2 ${p}xm6 ${p}xmr4]] \
-           [take P [list ${p}xm3 ${p}xm1 ${p}xmt ${p}xm2 ${p}xm4]] \
+    lassign [halves ${p}xm1] a1 a2
+    lassign [halves ${p}xm2] b1 b2
+    concat [take N [list ${p}xmnph* ${p}xmnrs* ${p}xmrep ${p}xmnrep ${p}xmnfi1 ${p}xmnev*]] \
+           [take P [list ${p}xmpph* ${p}xmprs* ${p}xmprep ${p}xmpfi1 ${p}xmpev*]] \
+           [take M [list ${p}xcrep* ${p}xrrep]] \
+           [take N [list ${p}xmnsb ${p}xmr4 ${p}xm6 ${p}xmr1 ${p}xmr2 ${p}xm5 ${p}xmr3 ${p}xmnsa]] \
+           [take P [list ${p}xmpsa ${p}xm3 $b1 $a1 ${p}xmt $a2 $b2 ${p}xm4 ${p}xmpsb]] \
            [unitarray [list ${p}xcpa ${p}xcpb] 3 1] \
-           [take N [list ${p}xmnsa ${p}xmnsb ${p}xmnl* ${p}xmnob]] \
-           [take P [list ${p}xmpsa ${p}xmpsb ${p}xmpl* ${p}xmpob]]
+           [take N [list ${p}xmnl*]] \
+           [take P [list ${p}xmpl*]]
 }
 # the trim DAC's drivers, their outputs facing the array under them
 proc dacrows {p} {
@@ -726,10 +742,10 @@ set PLAN [concat \
     [take M [list ${A}xrdel ${A}xcdel]] \
     [set COLS $colsA; swrow [list ${A}xmsa* ${A}xmsb* ${A}xmrb* ${A}xmrr*] $Ab up] \
     $arrA \
-    [swrow [list ${A}xmsa* ${A}xmrb* ${A}xmrr*] $Aa dn [list ${A}xmrst]] \
+    [swrow [list ${A}xmsa* ${A}xmrb* ${A}xmrr*] $Aa dn [list ${A}xmrst*]] \
     [comparator $D] \
     [take M [list ${X}xcc ${X}xrbias]] \
-    [set COLS $colsX; swrow [list ${X}xmsa* ${X}xmsb* ${X}xmrb* ${X}xmrr*] $Xa up [list ${X}xmrst]] \
+    [set COLS $colsX; swrow [list ${X}xmsa* ${X}xmsb* ${X}xmrb* ${X}xmrr*] $Xa up [list ${X}xmrst*]] \
     $arrX \
     [swrow [list ${X}xmsb* ${X}xmrb* ${X}xmrr*] $Xb dn] \
     [drivers $X {1 2 3 4 5 6 7}] \
@@ -737,8 +753,8 @@ set PLAN [concat \
     [comparator $L] \
     [unitarray [list ${L}xca* ${L}xcb* ${L}xct] 4 1] \
     [dacrows $L] \
-    [take N [list ${L}xmnwnb ${L}xmnwi ${L}xmnte ${L}xmngt? ${L}xmng???]] \
-    [take P [list ${L}xmpwnb ${L}xmpwi ${L}xmpte ${L}xmpgt? ${L}xmpg???]] \
+    [take N [list ${L}xmnwi ${L}xmnte ${L}xmngt? ${L}xmng???]] \
+    [take P [list ${L}xmpwi ${L}xmpte ${L}xmpgt? ${L}xmpg???]] \
     ]
 set left {}
 dict for {n v} $DEV { if {![dict exists $PLACED $n]} { lappend left $n } }
@@ -748,12 +764,11 @@ if {[llength $left]} { fail "not placed: $left" }
 load core -force
 box 0 0 0 0
 # Nets kept apart from the others: the references, cin and the reset delay
-# node between Vss tracks (SHIELD); the Vcor buses and the template
+# node between Vss tracks (SHIELD); the four Vcor buses and the template
 # plates, whose capacitance to ground costs signal, with an empty track on
-# each side instead (SPACED). The buses only settle while phir is high, when
-# no sampling phase moves.
+# each side instead (SPACED).
 set SHIELD [list vref vrefx vb cin xauto_rd xcross_rd]
-set SPACED [list vcor1 vcor2 {*}$Aa {*}$Ab {*}$Xa {*}$Xb]
+set SPACED [list vcor1 vcor1n vcor2 vcor2n {*}$Aa {*}$Ab {*}$Xa {*}$Xb]
 set SENS [concat $SHIELD $SPACED]
 set Y 0.0
 set CHAN {}      ;# {ybottom lo sh hi lx hx spares}, the parts of reserve

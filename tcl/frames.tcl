@@ -15,8 +15,8 @@ namespace eval frames {
     variable capture 6.5e-9       ;# the patch's logic captures data and late
     variable hold 8.5e-9          ;# outputs still held, before the next decision
     variable settled 6.5e-9       ;# buses settled, before the reset (phir + 2.5 ns at the earliest)
-    # reference that each bus is read against
-    variable references {vcor1 vref vcor2 vrefx}
+    # the other bus of each correlator, which each bus is read against
+    variable references {vcor1 vcor1n vcor2 vcor2n}
 }
 
 # SIMULATOR SET-UP
@@ -89,7 +89,7 @@ proc frames::deck {options} {
     set centre [expr {$tstart + 2e-9 - $dvga}]
     set stop [expr {$tstart + $count * 10e-9}]
 
-    set lines [list "novcorr frame bench" ".options method=gear maxord=2 rshunt=1e12"]
+    set lines [list "novcorr frame bench" ".options method=gear maxord=2 rshunt=1e10"]
     lappend lines ".include $header" ".include $netlist"
 
     # supply, with ripple at the frame rate when asked
@@ -183,7 +183,7 @@ proc frames::tester {name dir options} {
     return [tester::ngspice $name -dir [file join $dir $name] -header $header -netlist $netlist \
         -body [join [body $vdd $gain $amplitude $dvga] \n] -vdd $vdd -pins $pins -outputs {late late} \
         -phase [expr {$tstart + $phir_rise + 3.5e-9}] -step 10e-12 -maxstep 100e-12 -horizon 1e-6 \
-        -options "method=gear maxord=2 rshunt=1e12"]
+        -options "method=gear maxord=2 rshunt=1e10"]
 }
 
 # RUNS

@@ -4,24 +4,24 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 100 0 0 {name=MPPH1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 100 0 0 {name=MPPH1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 130 0 1 {name=l1 sig_type=std_logic lab=phir_n}
 C {lab_pin.sym} 380 100 0 0 {name=l2 sig_type=std_logic lab=phir}
 C {lab_pin.sym} 420 70 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 100 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {phir buffer, small first stage to load the clock line lightly} 340 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 100 0 0 {name=MNPH1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {phir buffer, small first stage to load the clock line lightly; 1.5 um for the drawn phir_n wire} 340 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 100 0 0 {name=MNPH1 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 70 0 1 {name=l5 sig_type=std_logic lab=phir_n}
 C {lab_pin.sym} 700 100 0 0 {name=l6 sig_type=std_logic lab=phir}
 C {lab_pin.sym} 740 130 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 100 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 100 0 0 {name=MPPH2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 100 0 0 {name=MPPH2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 130 0 1 {name=l9 sig_type=std_logic lab=phir_b}
 C {lab_pin.sym} 1020 100 0 0 {name=l10 sig_type=std_logic lab=phir_n}
 C {lab_pin.sym} 1060 70 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 100 0 1 {name=l12 sig_type=std_logic lab=vdd}
 T {drives both delay resistors and the window gates} 980 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 100 0 0 {name=MNPH2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 100 0 0 {name=MNPH2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 70 0 1 {name=l13 sig_type=std_logic lab=phir_b}
 C {lab_pin.sym} 1340 100 0 0 {name=l14 sig_type=std_logic lab=phir_n}
 C {lab_pin.sym} 1380 130 0 1 {name=l15 sig_type=std_logic lab=vss}
@@ -48,12 +48,12 @@ C {lab_pin.sym} 1380 7970 0 1 {name=l_mnrs2_d sig_type=std_logic lab=rs}
 C {lab_pin.sym} 1340 8000 0 0 {name=l_mnrs2_g sig_type=std_logic lab=rs_n}
 C {lab_pin.sym} 1380 8030 0 1 {name=l_mnrs2_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1380 8000 0 1 {name=l_mnrs2_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 8000 0 0 {name=MREP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 8000 0 0 {name=MREP l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 7970 0 1 {name=l_mrep_d sig_type=std_logic lab=rep}
 C {lab_pin.sym} 1660 8000 0 0 {name=l_mrep_g sig_type=std_logic lab=rs}
-C {lab_pin.sym} 1700 8030 0 1 {name=l_mrep_s sig_type=std_logic lab=rep_low}
+C {lab_pin.sym} 1700 8030 0 1 {name=l_mrep_s sig_type=std_logic lab=repm}
 C {lab_pin.sym} 1700 8000 0 1 {name=l_mrep_b sig_type=std_logic lab=vss}
-T {one bus-side sharing switch finger, gate from rs as the sharing switches are from sh} 1620 8050 0 0 0.2 0.2 {}
+T {1.5 um, gate from rs as the sharing switches are from sh; with RREP in series, so that the replica keeps a fixed part at ff_hot} 1620 8050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2320 8000 0 0 {name=MPREP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2340 8030 0 1 {name=l_mprep_d sig_type=std_logic lab=rep}
 C {lab_pin.sym} 2300 8000 0 0 {name=l_mprep_g sig_type=std_logic lab=phir_b}
@@ -97,7 +97,7 @@ C {lab_pin.sym} 2320 8630 0 1 {name=l_crepl7_b sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2640 8600 0 0 {name=CREPL8 model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2640 8570 0 1 {name=l_crepl8_t sig_type=std_logic lab=rep_low}
 C {lab_pin.sym} 2640 8630 0 1 {name=l_crepl8_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2320 100 0 0 {name=MPFI1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2320 100 0 0 {name=MPFI1 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2340 130 0 1 {name=l21 sig_type=std_logic lab=fire}
 C {lab_pin.sym} 2300 100 0 0 {name=l22 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 2340 70 0 1 {name=l23 sig_type=std_logic lab=vdd}
@@ -108,46 +108,17 @@ C {lab_pin.sym} 2660 70 0 1 {name=l25 sig_type=std_logic lab=fire}
 C {lab_pin.sym} 2620 100 0 0 {name=l26 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 2660 130 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2660 100 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1040 360 0 0 {name=R2 w=0.5e-6 l=125e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1040 330 0 1 {name=l37 sig_type=std_logic lab=phir_b}
-C {lab_pin.sym} 1040 390 0 1 {name=l38 sig_type=std_logic lab=rc2}
-T {reset delay, 65 kohm with C2 30 fF: precharge returns at phir + 1.7 ns at tt, 2.5 ns at ss_cold, before the bus reset at phir + 3 ns} 980 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1360 360 0 0 {name=C2 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1360 330 0 1 {name=l39 sig_type=std_logic lab=rc2}
-C {lab_pin.sym} 1360 390 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {reset delay capacitor} 1300 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 360 0 0 {name=MPDN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 390 0 1 {name=l41 sig_type=std_logic lab=done_n}
-C {lab_pin.sym} 1660 360 0 0 {name=l42 sig_type=std_logic lab=rc2}
-C {lab_pin.sym} 1700 330 0 1 {name=l43 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1700 360 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {same threshold as the fire inverter, so both delays track} 1620 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 360 0 0 {name=MNDN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 330 0 1 {name=l45 sig_type=std_logic lab=done_n}
-C {lab_pin.sym} 1980 360 0 0 {name=l46 sig_type=std_logic lab=rc2}
-C {lab_pin.sym} 2020 390 0 1 {name=l47 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2020 360 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2320 360 0 0 {name=MPEVA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2340 390 0 1 {name=l49 sig_type=std_logic lab=eval_n}
 C {lab_pin.sym} 2300 360 0 0 {name=l50 sig_type=std_logic lab=fire}
 C {lab_pin.sym} 2340 330 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2340 360 0 1 {name=l52 sig_type=std_logic lab=vdd}
-T {eval_n low from fire until the reset delay runs out} 2260 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2640 360 0 0 {name=MPEVB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2660 390 0 1 {name=l53 sig_type=std_logic lab=eval_n}
-C {lab_pin.sym} 2620 360 0 0 {name=l54 sig_type=std_logic lab=done_n}
-C {lab_pin.sym} 2660 330 0 1 {name=l55 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2660 360 0 1 {name=l56 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 620 0 0 {name=MNEVA l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {eval_n low from fire until phir falls: the latch holds the decision, and the buses are reset only after phir falls} 2260 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 620 0 0 {name=MNEVA l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 590 0 1 {name=l57 sig_type=std_logic lab=eval_n}
 C {lab_pin.sym} 380 620 0 0 {name=l58 sig_type=std_logic lab=fire}
-C {lab_pin.sym} 420 650 0 1 {name=l59 sig_type=std_logic lab=ev_x}
+C {lab_pin.sym} 420 650 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 620 0 1 {name=l60 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 620 0 0 {name=MNEVB l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 590 0 1 {name=l61 sig_type=std_logic lab=ev_x}
-C {lab_pin.sym} 700 620 0 0 {name=l62 sig_type=std_logic lab=done_n}
-C {lab_pin.sym} 740 650 0 1 {name=l63 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 740 620 0 1 {name=l64 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 620 0 0 {name=MT l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 650 0 1 {name=l65 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1020 620 0 0 {name=l66 sig_type=std_logic lab=eval_n}
@@ -215,82 +186,75 @@ C {lab_pin.sym} 2340 850 0 1 {name=l109 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 2300 880 0 0 {name=l110 sig_type=std_logic lab=eval_n}
 C {lab_pin.sym} 2340 910 0 1 {name=l111 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2340 880 0 1 {name=l112 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2640 880 0 0 {name=MPSA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2640 880 0 0 {name=MPSA l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2660 910 0 1 {name=l113 sig_type=std_logic lab=sa_n}
 C {lab_pin.sym} 2620 880 0 0 {name=l114 sig_type=std_logic lab=outa}
 C {lab_pin.sym} 2660 850 0 1 {name=l115 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2660 880 0 1 {name=l116 sig_type=std_logic lab=vdd}
-T {strong PMOS puts the threshold above the common rise of both outputs (0.55 V at ss_cold)} 2580 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1140 0 0 {name=MNSA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {strong PMOS (3 to 1) puts the threshold above the common rise of both outputs (0.55 V at ss_cold); 2.4 um for the wiring of the drawn latch} 2580 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1140 0 0 {name=MNSA l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1110 0 1 {name=l117 sig_type=std_logic lab=sa_n}
 C {lab_pin.sym} 380 1140 0 0 {name=l118 sig_type=std_logic lab=outa}
 C {lab_pin.sym} 420 1170 0 1 {name=l119 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 1140 0 1 {name=l120 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 1140 0 0 {name=MPSB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1140 0 0 {name=MPSB l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 1170 0 1 {name=l121 sig_type=std_logic lab=sb_n}
 C {lab_pin.sym} 700 1140 0 0 {name=l122 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 740 1110 0 1 {name=l123 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 740 1140 0 1 {name=l124 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1140 0 0 {name=MNSB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1140 0 0 {name=MNSB l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1110 0 1 {name=l125 sig_type=std_logic lab=sb_n}
 C {lab_pin.sym} 1020 1140 0 0 {name=l126 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 1060 1170 0 1 {name=l127 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 1140 0 1 {name=l128 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1140 0 0 {name=MPLQA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 1170 0 1 {name=l129 sig_type=std_logic lab=q}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1140 0 0 {name=MPLQA l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 1170 0 1 {name=l129 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1340 1140 0 0 {name=l130 sig_type=std_logic lab=sb_n}
 C {lab_pin.sym} 1380 1110 0 1 {name=l131 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1380 1140 0 1 {name=l132 sig_type=std_logic lab=vdd}
-T {NAND SR latch holds the decision until the next fire} 1300 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1140 0 0 {name=MPLQB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 1170 0 1 {name=l133 sig_type=std_logic lab=q}
+T {NAND SR latch holds the decision until the next fire; its q side drives the output pin itself (4 and 4 um for 20 fF and the wire; the qn side 2 um), so that a decision reaches the pin two stages after sb_n} 1300 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1140 0 0 {name=MPLQB l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 1170 0 1 {name=l133 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1660 1140 0 0 {name=l134 sig_type=std_logic lab=qn}
 C {lab_pin.sym} 1700 1110 0 1 {name=l135 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1700 1140 0 1 {name=l136 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1140 0 0 {name=MNLQA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 1110 0 1 {name=l137 sig_type=std_logic lab=q}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1140 0 0 {name=MNLQA l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1110 0 1 {name=l137 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1980 1140 0 0 {name=l138 sig_type=std_logic lab=sb_n}
 C {lab_pin.sym} 2020 1170 0 1 {name=l139 sig_type=std_logic lab=lq_x}
 C {lab_pin.sym} 2020 1140 0 1 {name=l140 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2320 1140 0 0 {name=MNLQB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 1140 0 0 {name=MNLQB l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2340 1110 0 1 {name=l141 sig_type=std_logic lab=lq_x}
 C {lab_pin.sym} 2300 1140 0 0 {name=l142 sig_type=std_logic lab=qn}
 C {lab_pin.sym} 2340 1170 0 1 {name=l143 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2340 1140 0 1 {name=l144 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2640 1140 0 0 {name=MPLNA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2640 1140 0 0 {name=MPLNA l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2660 1170 0 1 {name=l145 sig_type=std_logic lab=qn}
 C {lab_pin.sym} 2620 1140 0 0 {name=l146 sig_type=std_logic lab=sa_n}
 C {lab_pin.sym} 2660 1110 0 1 {name=l147 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2660 1140 0 1 {name=l148 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1400 0 0 {name=MPLNB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1400 0 0 {name=MPLNB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1430 0 1 {name=l149 sig_type=std_logic lab=qn}
-C {lab_pin.sym} 380 1400 0 0 {name=l150 sig_type=std_logic lab=q}
+C {lab_pin.sym} 380 1400 0 0 {name=l150 sig_type=std_logic lab=out}
 C {lab_pin.sym} 420 1370 0 1 {name=l151 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 1400 0 1 {name=l152 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1400 0 0 {name=MNLNA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1400 0 0 {name=MNLNA l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 1370 0 1 {name=l153 sig_type=std_logic lab=qn}
 C {lab_pin.sym} 700 1400 0 0 {name=l154 sig_type=std_logic lab=sa_n}
 C {lab_pin.sym} 740 1430 0 1 {name=l155 sig_type=std_logic lab=ln_x}
 C {lab_pin.sym} 740 1400 0 1 {name=l156 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1400 0 0 {name=MNLNB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1400 0 0 {name=MNLNB l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1370 0 1 {name=l157 sig_type=std_logic lab=ln_x}
-C {lab_pin.sym} 1020 1400 0 0 {name=l158 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1020 1400 0 0 {name=l158 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1060 1430 0 1 {name=l159 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 1400 0 1 {name=l160 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1400 0 0 {name=MPOB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 1430 0 1 {name=l161 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1340 1400 0 0 {name=l162 sig_type=std_logic lab=qn}
-C {lab_pin.sym} 1380 1370 0 1 {name=l163 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1380 1400 0 1 {name=l164 sig_type=std_logic lab=vdd}
-T {drives 20 fF} 1300 1450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1400 0 0 {name=MNOB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 1370 0 1 {name=l165 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1660 1400 0 0 {name=l166 sig_type=std_logic lab=qn}
-C {lab_pin.sym} 1700 1430 0 1 {name=l167 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1700 1400 0 1 {name=l168 sig_type=std_logic lab=vss}
 C {iopin.sym} 0 100 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 0 140 0 0 {name=p2 lab=vss}
 C {ipin.sym} 0 180 0 0 {name=p3 lab=inp}
 C {ipin.sym} 0 220 0 0 {name=p4 lab=inm}
 C {ipin.sym} 0 260 0 0 {name=p5 lab=phir}
 C {opin.sym} 0 300 0 0 {name=p6 lab=out}
+C {sg13g2_pr/rppd.sym} 3400 9300 0 0 {name=RREP w=0.5e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3400 9270 0 1 {name=lrrep1 sig_type=std_logic lab=repm}
+C {lab_pin.sym} 3400 9330 0 1 {name=lrrep2 sig_type=std_logic lab=rep_low}
+T {about 1.5 kohm of rppd in series with MREP: the replica's delay then scales less than the switch's over the corners, long enough at ff_hot and short at ss_cold} 3340 9350 0 0 0.2 0.2 {}

@@ -9,20 +9,23 @@ correlators draw no static current. There is no on-chip logic. The clocks, the t
 procedure are outside the macro.
 
 ```
-rf_in ─Cin─ VGA stage 1 ── VGA stage 2 ─Cc─┬─ autocorr  C11 C12 C13 -C13 -C12 -C11     ─ Vcor1 ─ comparator ────────── data
+rf_in ─Cin─ VGA stage 1 ── VGA stage 2 ─Cc─┬─ autocorr  C11 C12 C13 -C13 -C12 -C11     ═ Vcor1, Vcor1n ═ comparator ────── data
 100 ohm     0/12 dB         6/12 dB        │
-            (gain1)         (gain0)        └─ crosscorr C21 C22 -C23 -C24 -C23 C22 C21 ─ Vcor2 ─ comparator_trim ───── late
-                                                                                                 (5-bit DAC, trim4..0, trim_en)
+            (gain1)         (gain0)        └─ crosscorr C21 C22 -C23 -C24 -C23 C22 C21 ═ Vcor2, Vcor2n ═ comparator_trim ─ late
+                                                                                               (differential 5-bit DAC, trim4..0, trim_en)
 refgen: Vref and Vrefx = 0.3 VDD (two buffers on one divider tap), Vb = 0.1 VDD, constant-gm bias vbn for the VGA
 phi1..phi7, phir: sampling and readout phases, buffered in each cell
 ```
 
 The timing decision is late XNOR data, formed by the patch's logic (1 = late).
 
-The auto-correlator and the data comparator use Vref. The cross-correlator and comparator_trim use Vrefx,
-which the auto-correlator's plate charge never reaches, so the late decision's reference does not move with
-the data bit. Vcor2 follows its own plates' return node, so that node and the trim comparator's reference
-are the same.
+Each correlator reads out onto two buses, Vcor and Vcorn: at readout each unit capacitor has one plate on
+each, so a positive weight puts its sampled plate on Vcor and a negative weight on Vcorn, and the comparator
+decides on their difference. Both buses take the same mix of plates, so the charge that the plates' switch
+junctions and wiring carry from sampling (at Vb) moves both alike (case L4 of the design review). The buses
+are reset to Vref (the auto-correlator) and Vrefx (the cross-correlator) by a pulse after phir falls; the
+plates return no charge to either. comparator_trim's DAC is differential too: a set bit takes its A plates on
+Vcor2n down to Vrefx, a clear bit its B plates on Vcor2, when the bus reset lets go.
 
 ## Readout
 
@@ -114,9 +117,11 @@ PMOS, each PMOS over its NMOS partner, with Metal3 channels between them and Met
 net's span. Each correlator's unit capacitors stand in one array of columns, every template's columns
 spread in mirror pairs about the centre, a dummy column at each side, and each column's units on one
 Metal5 plate and one TopMetal1 strap. Every sampling and sharing switch is split into one part at the end
-of each of its template's columns, sized to the column's units. comparator_trim, the Vcor2 bus and the
-trim DAC array take the top, furthest from the edge that faces the patch's logic. The references and cin
-run between Vss tracks, the Vcor buses and template plates between empty tracks.
+of each of its template's columns, sized to the column's units. Each comparator's input pair is drawn as
+two halves a device (b a tail a b), so that both integration nodes have the same wiring. comparator_trim,
+the Vcor2 buses and the trim DAC array take the top, furthest from the edge that faces the patch's logic.
+The references and cin run between Vss tracks, the four Vcor buses and the template plates between empty
+tracks.
 
 ![core layout](doc/core_layout.png)
 

@@ -374,8 +374,8 @@ In the extracted core the Vcor buses float between frames to near 0 V, the first
 (0.3 to 0.6 um) settles data past the capture. Fixes for all three were tried in a copy of the project
 (a bus held at Vref until phir rises, a four times stronger delay stage, a latch twice as wide; commit
 81201de) and taken out again: the held bus moved the Vcor2 offset that the trim DAC is centred for, so that
-dt on the schematic of that commit chose codes 31 and 0 at ss_cold and ff_hot. They wait for the circuit change of case L4 in the
-design review, with which the whole-macro benches move to the extracted core.
+dt on the schematic of that commit chose codes 31 and 0 at ss_cold and ff_hot. Cases L1 to L3 and L7 of the design review
+record what replaced them once case L4 had its circuit change (below).
 
 ## Extracted operating point
 
@@ -383,3 +383,80 @@ With a 1 Tohm shunt the extracted core's operating point failed to converge (gmi
 failed, then NaN on every node), with and without its parasitic capacitors. The core bench uses 10 Gohm.
 One extracted run had no resistors at all, because the GDS was being written again while signoff read it;
 the layout work and the simulations of the drawn core then ran in separate copies of the project.
+
+## Plate parasitics against a bus read against Vref (case L4)
+
+Each template plate carries 10 to 60 fF of switch junctions and wiring to ground, charged at Vb (or at cin,
+near Vb) while it samples. With one bus read against Vref, every plate that the bus takes at readout brings
+that charge with it, whatever the template's sign, so the balanced templates did not cancel it: the
+extracted core read Vcor2 35 mV below Vref halfway between late and early frames at tt, and Vcor1 at half
+of the schematic's. Each correlator now has two buses, vcor and vcorn, and each unit's plates go one to
+each at readout, through sharing switches of the same width (0.75 um a unit on both sides); the comparators
+compare the two buses. Every bus then takes the same mix of a and b plates, and the plate charge moves both
+buses alike. On the same layout the extracted offset went to -3 mV (`signoff sim signoff/core.toml core
+--corner tt`, extracted, first differential version).
+
+## A bus held at Vref kills the trim DAC
+
+Holding both buses at Vref while phir is low (the reset as the inverse of phir) left them at Vref until the
+sharing, but the trim DAC injects its code while phir is low, into the held bus, where Vref absorbs it.
+The same mistake had moved the trim codes to 31 and 0 in the trial of commit 81201de. The DAC was then
+moved to step with the sharing (window from phir), but its plates, sized to settle while the bus floats,
+took 0.3 to 1.2 ns to step (db0 still at 0.45 V at the tt firing, extracted), after the comparators fired.
+The bus reset is now a pulse after phir falls (0.5 to 1 ns, from rd falling through a 10 um rppd), and
+comparator_trim opens the DAC window when that reset lets go (port busrst, from the cross-correlator's rst).
+
+## Comparator end-of-evaluation timer at ss_cold
+
+comparator_trim ended its evaluation and opened its DAC window from one RC timer (125 um of rppd with a
+4.4 um MIM). On the extracted core at ss_cold the timer reached only 0.67 V during phir and did not empty
+before the next frame, so done_n sat at 0.45 to 0.8 V: evaluation and window were both half on. With the
+bus reset after phir falls the comparators need no end of evaluation (the latch holds the decision, and
+the buses stay untouched until phir falls), so the timer was removed from both comparators.
+
+## Reset delay slow at ss_cold
+
+The reset pulse after phir falls ends when rd, discharging through RDEL into CDEL's charge, falls past the
+skewed inverter of the 0.3/2 um NMOS. With 33 um of rppd it ended 4.8 ns after phir fell on the extracted
+core at ss_cold, after the DAC window had opened; 10 um ends it 0.6 to 0.9 ns after.
+
+## Comparator input pair wired unevenly
+
+The drawn StrongARMs carried 3.2 to 4.1 fF more wiring on pb than on pa (12.4 against 15.6 fF, extracted),
+and the channel router gives the net on the right of the row the longer track whichever way the row is
+ordered. On the integration nodes that is about 12% of their capacitance, worth about 18 mV of input
+offset: the extracted late comparator decided late for a +14 to +19 mV early input at code 16. The input
+pair is drawn as two halves each, b a tail a b, and the core's NMOS row mirrored, which brings pa and pb to
+within 0.7 fF and outa and outb to within 0.2 fF.
+
+## A one-sided DAC on a differential bus
+
+The trim DAC first stayed where it was, all on vcor. A charge on one bus alone moves both buses together
+through the templates between them, and their difference by only a fraction: trim_lsb read 0.79 to 1.53 mV
+and trim_span 12 to 24 mV (trim, tt, ten samples, schematic). The DAC is now differential: a set bit takes
+its A plates on vcorn down to Vref, a clear bit its B plates on vcor. With a 1.5 x 1.5 um unit the LSB was
+still 2.19 mV and the span 33.9 mV at ss_cold (trim, sample 1, schematic). At 1.68 um the LSB read 2.65 to
+3.0 mV over the three corners (two samples each), lowest at ff_hot; the unit is now 1.72 x 1.72 um (4.8 fF),
+to centre it in 2.6 to 3.4 mV. A first version stepped its plates up from Vref instead; every code then
+lifted both buses by about 0.15 V, to near 0.5 V at ss_cold, where the PMOS input pair of comparator_trim
+barely conducts, and dt at ss_cold found late outputs still moving at the capture.
+
+## StrongARM widened too far
+
+Widening the StrongARM (tail 16 um, cross pairs 3 and 2.5 um) for the extracted core raised the common rise
+of both outputs during integration past the threshold of the inverters that read them, so the latch took a
+wrong state first at ss_cold and late changed after the capture (dt, schematic). The core devices are back
+at their sizes, and the reading inverters are 2.4 and 0.8 um (3 to 1) for a higher threshold.
+
+## Reset switch kick on a lone bus
+
+With the bus reset after phir falls, the reset switch opens on the bus alone, not on the bus and its
+templates. The 24 um switch's channel charge then took both buses from Vref to about 0.04 V (corr, tt,
+schematic); 6 um (4.5 um in the cross-correlator) still resets a bus within the pulse and leaves it near
+Vref.
+
+## A vector named like a node
+
+In ngspice, `let vcor1 = v(vcor1) - v(vcor1n)` makes a vector that v(vcor1) then returns, so the corr
+bench's reset residual read the difference minus Vref (358 mV) and the core bench's common level was half
+a bus voltage. Both benches now take the node vectors before they name the differences.
