@@ -254,7 +254,7 @@ C {ipin.sym} 0 180 0 0 {name=p3 lab=inp}
 C {ipin.sym} 0 220 0 0 {name=p4 lab=inm}
 C {ipin.sym} 0 260 0 0 {name=p5 lab=phir}
 C {opin.sym} 0 300 0 0 {name=p6 lab=out}
-C {sg13g2_pr/rppd.sym} 3400 9300 0 0 {name=RREP w=0.5e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3400 9300 0 0 {name=RREP w=0.5e-6 l=5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3400 9270 0 1 {name=lrrep1 sig_type=std_logic lab=repm}
 C {lab_pin.sym} 3400 9330 0 1 {name=lrrep2 sig_type=std_logic lab=rep_low}
-T {about 1.5 kohm of rppd in series with MREP: the replica's delay then scales less than the switch's over the corners, long enough at ff_hot and short at ss_cold} 3340 9350 0 0 0.2 0.2 {}
+T {about 2.5 kohm of rppd in series with MREP: the replica's delay then scales less than the switch's over the corners, long enough at ff_hot and short at ss_cold} 3340 9350 0 0 0.2 0.2 {}

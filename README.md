@@ -130,18 +130,24 @@ tracks.
 The extracted core does not yet do what the schematic does, so the whole-macro benches of
 `signoff/novcorr.toml` still simulate the core from its schematic (`core_extracted` in `signoff/pending`).
 The core bench (known lock, late and early frames, trim code 16, bench `core` of `signoff/core.toml`) side
-by side, on commit df5df1b: schematic from `signoff sim signoff/core.toml core --corner tt,ss_cold,ff_hot
---schematic`, extracted from the CI run above:
+by side, on commit 08583bd: schematic from `signoff sim signoff/core.toml core --corner tt,ss_cold,ff_hot
+--schematic`, extracted from the CI run above. The Vcor figures are the difference of each correlator's
+two buses:
 
 | Figure | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted |
 |---|---|---|---|---|---|---|
-| Vcor1, locked 1 bit | 95.4 mV | 48.6 mV | 82.5 mV | 49.2 mV | 101.8 mV | 74.6 mV |
-| Vcor2 slope | 0.186 mV/ps | 0.148 mV/ps | 0.187 mV/ps | 0.149 mV/ps | 0.179 mV/ps | 0.146 mV/ps |
-| Vcor2 offset before trim | -3.9 mV | -34.6 mV | -10.9 mV | -26.8 mV | 1.0 mV | -9.2 mV |
-| decisions right at the capture (data of a 1 and a 0 bit, late of a late and an early frame) | 4 of 4 | 2 of 4 | 4 of 4 | 1 of 4 | 4 of 4 | 3 of 4 |
+| Vcor1, locked 1 bit | 100.2 mV | 91.6 mV | 99.3 mV | 83.9 mV | 99.1 mV | 91.6 mV |
+| Vcor2 slope | 0.203 mV/ps | 0.181 mV/ps | 0.205 mV/ps | 0.173 mV/ps | 0.199 mV/ps | 0.179 mV/ps |
+| Vcor2 offset at code 16 | -1.9 mV | -8.8 mV | 2.6 mV | 5.2 mV | -4.7 mV | -10.2 mV |
+| decisions right at the capture (data of a 1 and a 0 bit, late of a late and an early frame) | 4 of 4 | 3 of 4 | 4 of 4 | 1 of 4 | 4 of 4 | 2 of 4 |
 
-The template plates carry 10 to 60 fF of switch metal and wiring each, charged at Vb and shared onto buses
-reset to Vref; the design review (cases L1 to L5) has the analysis and what was tried.
+With one bus read against Vref, the template plates' 10 to 60 fF of switch junctions and wiring, charged at
+Vb, had put Vcor2 35 mV below Vref at tt and Vcor1 at half the schematic's (commit df5df1b); the two buses
+of the differential readout take that charge alike (case L4 of the design review). What the extracted core
+still misses: at ss_cold its decisions come after the capture, and at code 16 the Vcor2 buses sit 8.8 and
+10.2 mV apart at tt and ff_hot, so that the early frame reaches the trim comparator as only 9.3 and 7.7 mV,
+which it decides as late (cases L3 and L6). The whole-macro benches trim before they read late; the core
+bench does not.
 
 ## Set-up
 
