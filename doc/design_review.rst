@@ -305,8 +305,9 @@ the fixed code (L6).
        and vcorn, each unit's plates go one to each at readout through
        sharing switches of equal width, and the comparators compare the two
        buses. Each bus takes the same mix of plates, so their charge moves
-       both alike. Extracted, the offset before trim is -6 to +5 mV and
-       Vcor1 92 mV against 100 mV on the schematic (core bench).
+       both alike. Extracted (CI run of commit cfa157a), the Vcor2 offset
+       at code 16 is -10.3 to +5.2 mV (-35 mV before) and Vcor1 84 to 92 mV
+       against 99 to 100 mV on the schematic (core bench).
      - core bench at all three corners.
    * - L5
      - The extracted core's operating point does not converge with a 1 Tohm
@@ -321,8 +322,9 @@ the fixed code (L6).
      - serious
      - The input pair is drawn as two halves each (b a tail a b) and the
        NMOS row mirrored: pa and pb within 0.7 fF, outa and outb within
-       0.2 fF. The extracted late comparator still decides late for a
-       +12 mV early frame at code 16 at tt, which the trim must take up.
+       0.2 fF. The extracted late comparator still decides late for the
+       early frame at code 16 (9.6 mV at tt, 7.7 mV at ff_hot), which the
+       trim must take up.
      - core bench (extracted); open in signoff/pending
        (core:spec:core_decisions).
    * - L7
