@@ -20,7 +20,7 @@ C {lab_pin.sym} 1060 130 0 1 {name=l9 sig_type=std_logic lab=phir_b}
 C {lab_pin.sym} 1020 100 0 0 {name=l10 sig_type=std_logic lab=phir_n}
 C {lab_pin.sym} 1060 70 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 100 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {drives both delay resistors and the window gates} 980 150 0 0 0.2 0.2 {}
+T {drives the replica and its precharge; 4 um for its drawn wire} 980 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 100 0 0 {name=MNPH2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 70 0 1 {name=l13 sig_type=std_logic lab=phir_b}
 C {lab_pin.sym} 1340 100 0 0 {name=l14 sig_type=std_logic lab=phir_n}
