@@ -289,8 +289,11 @@ the fixed code (L6).
        phir buffers, eval and latch are wider; the fire replica has 1.5 kohm
        of rppd in series with its 1.5 um switch, so that its delay scales
        less than a MOS delay over the corners. comparator_decision is met on
-       the schematic (1.81 ns at ss_cold). On the extracted core data comes
-       at about 2.0 ns at ss_cold, still past the capture.
+       the schematic (1.94 ns at ss_cold, CI run of commit cfa157a). On the
+       extracted core data came at about 2.0 ns at ss_cold in the waveforms
+       of an uncommitted version before the last replica change, still past
+       the capture; the core bench of cfa157a (extracted) has data and late
+       wrong at the ss_cold capture.
      - cmp (comparator_decision), settle (bus_settle), core bench at
        ss_cold; listed in signoff/pending (core:spec:core_decisions,
        core_extracted).

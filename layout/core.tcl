@@ -656,6 +656,13 @@ set Xa [plates $X a {1 2 3 4 5 6 7}]; set Xb [plates $X b {1 2 3 4 5 6 7}]
 # width a unit), so that every column's plate meets its switches at its own
 # end; LVS merges the parallel parts.
 set TARGETX [dict create]
+# part: device n's part i, of width ws (um) and one finger, as a DEV entry
+proc part {n i ws} {
+    global DEV
+    lassign [dict get $DEV $n] model dn par
+    dict set DEV ${n}__$i [list $model $dn [dict create w [format %.2fu $ws] l [dict get $par l] ng 1]]
+    return ${n}__$i
+}
 proc swrow {patterns nets dir {more {}}} {
     global DEV COLS TARGETX
     set names {}
@@ -675,8 +682,7 @@ proc swrow {patterns nets dir {more {}}} {
             if {$i == [llength $cols]} { set ws [expr {$w - $done}] } \
             else { set ws [expr {round($w * $units / $total / 0.01) * 0.01}] }
             set done [expr {$done + $ws}]
-            set part ${n}__$i
-            dict set DEV $part [list $model $dn [dict create w [format %.2fu $ws] l [dict get $par l] ng 1]]
+            set part [part $n $i $ws]
             dict set TARGETX $part $cx
             dict set ::PLACED $part 1
             lappend names $part
@@ -696,23 +702,20 @@ proc drivers {p phases} {
     concat [take N [list ${p}xmnd* ${p}xmnr* ${p}xmnor* {*}$n]] \
            [take P [list ${p}xmpd* ${p}xmpch ${p}xmpr* ${p}xmnor* {*}$q]]
 }
-# a comparator in three pairs of rows, so that each channel carries few
-# nets: its clock and fire logic; the StrongARM core, input pair and
-# integration capacitors mirrored about the tail device, with the inverters
-# that read its outputs at either end, so that outa and outb stay short;
-# the output latch
-# halves: DEV entries for two parts of device n, W split equally (LVS merges
-# them), so that a net can sit on both sides of a row's centre
+# halves: device n as two parts of half its W (LVS merges them), so that a
+# net can sit on both sides of a row's centre
 proc halves {n} {
     global DEV
-    lassign [dict get $DEV $n] model dn par
-    set w [expr {round([si [dict get $par w]] / 2 / 0.01) * 0.01}]
-    foreach i {1 2} {
-        dict set DEV ${n}__$i [list $model $dn [dict create w [format %.2fu $w] l [dict get $par l] ng 1]]
-    }
+    set w [expr {round([si [dict get [lindex [dict get $DEV $n] 2] w]] / 2 / 0.01) * 0.01}]
+    set parts [list [part $n 1 $w] [part $n 2 $w]]
     dict unset DEV $n
-    return [list ${n}__1 ${n}__2]
+    return $parts
 }
+# a comparator in three pairs of rows, so that each channel carries few
+# nets: its clock and fire logic; the StrongARM core, its input pair in
+# halves (b a tail a b) and the integration capacitors mirrored about the
+# tail device, with the inverters that read its outputs at either end, so
+# that outa and outb stay short; the output latch
 proc comparator {p} {
     lassign [halves ${p}xm1] a1 a2
     lassign [halves ${p}xm2] b1 b2

@@ -113,7 +113,7 @@ C {lab_pin.sym} 2340 390 0 1 {name=l49 sig_type=std_logic lab=eval_n}
 C {lab_pin.sym} 2300 360 0 0 {name=l50 sig_type=std_logic lab=fire}
 C {lab_pin.sym} 2340 330 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2340 360 0 1 {name=l52 sig_type=std_logic lab=vdd}
-T {eval_n low from fire until phir falls: the latch holds the decision, and the buses are reset only after phir falls} 2260 410 0 0 0.2 0.2 {}
+T {eval_n low from fire until phir falls: the latch holds the decision, and the buses are reset only after phir falls; 4 um pulls the 12 um tail gate down fast} 2260 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 620 0 0 {name=MNEVA l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 590 0 1 {name=l57 sig_type=std_logic lab=eval_n}
 C {lab_pin.sym} 380 620 0 0 {name=l58 sig_type=std_logic lab=fire}

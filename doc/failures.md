@@ -394,7 +394,7 @@ of the schematic's. Each correlator now has two buses, vcor and vcorn, and each 
 each at readout, through sharing switches of the same width (0.75 um a unit on both sides); the comparators
 compare the two buses. Every bus then takes the same mix of a and b plates, and the plate charge moves both
 buses alike. On the same layout the extracted offset went to -3 mV (`signoff sim signoff/core.toml core
---corner tt`, extracted, first differential version).
+--corner tt`, extracted, on the first differential version, never committed).
 
 ## A bus held at Vref kills the trim DAC
 
