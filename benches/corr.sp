@@ -52,13 +52,13 @@ Rsrc src vga_out 150  $ output resistance of the VGA
 
 * CORRELATORS
 Xauto vdd 0 cin vb vref phi1 phi2 phi3 phi5 phi6 phi7 phir vcor1 vcor1n autocorr
-Xcross vdd 0 vga_out cin vb vref phi1 phi2 phi3 phi4 phi5 phi6 phi7 phir trim_en vcor2 vcor2n rst2 crosscorr
+Xcross vdd 0 vga_out cin vb vref phi1 phi2 phi3 phi4 phi5 phi6 phi7 phir trim_en vcor2 vcor2n rst2 share2 crosscorr
 
 * COMPARATORS
 * trim code 10000, the centre of the range, with trim mode off
 Vtrim4 trim4 0 {vdd}
 Xdata vdd 0 vcor1 vcor1n phir data comparator
-Xlate vdd 0 vcor2 vcor2n vref phir rst2 trim4 0 0 0 0 trim_en late comparator_trim
+Xlate vdd 0 vcor2 vcor2n vref phir rst2 share2 trim4 0 0 0 0 trim_en late comparator_trim
 Cdata data 0 20f
 Clate late 0 20f
 

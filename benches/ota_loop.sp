@@ -30,8 +30,8 @@ Cv1n vcor1n 0 8f
 Cdata data 0 20f
 
 * VREFX LOAD: CROSS-CORRELATOR, TRIM COMPARATOR AND ITS DAC AT CODE 16
-Xcross vdd 0 vga cin vb vrefx lo lo lo lo lo lo lo phir lo vcor2 vcor2n rst2 crosscorr
-Xlate vdd 0 vcor2 vcor2n vrefx phir rst2 hi lo lo lo lo lo late comparator_trim
+Xcross vdd 0 vga cin vb vrefx lo lo lo lo lo lo lo phir lo vcor2 vcor2n rst2 share2 crosscorr
+Xlate vdd 0 vcor2 vcor2n vrefx phir rst2 share2 hi lo lo lo lo lo late comparator_trim
 Cv2 vcor2 0 8f
 Cv2n vcor2n 0 8f
 Clate late 0 20f

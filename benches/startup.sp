@@ -74,7 +74,7 @@ save v(vdd) v(data) v(sign) v(ptimes) v(phold) v(pvbnlow) v(pvbnhigh)
 + v(xdut.vref) v(xdut.vrefx) v(xdut.vb) v(xdut.vbn) v(xdut.vga_out)
 + v(xdut.xvga.out1) v(xdut.xvga.vdd1) v(xdut.xvga.gn1a) v(xdut.xvga.gn1b) v(xdut.xvga.gn2)
 + v(xdut.xvga.gp1a) v(xdut.xvga.gp1b) v(xdut.xvga.gp2)
-tran 1n 8.31u 0 5n uic
+tran 1n 8.51u 0 5n uic
 let t_start = v(ptimes)[0]
 let t_final = v(phold)[0]
 let t_end = time[length(time) - 1]
@@ -160,10 +160,70 @@ echo "vbn_settle_us = $&vbn_settle_us"
 echo "vga_settle_us = $&vga_settle_us"
 echo "levels_missed = $&missed"
 echo "clocked_bit_errors = $&errors"
-let vref_final = v(xdut.vref)[length(time) - 1]
-let vrefx_final = v(xdut.vrefx)[length(time) - 1]
 echo "vbn_v = $&vbn_final"
-echo "vref_clocked_v = $&vref_final"
-echo "vrefx_clocked_v = $&vrefx_final"
+
+* REFERENCES WITH THE CLOCKS RUNNING
+* The trim DAC puts about 110 fC a frame into vrefx, which rises by about
+* 10 mV in the first frames before the buffer's loop takes up the load and
+* takes some 20 frames to recover. The figures are therefore averaged over frames 32
+* to 39, an even number because vb moves with the alternating bits. Each level
+* is averaged over whole frames, since the bus resets, the samples and the
+* trim DAC move the references within a frame. The recovery is the end of
+* the last frame in which vref or vrefx lies outside 1% of 0.3 VDD.
+let recovery = 0
+let frame_missing = 0
+let k = 0
+while k lt 40
+  let t_from = t_start + k*10e-9
+  let t_to = t_from + 10e-9
+  let vref_frame = -1
+  let vrefx_frame = -1
+  let vb_frame = -1
+  meas tran vref_frame avg v(xdut.vref) from=$&t_from to=$&t_to
+  meas tran vrefx_frame avg v(xdut.vrefx) from=$&t_from to=$&t_to
+  meas tran vb_frame avg v(xdut.vb) from=$&t_from to=$&t_to
+  if vref_frame gt 0 and vrefx_frame gt 0 and vb_frame gt 0
+    let vref_frame_mv = (vref_frame - 0.3*vdd_level)*1e3
+    let vrefx_frame_mv = (vrefx_frame - 0.3*vdd_level)*1e3
+    let vb_frame_mv = (vb_frame - 0.1012*vdd_level)*1e3
+    echo "frame $&k: vref $&vref_frame_mv mV, vrefx $&vrefx_frame_mv mV, vb $&vb_frame_mv mV from their design values"
+    if abs(vref_frame_mv) gt 3e-3*vdd_level*1e3 or abs(vrefx_frame_mv) gt 3e-3*vdd_level*1e3
+      let recovery = (k + 1)*10
+    end
+  else
+    echo "frame $&k: a reference level is missing"
+    let frame_missing = frame_missing + 1
+  end
+  let k = k + 1
+end
+
+let t_from = t_start + 320e-9
+let t_to = t_start + 400e-9
+let vref_clocked = -1
+let vrefx_clocked = -1
+let vb_clocked = -1
+let vbn_clocked = -1
+meas tran vref_clocked avg v(xdut.vref) from=$&t_from to=$&t_to
+meas tran vrefx_clocked avg v(xdut.vrefx) from=$&t_from to=$&t_to
+meas tran vb_clocked avg v(xdut.vb) from=$&t_from to=$&t_to
+meas tran vbn_clocked avg v(xdut.vbn) from=$&t_from to=$&t_to
+if frame_missing eq 0 and vref_clocked gt 0 and vrefx_clocked gt 0 and vb_clocked gt 0 and vbn_clocked gt 0
+  let vref_clocked_error_pct = (vref_clocked/(0.3*vdd_level) - 1)*100
+  let vrefx_clocked_error_pct = (vrefx_clocked/(0.3*vdd_level) - 1)*100
+  let vb_clocked_error_pct = (vb_clocked/(0.1012*vdd_level) - 1)*100
+  let vref_clocked_shift_mv = (vref_clocked - 0.3*vdd_level)*1e3
+  let vrefx_clocked_shift_mv = (vrefx_clocked - 0.3*vdd_level)*1e3
+  let vb_clocked_shift_mv = (vb_clocked - 0.1012*vdd_level)*1e3
+  echo "vref_clocked_error_pct = $&vref_clocked_error_pct"
+  echo "vrefx_clocked_error_pct = $&vrefx_clocked_error_pct"
+  echo "vb_clocked_error_pct = $&vb_clocked_error_pct"
+  echo "vref_clocked_shift_mv = $&vref_clocked_shift_mv"
+  echo "vrefx_clocked_shift_mv = $&vrefx_clocked_shift_mv"
+  echo "vb_clocked_shift_mv = $&vb_clocked_shift_mv"
+  echo "vbn_clocked_v = $&vbn_clocked"
+  echo "reference_recovery_ns = $&recovery"
+else
+  echo "error: a reference level with the clocks running is missing"
+end
 .endc
 .end

@@ -34,7 +34,7 @@ Izout 0 zout dc 0 ac 1
 
 * CORRELATORS
 Xauto vdd 0 cin vb vref low low phi3 low low low phir vcor1 vcor1n autocorr
-Xcross vdd 0 vga_out cin vb vref low low phi3 low low low low phir low vcor2 vcor2n rst2 crosscorr
+Xcross vdd 0 vga_out cin vb vref low low phi3 low low low low phir low vcor2 vcor2n rst2 share2 crosscorr
 Xcmp1 vcor1 0 cap_cmim w=2.55e-6 l=2.55e-6
 Xcmp1n vcor1n 0 cap_cmim w=2.55e-6 l=2.55e-6
 Xcmp2 vcor2 0 cap_cmim w=2.55e-6 l=2.55e-6

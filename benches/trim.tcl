@@ -17,8 +17,10 @@ proc env {name} {
 
 # BENCH DECK
 
-# Frames start at 1 ns. The off-lock pulses are 1 bits arriving 300 ps late
-# at the VGA output, in the first OFFLOCK frames only.
+# Frames start at 0 with phi1 at 1 ns and phir from 5.5 ns to 10 ns. The
+# off-lock pulses are 1 bits arriving 300 ps late at the VGA output, in the
+# first OFFLOCK frames only. The comparator's phir passes through the tester
+# pin fire, so that frames can be read with the comparator held.
 proc body {vdd offlock} {
     set lines {}
     for {set k 1} {$k <= 7} {incr k} {
@@ -26,6 +28,7 @@ proc body {vdd offlock} {
         lappend lines "vp$k p${k}s 0 PULSE(0 $vdd $delay 50p 50p 450p 10n)" "rp$k p${k}s phi$k 50"
     }
     lappend lines "vpr prs 0 PULSE(0 $vdd 5.475n 50p 50p 4.45n 10n)" "rpr prs phir 50"
+    lappend lines "bprc prcs 0 v = v(prs)*v(fire)/$vdd" "rprc prcs phirc 50"
 
     # references
     lappend lines "xref vdd 0 vref vb vbn vref_gen refgen"
@@ -39,32 +42,42 @@ proc body {vdd offlock} {
     lappend lines "rsignal signal vga_out 100"
 
     # cross-correlator
-    lappend lines "xcross vdd 0 vga_out cin vb vref_gen phi1 phi2 phi3 phi4 phi5 phi6 phi7 phir trim_en vcor vcorn busrst crosscorr"
+    lappend lines "xcross vdd 0 vga_out cin vb vref_gen phi1 phi2 phi3 phi4 phi5 phi6 phi7 phir trim_en vcor vcorn busrst share crosscorr"
 
     # comparator, with the tester's analog pin v_pin_vos in series with its vcorn input
-    lappend lines "xtrim vdd 0 vcor vcorn_cmp vref_gen phir busrst trim4 trim3 trim2 trim1 trim0 trim_en late comparator_trim"
+    lappend lines "xtrim vdd 0 vcor vcorn_cmp vref_gen phirc busrst share trim4 trim3 trim2 trim1 trim0 trim_en late comparator_trim"
     lappend lines "clate late 0 20f"
+
+    # bus difference for the tester's reads, drawing nothing from the buses
+    lappend lines "bbus bus 0 v = v(vcor) - v(vcorn)"
     return [join $lines \n]
 }
 
+# Pins change and late is read 0.5 ns after phir falls: the bus reset holds
+# the buses, every DAC plate is at rest, and late still holds the last frame.
+# At reltol 1e-4 one code read up to 0.15 mV apart in successive frames, half
+# the LSB window's margin, so the tester runs at 3e-5 (0.03 mV).
 proc new_tester {name dir vdd args} {
     array set option {-offlock 0 -ic {} -powerup dc}
     array set option $args
-    set pins [dict create vos {vcorn vcorn_cmp analog 0} trim_en {trim_en 0 digital 0}]
+    set pins [dict create vos {vcorn vcorn_cmp analog 0} trim_en {trim_en 0 digital 0} \
+        fire {fire 0 digital 1}]
     foreach {pin value} [trim::pins $trim::centre] {
         dict set pins $pin [list $pin 0 digital $value]
     }
     return [tester::ngspice $name -dir [file join $dir $name] \
         -header [env SIGNOFF_HEADER] -netlist [env SIGNOFF_NETLIST] \
         -body [body $vdd $option(-offlock)] -vdd $vdd -pins $pins \
-        -outputs {late late} -phase 9e-9 -ic $option(-ic) -powerup $option(-powerup) \
+        -outputs {late late} -probes {bus xtrim.fire} -phase 0.5e-9 \
+        -ic $option(-ic) -powerup $option(-powerup) \
+        -options "method=gear reltol=3e-5 rshunt=1e12" \
         -horizon [expr {$option(-powerup) eq "ramp" ? 8e-6 : 2e-6}]]
 }
 
-# Offset at CODE with trim_en low, bisected to RESOLUTION within WIDTH of GUESS.
-# Pins change at phir + 3.5 ns, while the bus is held at Vref, so the next
-# frame already sees them and one frame is waited a step. An offset outside
-# the bracket is searched again over the whole range.
+# Offset at CODE with trim_en low, bisected to RESOLUTION within WIDTH of
+# GUESS. The source sits at the comparator's input and touches no bus, so a
+# step waits one frame. An offset outside the bracket is searched again over
+# the whole range.
 proc measure {tester code guess width resolution} {
     if {[catch {trim::offset $tester $code 0 -frames 1 -resolution $resolution \
             -low [expr {$guess - $width}] -high [expr {$guess + $width}]} volts]} {
@@ -72,6 +85,21 @@ proc measure {tester code guess width resolution} {
             -low -0.15 -high 0.15]
     }
     return $volts
+}
+
+# The last frame's phir rise, from the tester's event time
+proc last_phir {tester} {
+    return [expr {[$tester now] - 5e-9}]
+}
+
+# Vcor2 - Vcor2n at the firing instant of the frame after the pins change,
+# DELAY after its phir rise. The plates take the new code in that frame, and
+# the one before, at another code, moves it by under 0.05 mV (47 mV apart).
+proc bus_difference {tester code trim_en delay} {
+    $tester set_pins [concat [trim::pins $code $trim_en] {vos 0}]
+    $tester wait_frames 1
+    set at [expr {[last_phir $tester] + $delay}]
+    return [$tester meas "find v(bus) at=$at"]
 }
 
 proc millivolts {volts} {
@@ -106,39 +134,44 @@ if {[catch {
     new_tester pulses $dir $vdd -offlock 6
     pulses wait_frames 6
     set codes(pulses) [trim::search pulses]
-
-    # OFFSETS
-    # Bisection on the series source, in the tester that ran the off-lock
-    # search. Each bracket starts from the code's nominal step: the residual
-    # lies within half an LSB of zero, and the offset before trim lies
-    # (code - 16) LSBs from it. The ends of the range need only 0.2 mV,
-    # because the LSB is their difference over 31.
-    set lsb [expr {3e-3*$vdd/1.2}]
     set code $codes(pulses)
-    set residual($code) [measure pulses $code 0 $lsb 1e-4]
-    set before [measure pulses $trim::centre \
-        [expr {$residual($code) + ($code - $trim::centre)*$lsb}] $lsb 1e-4]
-    set step $lsb
-    if {abs($code - $trim::centre) >= 4} {
-        set step [expr {($before - $residual($code))/($code - $trim::centre)}]
+
+    # OFFSET AT THE CHOSEN CODE
+    # Bisection on the series source, in the tester that ran the off-lock
+    # search, within an LSB of zero: the search ends within half an LSB.
+    set lsb [expr {3e-3*$vdd/1.2}]
+    set residual [measure pulses $code 0 $lsb 1e-4]
+
+    # firing delay after phir, from the last frame of the bisection
+    set phir [last_phir pulses]
+    set fire [pulses meas "when v(xtrim.fire)=[expr {$vdd/2}] rise=1 from=$phir to=[expr {$phir + 3e-9}]"]
+    set delay [expr {$fire - $phir}]
+
+    # BUS READINGS, COMPARATOR HELD
+    # A local step or the half step is a difference of bus charge, read from
+    # Vcor2 - Vcor2n at the firing instant. The offset at any other code is
+    # the residual less the change of that difference.
+    pulses set_pins {fire 0}
+    set readings [dict create]
+    set wanted [list $trim::centre 0 31 $code [expr {$code - 1}] [expr {$code + 1}]]
+    foreach run [array names codes] {
+        lappend wanted $codes($run)
     }
-    set low_end [measure pulses 0 [expr {$before + 16*$step}] [expr {1.5*$lsb}] 2e-4]
-    set high_end [measure pulses 31 [expr {$before - 15*$step}] [expr {1.5*$lsb}] 2e-4]
-    foreach run [lsort [array names codes]] {
-        set code $codes($run)
-        if {![info exists residual($code)]} {
-            set residual($code) [measure pulses $code \
-                [expr {$before - ($code - $trim::centre)*$step}] $lsb 1e-4]
+    foreach reading [lsort -integer -unique $wanted] {
+        if {$reading >= 0 && $reading <= 31} {
+            dict set readings $reading [bus_difference pulses $reading 0 $delay]
         }
     }
+    dict set readings trim [bus_difference pulses $code 1 $delay]
     pulses close
 
+    set figures [trim::figures $code $residual $readings]
     set after ""
     foreach run [lsort [array names codes]] {
-        set code $codes($run)
-        if {$after eq "" || abs($residual($code)) > abs($after)} {
-            set after $residual($code)
-            set worst $code
+        set offset [trim::offset_at $codes($run) $code $residual $readings]
+        if {$after eq "" || abs($offset) > abs($after)} {
+            set after $offset
+            set worst $codes($run)
         }
     }
 } message]} {
@@ -150,8 +183,12 @@ foreach run [lsort [array names codes]] {
     puts "code_$run = $codes($run)"
 }
 puts "code = $worst"
-puts "offset_before_mv = [millivolts $before]"
+puts "offset_before_mv = [millivolts [dict get $figures offset_before]]"
 puts "offset_after_mv = [millivolts $after]"
-puts "span_mv = [millivolts [expr {($low_end - $high_end)/2.0}]]"
-puts "lsb_mv = [format %.3f [expr {($low_end - $high_end)/31.0*1e3}]]"
+puts "span_mv = [millivolts [dict get $figures span]]"
+foreach step [dict get $figures steps] {
+    puts "lsb_mv = [format %.3f [expr {$step*1e3}]]"
+}
+puts "half_step_ratio = [format %.3f [dict get $figures half_ratio]]"
+puts "fire_ns = [format %.3f [expr {$delay*1e9}]]"
 puts "reads = [expr {[zero_bus reads] + [pulses reads]}]"

@@ -27,7 +27,7 @@ Rp3 p3s phi3 50
 Vlo los 0 0
 Rlo los lo 50
 Xauto vdd 0 cin vb vref lo lo phi3 lo lo lo lo vcor1 vcor1n autocorr
-Xcross vdd 0 out cin vb vrefx lo lo phi3 lo lo lo lo lo lo vcor2 vcor2n rst2 crosscorr
+Xcross vdd 0 out cin vb vrefx lo lo phi3 lo lo lo lo lo lo vcor2 vcor2n rst2 share2 crosscorr
 Cv1 vcor1 0 20f
 Cv1n vcor1n 0 20f
 Cv2 vcor2 0 20f

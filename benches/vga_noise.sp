@@ -17,7 +17,7 @@ Xvga vdd 0 in gain1 gain0 vbn out vga
 Vp3 phi3 0 {vdd}
 Vlo lo 0 0
 Xauto vdd 0 cin vb vref lo lo phi3 lo lo lo lo vcor1 vcor1n autocorr
-Xcross vdd 0 out cin vb vrefx lo lo phi3 lo lo lo lo lo lo vcor2 vcor2n rst2 crosscorr
+Xcross vdd 0 out cin vb vrefx lo lo phi3 lo lo lo lo lo lo vcor2 vcor2n rst2 share2 crosscorr
 Cv1 vcor1 0 20f
 Cv1n vcor1n 0 20f
 Cv2 vcor2 0 20f

@@ -1,4 +1,4 @@
-novcorr comparator references against the data bit, alternating bits at lock
+novcorr comparator inputs against the previous bit at lock
 
 .param gain=3
 .param amplitude={0.08/pow(2, gain)}
@@ -28,8 +28,8 @@ vtrim_en trim_en 0 0
 vpr prs 0 PULSE(0 {vdd} {tstart + 4.5n - 25p} 50p 50p 4.45n 10n)
 rpr prs phir 50
 
-* ALTERNATING BITS AT LOCK (100 ohm), a 1 bit first
-vsign sign 0 PULSE(1 -1 {tcentre + 5n} 10p 10p {10n - 10p} 20n)
+* BITS 1 1 0 0 REPEATED AT LOCK (100 ohm)
+vsign sign 0 PULSE(1 -1 {tcentre + 15n} 10p 10p {20n - 10p} 40n)
 bfold fold 0 v = (time - {tcentre}) - 10n*floor((time - {tcentre} + 5n)/10n)
 bsource emf 0 v = v(sign) * (abs(v(fold)) < 2n ? -{amplitude}*(v(fold)/{tau})*exp((1 - (v(fold)/{tau})**2)/2) : 0)
 rsource emf rf_in 100
@@ -46,81 +46,126 @@ vtcentre ptcentre 0 {tcentre}
 
 .control
 set num_threads=1
-save v(vdd) v(sign) v(ptstart) v(ptcentre) v(xdut.vref) v(xdut.vrefx)
+save v(vdd) v(sign) v(ptstart) v(ptcentre)
++ v(xdut.vcor1) v(xdut.vcor1n) v(xdut.vcor2) v(xdut.vcor2n)
 + v(xdut.xcore.xlate.fire) v(xdut.xcore.xdata.fire)
-tran 10p 172n 0 100p
+tran 10p 282n 0 100p
 let vdd_level = v(vdd)[0]
 let half = vdd_level/2
 let t_start = v(ptstart)[0]
 let t_centre = v(ptcentre)[0]
 
-* REFERENCES AT EACH FIRING INSTANT, FRAMES 4 TO 16
-let frames = 17
+* BUS DIFFERENCES AT EACH FIRING INSTANT, FRAMES 8 TO 27
+* Frames 0 to 7 are warm-up, while the references and the input coupling
+* leave their operating point.
+let frames = 28
+let first = 8
 let signs = vector(frames)*0
-let trim_levels = vector(frames)*0
+let late_levels = vector(frames)*0
 let data_levels = vector(frames)*0
-let failed = 0
-let k = 4
+let late_failed = 0
+let data_failed = 0
+let k = first
 while k lt frames
   let t_bit = t_centre + k*10e-9
   let t_phir = t_start + k*10e-9 + 4.5e-9
   let t_close = t_phir + 4.5e-9
   let bit_sign = 0
-  let t_trim = -1
+  let t_late = -1
   let t_data = -1
-  let vrefx_level = -1
-  let vref_level = -1
+  let vcor2_level = -1
+  let vcor2n_level = -1
+  let vcor1_level = -1
+  let vcor1n_level = -1
   meas tran bit_sign find v(sign) at=$&t_bit
-  meas tran t_trim when v(xdut.xcore.xlate.fire)=$&half rise=1 td=$&t_phir
+  meas tran t_late when v(xdut.xcore.xlate.fire)=$&half rise=1 td=$&t_phir
   meas tran t_data when v(xdut.xcore.xdata.fire)=$&half rise=1 td=$&t_phir
-  if t_trim gt t_phir and t_trim lt t_close and t_data gt t_phir and t_data lt t_close
-    meas tran vrefx_level find v(xdut.vrefx) at=$&t_trim
-    meas tran vref_level find v(xdut.vref) at=$&t_data
+  if t_late gt t_phir and t_late lt t_close
+    meas tran vcor2_level find v(xdut.vcor2) at=$&t_late
+    meas tran vcor2n_level find v(xdut.vcor2n) at=$&t_late
   end
-  if bit_sign eq 0 or vrefx_level lt 0 or vref_level lt 0
-    let failed = failed + 1
+  if t_data gt t_phir and t_data lt t_close
+    meas tran vcor1_level find v(xdut.vcor1) at=$&t_data
+    meas tran vcor1n_level find v(xdut.vcor1n) at=$&t_data
   end
+  if abs(bit_sign) lt 0.5 or vcor2_level le 0 or vcor2n_level le 0
+    let late_failed = late_failed + 1
+  end
+  if abs(bit_sign) lt 0.5 or vcor1_level le 0 or vcor1n_level le 0
+    let data_failed = data_failed + 1
+  end
+  let late_level = vcor2_level - vcor2n_level
+  let data_level = vcor1_level - vcor1n_level
   let signs[k] = bit_sign
-  let trim_levels[k] = vrefx_level
-  let data_levels[k] = vref_level
+  let late_levels[k] = late_level
+  let data_levels[k] = data_level
+  echo "frame $&k, bit $&bit_sign: Vcor2 - Vcor2n $&late_level V, Vcor1 - Vcor1n $&data_level V"
   let k = k + 1
 end
 
-* STEP BETWEEN 1-BIT AND 0-BIT FRAMES, FRAMES 5 TO 15
-* The references still drift from the operating point over these frames, so
-* each frame is taken against the mean of its two neighbours, which carry the
-* opposite bit. A steady drift cancels, and for a settled pattern the mean of
-* these differences equals the 1-bit mean less the 0-bit mean.
-let trim_sum = 0
-let data_sum = 0
+* A BIT AFTER ITS OPPOSITE AGAINST THE SAME BIT AFTER ITSELF
+* In the 1 1 0 0 pattern the nearest frames with the same bit after itself
+* lie 3 frames before and 1 frame after a bit that follows its opposite. They
+* are interpolated linearly to its time, so a steady drift of the buses
+* cancels and does not pass as a step.
+let one_sum = 0
+let zero_sum = 0
+let data_one_sum = 0
+let data_zero_sum = 0
 let ones = 0
 let zeros = 0
-let k = 5
+let k = first + 3
 while k lt frames - 1
-  let trim_step = trim_levels[k] - (trim_levels[k - 1] + trim_levels[k + 1])/2
-  let data_step = data_levels[k] - (data_levels[k - 1] + data_levels[k + 1])/2
-  let trim_sum = trim_sum + signs[k]*trim_step
-  let data_sum = data_sum + signs[k]*data_step
-  if signs[k] gt 0 and signs[k - 1] lt 0 and signs[k + 1] lt 0
-    let ones = ones + 1
-  end
-  if signs[k] lt 0 and signs[k - 1] gt 0 and signs[k + 1] gt 0
-    let zeros = zeros + 1
+  let after_opposite = signs[k]*signs[k - 1] lt 0
+  let after_itself = signs[k - 3]*signs[k - 4] gt 0 and signs[k + 1]*signs[k] gt 0
+  let same_bit = signs[k - 3]*signs[k] gt 0 and signs[k + 1]*signs[k] gt 0
+  if after_opposite and after_itself and same_bit
+    let late_step = late_levels[k] - (late_levels[k - 3] + 3*late_levels[k + 1])/4
+    let data_step = data_levels[k] - (data_levels[k - 3] + 3*data_levels[k + 1])/4
+    if signs[k] gt 0
+      let one_sum = one_sum + late_step
+      let data_one_sum = data_one_sum + data_step
+      let ones = ones + 1
+    else
+      let zero_sum = zero_sum + late_step
+      let data_zero_sum = data_zero_sum + data_step
+      let zeros = zeros + 1
+    end
   end
   let k = k + 1
 end
 
-if failed eq 0 and ones eq 5 and zeros eq 6
-  let step_mv = abs(trim_sum)/11*1e3
-  let data_step_mv = abs(data_sum)/11*1e3
-  let vrefx_v = mean(trim_levels[5,15])
-  let vref_v = mean(data_levels[5,15])
+* STEP FIGURES
+* step_one_mv is a 1 after a 0 less a 1 after a 1, and step_zero_mv a 0
+* after a 1 less a 0 after a 0.
+if late_failed eq 0 and ones eq 4 and zeros eq 4
+  let step_one_mv = one_sum/ones*1e3
+  let step_zero_mv = zero_sum/zeros*1e3
+  let step_mv = abs(step_one_mv)
+  if abs(step_zero_mv) gt step_mv
+    let step_mv = abs(step_zero_mv)
+  end
+  let drift_mv_per_frame = (late_levels[frames - 3] - late_levels[first + 1])/(frames - 4 - first)*1e3
   echo "step_mv = $&step_mv"
-  echo "data_step_mv = $&data_step_mv"
-  echo "vrefx_v = $&vrefx_v"
-  echo "vref_v = $&vref_v"
+  echo "step_one_mv = $&step_one_mv"
+  echo "step_zero_mv = $&step_zero_mv"
+  echo "drift_mv_per_frame = $&drift_mv_per_frame"
 else
-  echo "error: $&ones one-bit and $&zeros zero-bit frames between opposite bits, $&failed reads failed"
+  echo "error: comparator_trim, $&ones one-bit and $&zeros zero-bit frames after their opposite, $&late_failed reads failed"
+end
+
+if data_failed eq 0 and ones eq 4 and zeros eq 4
+  let data_step_one_mv = data_one_sum/ones*1e3
+  let data_step_zero_mv = data_zero_sum/zeros*1e3
+  let data_step_mv = abs(data_step_one_mv)
+  if abs(data_step_zero_mv) gt data_step_mv
+    let data_step_mv = abs(data_step_zero_mv)
+  end
+  echo "data_step_mv = $&data_step_mv"
+  echo "data_step_one_mv = $&data_step_one_mv"
+  echo "data_step_zero_mv = $&data_step_zero_mv"
+else
+  echo "error: data comparator, $&ones one-bit and $&zeros zero-bit frames after their opposite, $&data_failed reads failed"
 end
 .endc
 .end

@@ -169,7 +169,9 @@ proc frames::pin_sources {changes vdd} {
 
 # The trim procedure's tester on the whole macro: one ngspice in pipe mode
 # (tester::ngspice), the input at rest, the supply up from the start. Pins
-# change and late is read at phir + 3.5 ns, while the buses are held at Vref.
+# change and late is read 0.5 ns after phir falls, while the bus reset holds
+# the buses and every trim DAC plate is at rest; late still holds the frame's
+# decision there.
 proc frames::tester {name dir options} {
     variable tstart
     variable phir_rise
@@ -182,7 +184,7 @@ proc frames::tester {name dir options} {
     }
     return [tester::ngspice $name -dir [file join $dir $name] -header $header -netlist $netlist \
         -body [join [body $vdd $gain $amplitude $dvga] \n] -vdd $vdd -pins $pins -outputs {late late} \
-        -phase [expr {$tstart + $phir_rise + 3.5e-9}] -step 10e-12 -maxstep 100e-12 -horizon 1e-6 \
+        -phase [expr {$tstart + $phir_rise + 5e-9}] -step 10e-12 -maxstep 100e-12 -horizon 1e-6 \
         -options "method=gear maxord=2 rshunt=1e10"]
 }
 

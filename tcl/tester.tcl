@@ -6,7 +6,7 @@ namespace eval tester {
 #
 # tester::ngspice NAME options creates the command NAME, which takes the calls
 # of the trim procedure (set_pins, wait_frames, read_pin, uptime, restart)
-# and also now, reads and close. One ngspice process in pipe mode runs the
+# and also now, meas, reads and close. One ngspice process in pipe mode runs the
 # bench as a single transient: it stops at each pin change or read, pins are
 # changed with alter, and the run resumes, so nothing is simulated twice.
 #
@@ -19,6 +19,7 @@ namespace eval tester {
 #   -pins       {name {plus minus digital|analog initial} ...}. A digital pin
 #               follows VDD, an analog one is a voltage source in volts
 #   -outputs    {name node ...}, read against VDD
+#   -probes     more nodes to save for meas calls
 #   -frame      frame length (10 ns)
 #   -phase      time within a frame at which pins change and outputs are read
 #   -powerup    dc: start from the operating point, supply up since -inf
@@ -35,7 +36,7 @@ namespace eval tester {
 proc tester::ngspice {name args} {
     variable count
     set state [dict create dir . header "" netlist "" body "" vdd 1.2 pins {} outputs {} \
-        frame 10e-9 phase 0 powerup dc ramp 1e-6 ic {} step 20e-12 maxstep "" horizon 2e-6 \
+        frame 10e-9 phase 0 powerup dc ramp 1e-6 ic {} step 20e-12 maxstep "" horizon 2e-6 probes {} \
         options "method=gear reltol=1e-4 rshunt=1e12" ngspice ngspice]
     foreach {option value} $args {
         set key [string range $option 1 end]
@@ -132,6 +133,14 @@ proc tester::dispatch {variable call args} {
         now {
             return [event_time $state]
         }
+        meas {
+            # one ngspice measure over what has been simulated, for example
+            # {find v(a)-v(b) at=1e-9}, run at the next event time
+            lassign $args spec
+            advance state [event_time $state]
+            set text [command state "meas tran tester_result $spec"]
+            return [meas_value $text [log_name $state]]
+        }
         reads {
             return [dict get $state reads]
         }
@@ -226,7 +235,8 @@ proc tester::start {stateName} {
     dict set state channel $pipe
     set log [open [log_name $state] w]
     close $log
-    command state "source [file tail $deck]" "set num_threads=1" "save v([join [dict values [dict get $state outputs]] {) v(}])"
+    set nodes [concat [dict values [dict get $state outputs]] [dict get $state probes]]
+    command state "source [file tail $deck]" "set num_threads=1" "save v([join $nodes {) v(}])"
 }
 
 proc tester::stop {stateName} {
@@ -303,6 +313,21 @@ proc tester::check_output {text where} {
     if {[regexp -line {^.*(Timestep too small|simulation\(s\) aborted|[Ee]rror).*$} $text line]} {
         error "tester: ngspice reported '[string trim $line]', see $where"
     }
+}
+
+# The value of one measure, or a failure: none, two, or one that is not a
+# number. A measure that ngspice could not make has already failed in command.
+proc tester::meas_value {text where} {
+    check_output $text $where
+    set found [regexp -all -line -inline {^tester_result\s+=\s+(\S+)\s*$} $text]
+    if {[llength $found] != 2} {
+        error "tester: no single measure result in $where"
+    }
+    set value [lindex $found 1]
+    if {![string is double -strict $value]} {
+        error "tester: measure result '$value' is not a number in $where"
+    }
+    return $value
 }
 
 # Turns the simulator's output into 0 or 1, or fails: a run that stopped, a

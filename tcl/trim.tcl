@@ -135,3 +135,69 @@ proc trim::offset {tester code trim_en args} {
     }
     return [expr {($low + $high)/2.0}]
 }
+
+# FIGURES FROM BUS READINGS
+
+# Trim figures from one offset bisection and the bus difference Vcor2 -
+# Vcor2n at the firing instant, read with the comparator held. CODE is the
+# chosen code and RESIDUAL its offset in volts (the series source at which
+# late turns). READINGS maps a code to its bus difference with trim_en low,
+# and the key trim to the chosen code's with trim_en high. The offset at
+# another code is the residual less the change of bus difference, because
+# the source adds to what the comparator sees of Vcor2. Returns a dict of
+# offset_before (code 16), span (half the range), steps (the local steps
+# into and out of CODE that exist) and half_ratio (trim mode's step over the
+# step out of CODE, or into it at code 31).
+proc trim::figures {code residual readings} {
+    variable centre
+    if {![string is integer -strict $code] || $code < 0 || $code > 31} {
+        error "figures: trim code '$code' is not 0 to 31"
+    }
+    if {![string is double -strict $residual]} {
+        error "figures: residual '$residual' is not a number"
+    }
+    set needed [list $code trim $centre 0 31]
+    if {$code > 0} {
+        lappend needed [expr {$code - 1}]
+    }
+    if {$code < 31} {
+        lappend needed [expr {$code + 1}]
+    }
+    foreach key $needed {
+        if {![dict exists $readings $key]} {
+            error "figures: no bus reading for $key"
+        }
+        if {![string is double -strict [dict get $readings $key]]} {
+            error "figures: bus reading '[dict get $readings $key]' for $key is not a number"
+        }
+    }
+    set here [dict get $readings $code]
+    set before [expr {$residual - ([dict get $readings $centre] - $here)}]
+    set span [expr {([dict get $readings 31] - [dict get $readings 0])/2.0}]
+
+    set steps {}
+    if {$code > 0} {
+        lappend steps [expr {$here - [dict get $readings [expr {$code - 1}]]}]
+    }
+    if {$code < 31} {
+        set step [expr {[dict get $readings [expr {$code + 1}]] - $here}]
+        lappend steps $step
+    } else {
+        set step [lindex $steps 0]
+    }
+    if {$step == 0} {
+        error "figures: no step out of code $code"
+    }
+    set half [expr {($here - [dict get $readings trim])/$step}]
+    return [dict create offset_before $before span $span steps $steps half_ratio $half]
+}
+
+# Offset at CODE from the residual at CHOSEN and both codes' bus readings
+proc trim::offset_at {code chosen residual readings} {
+    foreach key [list $code $chosen] {
+        if {![dict exists $readings $key]} {
+            error "offset_at: no bus reading for $key"
+        }
+    }
+    return [expr {$residual - ([dict get $readings $code] - [dict get $readings $chosen])}]
+}

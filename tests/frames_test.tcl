@@ -55,3 +55,31 @@ check decisions_xnor_and_undecided {
     set samples [list [frame 1 1] [frame 0 0] [frame 1 1] [frame 0 1] [frame x1 0] [frame 0 x1]]
     expr {[sweep::decisions $samples 1] eq {1 x0} && [sweep::decisions $samples 0] eq {0 x0}}
 }
+
+# TRIM PIN CHANGES
+#
+# A code change must land while phir is low, after the previous frame's phir
+# falls (phir_rise + 4.5 ns) and before the frame's phi1, so that no DAC plate
+# steps into buses joined to the templates.
+
+proc pin_change_times {lines pin} {
+    set times {}
+    foreach line $lines {
+        if {[regexp "^v$pin $pin 0 PWL\\((.*)\\)\$" $line -> points]} {
+            foreach {time level} [lrange $points 2 end] {
+                lappend times $time
+            }
+        }
+    }
+    return $times
+}
+check pin_change_while_phir_low {
+    set frame 3
+    set times [pin_change_times [frames::pin_sources [list {0 {trim4 1}} [list $frame {trim4 0}]] 1.2] trim4]
+    set fall [expr {$frames::tstart + ($frame - 1)*10e-9 + $frames::phir_rise + 4.5e-9}]
+    set phi1 [expr {$frames::tstart + $frame*10e-9}]
+    expr {[llength $times] == 2 && [lindex $times 0] > $fall && [lindex $times end] < $phi1}
+}
+check_error pin_change_level_garbled {
+    frames::pin_sources {{0 {trim4 2}}} 1.2
+}

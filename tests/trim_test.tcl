@@ -255,6 +255,27 @@ check_error level_failed_run {
     tester::level_bit "pin_level = 1.2\n" 1.2 1 log
 }
 
+# MEASURE RESULTS
+
+check meas_known {
+    near [tester::meas_value "tester_result       =  1.500000e-09\n" log] 1.5e-9 1e-15
+}
+check meas_negative {
+    near [tester::meas_value "tester_result = -2.500000e-03\n" log] -2.5e-3 1e-9
+}
+check_error meas_missing {
+    tester::meas_value "ngspice 12 -> meas tran\n" log
+}
+check_error meas_garbled {
+    tester::meas_value "tester_result = 1.5.2e-3\n" log
+}
+check_error meas_twice {
+    tester::meas_value "tester_result = 1e-3\ntester_result = 2e-3\n" log
+}
+check_error meas_failed {
+    tester::meas_value "Error: measure  tester_result  when(WHEN) : out of interval\n meas tran tester_result when v(a)=5 rise=1 failed!\n" log
+}
+
 # NGSPICE DRIVER AGAINST A STAND-IN SIMULATOR
 #
 # The stand-in answers the driver's pipe protocol and prints the level that its
@@ -273,6 +294,13 @@ puts $channel {
             "tran *" - "resume" {
                 if {$mode eq "dies"} {exit 1}
                 puts "1 : condition met: stop when time > 0"
+            }
+            "meas tran tester_result *" {
+                switch -- $mode {
+                    high {puts "tester_result       =  4.250000e-03"}
+                    low {puts "Error: measure  tester_result  find(AT) : out of interval"}
+                    garbled {puts "tester_result = #@!"}
+                }
             }
             "echo \"pin_level*" {
                 switch -- $mode {
@@ -343,6 +371,23 @@ check_error driver_simulator_dies {
     fake_dies wait_frames 1
     fake_dies read_pin late
 }
+check driver_meas_value {
+    fake_tester fake_meas high
+    fake_meas wait_frames 1
+    set value [fake_meas meas "find v(a) at=1e-9"]
+    fake_meas close
+    near $value 4.25e-3 1e-9
+}
+check_error driver_meas_failed {
+    fake_tester fake_meas_low low
+    fake_meas_low wait_frames 1
+    fake_meas_low meas "find v(a) at=1e-9"
+}
+check_error driver_meas_garbled {
+    fake_tester fake_meas_garbled garbled
+    fake_meas_garbled wait_frames 1
+    fake_meas_garbled meas "find v(a) at=1e-9"
+}
 check_error driver_digital_pin_value {
     fake_tester fake_pin high
     fake_pin set_pins {trim_en 0.5}
@@ -358,3 +403,73 @@ check_error driver_missing_header {
     tester::ngspice fake_header -header [file join $scratch none.sp] -netlist $header
 }
 file delete -force $scratch
+
+# FIGURES FROM BUS READINGS
+#
+# A DAC of 3 mV a code with 1 mV of its own offset: the bus difference is
+# (code - 15.5)*3 mV + 1 mV, and trim mode takes 1.5 mV off.
+
+proc linear_readings {codes {lsb 3e-3} {half 1.5e-3} {chosen 20}} {
+    set readings {}
+    foreach code $codes {
+        dict set readings $code [expr {($code - 15.5)*$lsb + 1e-3}]
+    }
+    dict set readings trim [expr {($chosen - 15.5)*$lsb + 1e-3 - $half}]
+    return $readings
+}
+
+check figures_known {
+    set result [trim::figures 20 0.5e-3 [linear_readings {0 16 19 20 21 31}]]
+    expr {[near [dict get $result offset_before] 12.5e-3 1e-9]
+        && [near [dict get $result span] 46.5e-3 1e-9]
+        && [llength [dict get $result steps]] == 2
+        && [near [lindex [dict get $result steps] 0] 3e-3 1e-9]
+        && [near [lindex [dict get $result steps] 1] 3e-3 1e-9]
+        && [near [dict get $result half_ratio] 0.5 1e-9]}
+}
+check figures_offset_before_sign {
+    # below the centre the offset before trim is negative
+    set result [trim::figures 12 -0.3e-3 [linear_readings {0 11 12 13 16 31} 3e-3 1.5e-3 12]]
+    near [dict get $result offset_before] -12.3e-3 1e-9
+}
+check figures_uneven_steps_in_order {
+    set readings [linear_readings {0 16 19 20 21 31}]
+    dict set readings 19 [expr {[dict get $readings 19] - 0.4e-3}]
+    set steps [dict get [trim::figures 20 0 $readings] steps]
+    expr {[near [lindex $steps 0] 3.4e-3 1e-9] && [near [lindex $steps 1] 3e-3 1e-9]}
+}
+check figures_half_ratio_follows_step {
+    set readings [linear_readings {0 16 19 20 21 31} 3e-3 1.2e-3]
+    near [dict get [trim::figures 20 0 $readings] half_ratio] 0.4 1e-9
+}
+check figures_code_31 {
+    set result [trim::figures 31 0 [linear_readings {0 16 30 31} 3e-3 1.5e-3 31]]
+    expr {[llength [dict get $result steps]] == 1 && [near [dict get $result half_ratio] 0.5 1e-9]}
+}
+check figures_code_0 {
+    set result [trim::figures 0 0 [linear_readings {0 1 16 31} 3e-3 1.5e-3 0]]
+    expr {[llength [dict get $result steps]] == 1 && [near [lindex [dict get $result steps] 0] 3e-3 1e-9]}
+}
+check_error figures_missing_neighbour {
+    trim::figures 20 0 [linear_readings {0 16 20 21 31}]
+}
+check_error figures_missing_trim_mode {
+    trim::figures 20 0 [dict remove [linear_readings {0 16 19 20 21 31}] trim]
+}
+check_error figures_garbled_reading {
+    set readings [linear_readings {0 16 19 20 21 31}]
+    dict set readings 16 1.2.3
+    trim::figures 20 0 $readings
+}
+check_error figures_garbled_residual {
+    trim::figures 20 abc [linear_readings {0 16 19 20 21 31}]
+}
+check_error figures_code_out_of_range {
+    trim::figures 32 0 [linear_readings {0 16 31}]
+}
+check offset_at_known {
+    near [trim::offset_at 16 20 0.5e-3 [linear_readings {16 20}]] 12.5e-3 1e-9
+}
+check_error offset_at_missing {
+    trim::offset_at 16 20 0.5e-3 [linear_readings {20}]
+}
