@@ -6,6 +6,7 @@ comparator offset, decision time, kickback and power
 .param vstart=-30m
 .param vstep=1m
 .param vbias=0
+.param ckick=0
 
 .options method=gear reltol=1e-4
 
@@ -30,69 +31,136 @@ cref inm 0 10p
 xdut vdd 0 inp inm phir out comparator
 cout out 0 20f
 
+* Coupling from the firing edge to one latch output, a stand-in for drawn
+* wiring. It is 0 except in the second offset search.
+ckick xdut.eval_n xdut.outa {ckick}
+
 .control
 set num_threads=1
 save v(inp) v(inm) v(out) v(phir) v(xdut.eval_n) i(vsupply)
 
-* OFFSET, COARSE STAIRCASE (1 mV a frame from -30 mV)
-tran 20p 610n
-meas tran vdd_max max v(phir) from=5n to=8n
-let half = vdd_max/2
-set half = "$&half"
-let k = 0
-let found = -1
-while k < 61
-  let tdone = k*10n + 9.8n
-  meas tran ostate find v(out) at=$&tdone
-  if found < 0 & ostate > $half
-    let found = k
+* OFFSET, WITHOUT AND WITH 1 fF FROM eval_n TO outa
+* Each pass is a coarse staircase (61 frames) and a fine one at 0.1 mV a frame
+* from a step below the coarse crossing to 2 mV above it. The second pass spans
+* 150 mV either side of the first offset in 5 mV steps, because the coupling
+* moves the offset by tens of mV.
+set coarse_start = -30m
+set coarse_step = 1m
+set meas_ok = 1
+foreach pass 0 1
+  let cap = $pass*1f
+  set cap = "$&cap"
+  alterparam ckick=$cap
+  alterparam vstart=$coarse_start
+  alterparam vstep=$coarse_step
+  reset
+  tran 20p 610n
+  let vdd_max = -1
+  meas tran vdd_max max v(phir) from=5n to=8n
+  if vdd_max lt -0.5
+    set meas_ok = 0
   end
-  let k = k + 1
-end
-if found < 1
-  echo "offset outside the coarse staircase"
-  quit 1
-end
-let tfire = found*10n + 4.4n
-meas tran vp find v(inp) at=$&tfire
-meas tran vm find v(inm) at=$&tfire
-let dhi = vp - vm
-let fine_start = dhi - 2m
-set fine_start = "$&fine_start"
+  let half = vdd_max/2
+  set half = "$&half"
+  let k = 0
+  let found = -1
+  while k < 61
+    let tdone = k*10n + 9.8n
+    let ostate = -1
+    meas tran ostate find v(out) at=$&tdone
+    if ostate lt -0.5
+      set meas_ok = 0
+    end
+    if found < 0 & ostate > $half
+      let found = k
+    end
+    let k = k + 1
+  end
+  if found < 1
+    echo "offset outside the coarse staircase"
+    quit 1
+  end
+  let tfire = found*10n + 4.4n
+  let vp = -1
+  let vm = -1
+  meas tran vp find v(inp) at=$&tfire
+  meas tran vm find v(inm) at=$&tfire
+  if vp lt -0.5 | vm lt -0.5
+    set meas_ok = 0
+  end
+  let dhi = vp - vm
+  let fine_start = dhi - $coarse_step - 1m
+  set fine_start = "$&fine_start"
+  let fine_frames = floor(($coarse_step + 3m)/0.1m + 1.5)
+  let fine_stop = fine_frames*10n
+  set fine_frames = "$&fine_frames"
+  set fine_stop = "$&fine_stop"
 
-* OFFSET, FINE STAIRCASE (0.1 mV a frame)
-alterparam vstart=$fine_start
-alterparam vstep=0.1m
-reset
-tran 20p 410n
-let k = 0
-let found = -1
-while k < 41
-  let tdone = k*10n + 9.8n
-  meas tran ostate find v(out) at=$&tdone
-  if found < 0 & ostate > $half
-    let found = k
+  alterparam vstart=$fine_start
+  alterparam vstep=0.1m
+  reset
+  tran 20p $fine_stop
+  let k = 0
+  let found = -1
+  while k < $fine_frames
+    let tdone = k*10n + 9.8n
+    let ostate = -1
+    meas tran ostate find v(out) at=$&tdone
+    if ostate lt -0.5
+      set meas_ok = 0
+    end
+    if found < 0 & ostate > $half
+      let found = k
+    end
+    let k = k + 1
   end
-  let k = k + 1
+  if found < 1
+    echo "offset outside the fine staircase"
+    quit 1
+  end
+  let tfire = found*10n + 4.4n
+  let vp = -1
+  let vm = -1
+  meas tran vp find v(inp) at=$&tfire
+  meas tran vm find v(inm) at=$&tfire
+  if vp lt -0.5 | vm lt -0.5
+    set meas_ok = 0
+  end
+  let dhi = vp - vm
+  let tfire = (found - 1)*10n + 4.4n
+  let vp = -1
+  let vm = -1
+  meas tran vp find v(inp) at=$&tfire
+  meas tran vm find v(inm) at=$&tfire
+  if vp lt -0.5 | vm lt -0.5
+    set meas_ok = 0
+  end
+  let dlo = vp - vm
+  let offset = (dhi + dlo)/2
+
+  if $pass = 0
+    let offset_mv = offset*1e3
+    if $meas_ok = 1
+      echo "offset_mv = $&offset_mv"
+    end
+    set offset = "$&offset"
+    let coarse_start = offset - 150m
+    set coarse_start = "$&coarse_start"
+    set coarse_step = 5m
+  else
+    let offset_kick_mv = (offset - $offset)*1e3
+    if $meas_ok = 1
+      echo "offset_kick_mv = $&offset_kick_mv"
+    end
+  end
 end
-if found < 1
-  echo "offset outside the fine staircase"
+if $meas_ok = 0
+  echo "a measure of the offset search failed"
   quit 1
 end
-let tfire = found*10n + 4.4n
-meas tran vp find v(inp) at=$&tfire
-meas tran vm find v(inm) at=$&tfire
-let dhi = vp - vm
-let tfire = (found - 1)*10n + 4.4n
-meas tran vp find v(inp) at=$&tfire
-meas tran vm find v(inm) at=$&tfire
-let dlo = vp - vm
-let offset = (dhi + dlo)/2
-let offset_mv = offset*1e3
-echo "offset_mv = $&offset_mv"
-set offset = "$&offset"
 
 * DECISION, KICKBACK AND POWER (offset +-1 mV, alternating)
+alterparam ckick=0
 alterparam stair=0
 alterparam alternate=1
 alterparam vbias=$offset
