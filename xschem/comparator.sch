@@ -9,7 +9,7 @@ C {lab_pin.sym} 420 130 0 1 {name=l1 sig_type=std_logic lab=phir_n}
 C {lab_pin.sym} 380 100 0 0 {name=l2 sig_type=std_logic lab=phir}
 C {lab_pin.sym} 420 70 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 100 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {phir buffer, first stage: 3 um, still a light load on the clock line, drives the next stage and 15 fF of drawn phir_n wire within about 40 ps at ss_cold} 340 150 0 0 0.2 0.2 {}
+T {phir buffer, first stage, 3 um: still a light load on the clock line, and 15 fF of drawn phir_n wire costs about 40 ps at ss_cold (80 ps at the former 1.5 um)} 340 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 100 0 0 {name=MNPH1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 70 0 1 {name=l5 sig_type=std_logic lab=phir_n}
 C {lab_pin.sym} 700 100 0 0 {name=l6 sig_type=std_logic lab=phir}
@@ -33,7 +33,7 @@ C {lab_pin.sym} 420 8030 0 1 {name=l_mprs1_d sig_type=std_logic lab=rs_n}
 C {lab_pin.sym} 380 8000 0 0 {name=l_mprs1_g sig_type=std_logic lab=phir_b}
 C {lab_pin.sym} 420 7970 0 1 {name=l_mprs1_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 8000 0 1 {name=l_mprs1_b sig_type=std_logic lab=vdd}
-T {replica of the sh buffer, third stage; 3 um (was 1.2 um) so that 15 fF of drawn rs_n wire adds about 30 ps at ss_cold, not 100 ps} 340 8050 0 0 0.2 0.2 {}
+T {replica of the sh buffer, third stage, 3 um (was 1.2 um): 15 fF of drawn rs_n wire costs about 40 ps at ss_cold, not 100 ps} 340 8050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 8000 0 0 {name=MNRS1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 7970 0 1 {name=l_mnrs1_d sig_type=std_logic lab=rs_n}
 C {lab_pin.sym} 700 8000 0 0 {name=l_mnrs1_g sig_type=std_logic lab=phir_b}
@@ -106,7 +106,7 @@ C {lab_pin.sym} 2340 130 0 1 {name=l21 sig_type=std_logic lab=fire}
 C {lab_pin.sym} 2300 100 0 0 {name=l22 sig_type=std_logic lab=sense2}
 C {lab_pin.sym} 2340 70 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2340 100 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {fire buffer from sense2, 3 and 1.5 um: 15 fF of drawn fire wire adds about 30 ps at ss_cold, where the threshold inverter on rep alone lost 100 ps} 2260 150 0 0 0.2 0.2 {}
+T {fire buffer from sense2, 3 and 1.5 um: 15 fF of drawn fire wire costs about 40 ps at ss_cold, where the threshold inverter on rep alone lost 100 ps} 2260 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2640 100 0 0 {name=MNFI1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2660 70 0 1 {name=l25 sig_type=std_logic lab=fire}
 C {lab_pin.sym} 2620 100 0 0 {name=l26 sig_type=std_logic lab=sense2}
@@ -124,7 +124,7 @@ C {lab_pin.sym} 420 590 0 1 {name=l57 sig_type=std_logic lab=eval_n}
 C {lab_pin.sym} 380 620 0 0 {name=l58 sig_type=std_logic lab=fire}
 C {lab_pin.sym} 420 650 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 620 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {5 um pulls the 12 um tail gate and 15 fF of drawn eval_n wire down within about 40 ps at ss_cold} 340 670 0 0 0.2 0.2 {}
+T {5 um pulls the 12 um tail gate down; 15 fF of drawn eval_n wire costs about 10 ps at ss_cold} 340 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 360 0 0 {name=MPSN1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 390 0 1 {name=l_mpsn1_d sig_type=std_logic lab=sense1}
 C {lab_pin.sym} 380 360 0 0 {name=l_mpsn1_g sig_type=std_logic lab=rep}
@@ -192,7 +192,7 @@ C {lab_pin.sym} 420 880 0 1 {name=l92 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 720 880 0 0 {name=CPA model=cap_cmim w=1.14e-6 l=1.15e-6 m=3 spiceprefix=X}
 C {lab_pin.sym} 720 850 0 1 {name=l93 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 720 910 0 1 {name=l94 sig_type=std_logic lab=vss}
-T {integration capacitance, three MIMs of 1.14 x 1.15 um (the least MIM area, MIM.f): noise 0.36 to 0.44 mV rms and a 1 mV decision near 2 ns at ss_cold} 660 930 0 0 0.2 0.2 {}
+T {integration capacitance, three MIMs of 1.14 x 1.15 um (the least MIM area, MIM.f): noise 0.27 to 0.43 mV rms and a 1 mV decision near 1.85 ns at ss_cold} 660 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 880 0 0 {name=CPB model=cap_cmim w=1.14e-6 l=1.15e-6 m=3 spiceprefix=X}
 C {lab_pin.sym} 1040 850 0 1 {name=l95 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1040 910 0 1 {name=l96 sig_type=std_logic lab=vss}
@@ -263,7 +263,7 @@ C {lab_pin.sym} 2340 1110 0 1 {name=l141 sig_type=std_logic lab=lq_x}
 C {lab_pin.sym} 2300 1140 0 0 {name=l142 sig_type=std_logic lab=qn}
 C {lab_pin.sym} 2340 1170 0 1 {name=l143 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2340 1140 0 1 {name=l144 sig_type=std_logic lab=vss}
-T {6 um, as MNLQA} 2260 1190 0 0 0.2 0.2 {}
+T {6 um: its gate qn is on the path of the falling out, so it is the wider device of the stack} 2260 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2640 1140 0 0 {name=MPLNA l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2660 1170 0 1 {name=l145 sig_type=std_logic lab=qn}
 C {lab_pin.sym} 2620 1140 0 0 {name=l146 sig_type=std_logic lab=sa_n}
