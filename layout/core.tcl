@@ -695,10 +695,12 @@ proc swrow {patterns nets dir {more {}}} {
     return [list [list N $names [list $dir $nets]]]
 }
 # a correlator's phase drivers, the reset and delay logic first so that it
-# sits under its delay resistor and capacitor
-proc drivers {p phases} {
+# sits under its delay resistor and capacitor, then any inverters named in
+# more (the cross-correlator's share)
+proc drivers {p phases {more {}}} {
     set n {}; set q {}
     foreach k $phases { lappend n ${p}xmn1_$k ${p}xmnb_$k ${p}xmna_$k; lappend q ${p}xmp1_$k ${p}xmpb_$k ${p}xmpa_$k }
+    foreach m $more { lappend n ${p}xmn$m; lappend q ${p}xmp$m }
     concat [take N [list ${p}xmnd* ${p}xmnr* ${p}xmnor* {*}$n]] \
            [take P [list ${p}xmpd* ${p}xmpch ${p}xmpr* ${p}xmnor* {*}$q]]
 }
@@ -712,15 +714,16 @@ proc halves {n} {
     return $parts
 }
 # a comparator in three pairs of rows, so that each channel carries few
-# nets: its clock and fire logic; the StrongARM core, its input pair in
+# nets: its clock, fire and clamp logic and the switch that joins its inputs
+# after the decision; the StrongARM core, its input pair in
 # halves (b a tail a b) and the integration capacitors mirrored about the
 # tail device, with the inverters that read its outputs at either end, so
 # that outa and outb stay short; the output latch
 proc comparator {p} {
     lassign [halves ${p}xm1] a1 a2
     lassign [halves ${p}xm2] b1 b2
-    concat [take N [list ${p}xmnph* ${p}xmnrs* ${p}xmrep ${p}xmnrep ${p}xmnfi1 ${p}xmnev*]] \
-           [take P [list ${p}xmpph* ${p}xmprs* ${p}xmprep ${p}xmpfi1 ${p}xmpev*]] \
+    concat [take N [list ${p}xmnph* ${p}xmnrs* ${p}xmrep ${p}xmnrep ${p}xmnsn* ${p}xmnfi1 ${p}xmnev* ${p}xmncl* ${p}xmndc* ${p}xmeq]] \
+           [take P [list ${p}xmpph* ${p}xmprs* ${p}xmprep ${p}xmpsn* ${p}xmpfi1 ${p}xmpev* ${p}xmpcl* ${p}xmpdc*]] \
            [take M [list ${p}xcrep* ${p}xrrep]] \
            [take N [list ${p}xmnsb ${p}xmr4 ${p}xm6 ${p}xmr1 ${p}xmr2 ${p}xm5 ${p}xmr3 ${p}xmnsa]] \
            [take P [list ${p}xmpsa ${p}xm3 $b1 $a1 ${p}xmt $a2 $b2 ${p}xm4 ${p}xmpsb]] \
@@ -728,13 +731,14 @@ proc comparator {p} {
            [take N [list ${p}xmnl*]] \
            [take P [list ${p}xmpl*]]
 }
-# the trim DAC's drivers, their outputs facing the array under them
+# the trim DAC's plate drivers and trim mode's plate switches, their
+# outputs facing the array under them
 proc dacrows {p} {
     set nets {}
     foreach k {0 1 2 3 4} { lappend nets ${p}da$k ${p}db$k }
-    lappend nets ${p}dt
-    set n [lindex [take N [list ${p}xmnd?? ${p}xmndt]] 0 1]
-    list [list N $n [list dn $nets]] {*}[take P [list ${p}xmpd?? ${p}xmpdt]]
+    lappend nets ${p}tp ${p}tq
+    set n [lindex [take N [list ${p}xmnd?? ${p}xmntq ${p}xmntg]] 0 1]
+    list [list N $n [list dn $nets]] {*}[take P [list ${p}xmpd?? ${p}xmptp ${p}xmptg]]
 }
 set arrA [unitarray [list ${A}xc?_*] 5 0]
 set colsA $COLS
@@ -751,13 +755,14 @@ set PLAN [concat \
     [set COLS $colsX; swrow [list ${X}xmsa* ${X}xmsb* ${X}xmrb* ${X}xmrr*] $Xa up [list ${X}xmrst*]] \
     $arrX \
     [swrow [list ${X}xmsb* ${X}xmrb* ${X}xmrr*] $Xb dn] \
-    [drivers $X {1 2 3 4 5 6 7}] \
+    [drivers $X {1 2 3 4 5 6 7} {sh}] \
     [take M [list ${X}xrdel ${X}xcdel]] \
     [comparator $L] \
-    [unitarray [list ${L}xca* ${L}xcb* ${L}xct] 4 1] \
+    [unitarray [list ${L}xca* ${L}xcb* ${L}xct?] 4 1] \
     [dacrows $L] \
-    [take N [list ${L}xmnwi ${L}xmnte ${L}xmngt? ${L}xmng???]] \
-    [take P [list ${L}xmpwi ${L}xmpte ${L}xmpgt? ${L}xmpg???]] \
+    [take N [list ${L}xmntn? ${L}xmnte ${L}xmnts? ${L}xmng???]] \
+    [take P [list ${L}xmptn? ${L}xmpte ${L}xmpts? ${L}xmpg???]] \
+    [take M [list ${L}xrshd]] \
     ]
 set left {}
 dict for {n v} $DEV { if {![dict exists $PLACED $n]} { lappend left $n } }
