@@ -12,7 +12,7 @@ SEED ?= 1
 export PDK ?= ihp-sg13g2
 
 CROSSED_CORNERS := ss_hot,ff_cold,ff_low_hot,ff_wcs,ss_bcs
-CROSSED_BENCHES := vga_ac ota_loop startup track cmp ber
+CROSSED_BENCHES := vga_ac ota_loop startup track cmp dac ber
 CROSSED_JOBS ?= 6
 
 .PHONY: all netlist layout layout-png sim sweep-dt trim crossed test check-corner check-gain check-seed clean

@@ -1,6 +1,5 @@
 trim DAC transfer at every code, input at rest
 
-.param fire=1
 .param tcode=0.5n
 
 * A step is a difference of two readings, so the deck runs at reltol 3e-5:
@@ -33,11 +32,6 @@ rp6 p6s phi6 50
 rp7 p7s phi7 50
 rpr prs phir 50
 
-* The comparator has its own phir, held low in the second run. The DAC takes
-* its window from the cross-correlator's share, so it steps either way.
-vprc prcs 0 PULSE(0 {fire*vdd} 5.475n 50p 50p 4.45n 10n)
-rprc prcs phirc 50
-
 * INPUT AT REST (the VGA output level behind 100 ohm)
 bsignal signal 0 v = 0.5*v(vdd)
 rsignal signal vga_out 100
@@ -62,99 +56,82 @@ vtrim_en trim_en 0 0
 
 * CROSS-CORRELATOR AND TRIM COMPARATOR
 xcross vdd 0 vga_out cin vb vrefx phi1 phi2 phi3 phi4 phi5 phi6 phi7 phir trim_en vcor vcorn busrst share crosscorr
-xtrim vdd 0 vcor vcorn vrefx phirc busrst share trim4 trim3 trim2 trim1 trim0 trim_en late comparator_trim
+xtrim vdd 0 vcor vcorn_cmp vrefx phir busrst share trim4 trim3 trim2 trim1 trim0 trim_en late comparator_trim
+* 0.1 V in series with the comparator's vcorn input, beyond the trim span,
+* so that it decides late at every code: a comparator that turned between
+* two frames read 0.25 mV apart in the frame after, which is its own
+* hysteresis and no part of the DAC.
+vos vcorn vcorn_cmp 0.1
 cw_vcor vcor 0 8f
 cw_vcorn vcorn 0 8f
 clate late 0 20f
 
 .control
 set num_threads=1
-save v(vdd) v(phir) v(vcor) v(vcorn) v(busrst) v(code) v(xcross.sh) v(xtrim.fire)
+save v(vdd) v(phir) v(vcor) v(vcorn) v(busrst) v(code) v(xcross.sh) v(xtrim.sense2)
 
-* results live in the constant plot, which both runs can read
-setplot const
-let failed = 0
-let delay = -1
-let half = 0
-let low_level = 0
-let frames = 32
-let differences = vector(frames)
-let settled = vector(frames)
-let vcor_floor = 1
-let vcorn_floor = 1
-let sharing_floor = 1
-
-* FIRING DELAY
-* The replica fires the comparator at the same time after phir in every
-* frame and at every code, so frame 3 at code 0 gives it.
-tran 10p 40n 0 25p
+* The comparator fires in every frame: once it has decided it joins the two
+* buses, which empties the templates before the next frame. Held, it left
+* 3 to 5% of each frame's bus difference in the next one. Each bus
+* difference is read as sense2 falls through VDD/2, the stage before fire:
+* by the time fire crosses VDD/2 the comparator has begun to move the buses
+* with its decision, by about 0.3 mV between late and early frames.
+tran 10p 421n 0 25p
 meas tran supply avg v(vdd) from=1n to=5n
 let half = supply/2
 let low_level = 0.1*supply
-let t_phir = -1
-let t_fire = -1
-meas tran t_phir when v(phir)=$&half rise=1 from=35n to=36n
-meas tran t_fire when v(xtrim.fire)=$&half rise=1 from=35n to=38n
-if t_phir gt 0 and t_fire gt t_phir
-  let delay = t_fire - t_phir
-else
-  echo "error: no firing edge in frame 3"
-  let failed = 1
-end
-
-* EVERY CODE, COMPARATOR HELD
-alterparam fire=0
-reset
-tran 10p 421n 0 25p
 let bus = v(vcor) - v(vcorn)
+let frames = 32
+let differences = vector(frames)
+let delays = vector(frames)
+let vcor_floor = 1
+let vcorn_floor = 1
+let sharing_floor = 1
+let failed = 0
 let k = 0
 while k lt frames
-  if failed eq 1
-    break
-  end
   let frame = k + 10
   let t_lo = frame*10n + 5n
   let t_hi = frame*10n + 6n
   let t_start = frame*10n
   let t_reset = frame*10n + 3n
+  let t_late = frame*10n + 8n
   let code_level = -1
   let e_phir = -1
   let e_share = -1
   let e_free = -1
+  let e_fire = -1
   meas tran code_level find v(code) at=$&t_lo
   meas tran e_phir when v(phir)=$&half rise=1 from=$&t_lo to=$&t_hi
   meas tran e_share when v(xcross.sh)=$&half rise=1 from=$&t_lo to=$&t_hi
   meas tran e_free when v(busrst)=$&low_level fall=1 from=$&t_start to=$&t_reset
-  if abs(code_level - k) gt 0.01 or e_phir lt 0 or e_share lt 0 or e_free lt 0
+  meas tran e_fire when v(xtrim.sense2)=$&half fall=1 from=$&t_lo to=$&t_late
+  if abs(code_level - k) gt 0.01 or e_phir lt 0 or e_share lt 0 or e_free lt 0 or e_fire lt 0
     echo "error: frame $&frame: code or timing edge missing"
     let failed = 1
     break
   end
 
-  * the bus difference at the firing instant and before phir falls; each
-  * bus's lowest level while it floats (bus reset let go to sh at VDD/2) and
-  * while it is shared up to the firing instant
-  let t_fire = e_phir + delay
-  let t_end = e_phir + 3.5n
+  * the bus difference at the firing instant; each bus's lowest level while
+  * it floats (bus reset let go to sh at VDD/2) and while it is shared up to
+  * the firing instant
   let fire_level = 1
-  let end_level = 1
   let low_p = 1
   let low_n = 1
   let share_p = 1
   let share_n = 1
-  meas tran fire_level find bus at=$&t_fire
-  meas tran end_level find bus at=$&t_end
+  meas tran fire_level find bus at=$&e_fire
   meas tran low_p min v(vcor) from=$&e_free to=$&e_share
   meas tran low_n min v(vcorn) from=$&e_free to=$&e_share
-  meas tran share_p min v(vcor) from=$&e_share to=$&t_fire
-  meas tran share_n min v(vcorn) from=$&e_share to=$&t_fire
-  if fire_level eq 1 or end_level eq 1 or low_p eq 1 or low_n eq 1 or share_p eq 1 or share_n eq 1
+  meas tran share_p min v(vcor) from=$&e_share to=$&e_fire
+  meas tran share_n min v(vcorn) from=$&e_share to=$&e_fire
+  if fire_level eq 1 or low_p eq 1 or low_n eq 1 or share_p eq 1 or share_n eq 1
     echo "error: frame $&frame: a bus level is missing"
     let failed = 1
     break
   end
   let differences[k] = fire_level
-  let settled[k] = end_level
+  let delays[k] = e_fire - e_phir
   let vcor_floor = min(vcor_floor, low_p)
   let vcorn_floor = min(vcorn_floor, low_n)
   let sharing_floor = min(sharing_floor, min(share_p, share_n))
@@ -174,8 +151,7 @@ if failed eq 0
     let k = k + 1
   end
   let span_mv = (differences[frames - 1] - differences[0])/2*1e3
-  let settle_mv = vecmax(abs(differences - settled))*1e3
-  let fire_ns = delay*1e9
+  let fire_ns = mean(delays)*1e9
   echo "step_least_mv = $&least"
   echo "step_largest_mv = $&largest"
   echo "span_mv = $&span_mv"
@@ -184,7 +160,6 @@ if failed eq 0
   echo "vcor_floor_v = $&vcor_floor"
   echo "vcorn_floor_v = $&vcorn_floor"
   echo "sharing_floor_v = $&sharing_floor"
-  echo "settle_mv = $&settle_mv"
   echo "fire_ns = $&fire_ns"
 end
 .endc

@@ -19,8 +19,7 @@ proc env {name} {
 
 # Frames start at 0 with phi1 at 1 ns and phir from 5.5 ns to 10 ns. The
 # off-lock pulses are 1 bits arriving 300 ps late at the VGA output, in the
-# first OFFLOCK frames only. The comparator's phir passes through the tester
-# pin fire, so that frames can be read with the comparator held.
+# first OFFLOCK frames only.
 proc body {vdd offlock} {
     set lines {}
     for {set k 1} {$k <= 7} {incr k} {
@@ -28,7 +27,6 @@ proc body {vdd offlock} {
         lappend lines "vp$k p${k}s 0 PULSE(0 $vdd $delay 50p 50p 450p 10n)" "rp$k p${k}s phi$k 50"
     }
     lappend lines "vpr prs 0 PULSE(0 $vdd 5.475n 50p 50p 4.45n 10n)" "rpr prs phir 50"
-    lappend lines "bprc prcs 0 v = v(prs)*v(fire)/$vdd" "rprc prcs phirc 50"
 
     # references
     lappend lines "xref vdd 0 vref vb vbn vref_gen refgen"
@@ -45,7 +43,7 @@ proc body {vdd offlock} {
     lappend lines "xcross vdd 0 vga_out cin vb vref_gen phi1 phi2 phi3 phi4 phi5 phi6 phi7 phir trim_en vcor vcorn busrst share crosscorr"
 
     # comparator, with the tester's analog pin v_pin_vos in series with its vcorn input
-    lappend lines "xtrim vdd 0 vcor vcorn_cmp vref_gen phirc busrst share trim4 trim3 trim2 trim1 trim0 trim_en late comparator_trim"
+    lappend lines "xtrim vdd 0 vcor vcorn_cmp vref_gen phir busrst share trim4 trim3 trim2 trim1 trim0 trim_en late comparator_trim"
     lappend lines "clate late 0 20f"
 
     # bus difference for the tester's reads, drawing nothing from the buses
@@ -55,22 +53,23 @@ proc body {vdd offlock} {
 
 # Pins change and late is read 0.5 ns after phir falls: the bus reset holds
 # the buses, every DAC plate is at rest, and late still holds the last frame.
-# At reltol 1e-4 one code read up to 0.15 mV apart in successive frames, half
-# the LSB window's margin, so the tester runs at 3e-5 (0.03 mV).
+# -reltol sets the tester's tolerance: at 1e-4 one code read up to 0.07 mV
+# apart in successive frames, enough for decisions, and at 3e-5 within
+# 0.03 mV, a hundredth of an LSB, for the bus readings, at 1.3 times the
+# run time.
 proc new_tester {name dir vdd args} {
-    array set option {-offlock 0 -ic {} -powerup dc}
+    array set option {-offlock 0 -ic {} -powerup dc -reltol 1e-4}
     array set option $args
-    set pins [dict create vos {vcorn vcorn_cmp analog 0} trim_en {trim_en 0 digital 0} \
-        fire {fire 0 digital 1}]
+    set pins [dict create vos {vcorn vcorn_cmp analog 0} trim_en {trim_en 0 digital 0}]
     foreach {pin value} [trim::pins $trim::centre] {
         dict set pins $pin [list $pin 0 digital $value]
     }
     return [tester::ngspice $name -dir [file join $dir $name] \
         -header [env SIGNOFF_HEADER] -netlist [env SIGNOFF_NETLIST] \
         -body [body $vdd $option(-offlock)] -vdd $vdd -pins $pins \
-        -outputs {late late} -probes {bus xtrim.fire} -phase 0.5e-9 \
-        -ic $option(-ic) -powerup $option(-powerup) \
-        -options "method=gear reltol=3e-5 rshunt=1e12" \
+        -outputs {late late} -probes {bus xtrim.sense2} -phase 0.5e-9 \
+        -ic $option(-ic) -powerup $option(-powerup) -maxstep 50e-12 \
+        -options "method=gear reltol=$option(-reltol) rshunt=1e12" \
         -horizon [expr {$option(-powerup) eq "ramp" ? 8e-6 : 2e-6}]]
 }
 
@@ -93,13 +92,22 @@ proc last_phir {tester} {
 }
 
 # Vcor2 - Vcor2n at the firing instant of the frame after the pins change,
-# DELAY after its phir rise. The plates take the new code in that frame, and
-# the one before, at another code, moves it by under 0.05 mV (47 mV apart).
-proc bus_difference {tester code trim_en delay} {
-    $tester set_pins [concat [trim::pins $code $trim_en] {vos 0}]
-    $tester wait_frames 1
-    set at [expr {[last_phir $tester] + $delay}]
-    return [$tester meas "find v(bus) at=$at"]
+# as sense2 (the stage before fire) falls through VDD/2, before the
+# comparator moves the buses with its decision. The plates take the new
+# code in that frame, and the comparator, having decided, joined the buses
+# in the frame before, which leaves no charge of the old code in the
+# templates. The series source holds 0.1 V, beyond any offset in the span,
+# so that the comparator decides alike in every reading: one that turned
+# between two frames read 0.25 mV apart in the second. About 0.45% of the
+# last frame's bus difference still reaches the next one (the plates'
+# return at phir fall), so a reading after a jump of many codes waits
+# FRAMES = 2.
+proc bus_difference {tester code trim_en vdd frames} {
+    $tester set_pins [concat [trim::pins $code $trim_en] {vos 0.1}]
+    $tester wait_frames $frames
+    set phir [last_phir $tester]
+    set fire [$tester meas "when v(xtrim.sense2)=[expr {$vdd/2}] fall=1 from=$phir to=[expr {$phir + 3e-9}]"]
+    return [$tester meas "find v(bus) at=$fire"]
 }
 
 proc millivolts {volts} {
@@ -121,49 +129,64 @@ if {[catch {
         }
     }
 
-    # search from a bus at 0 V, from a supply ramp when asked, then after
-    # off-lock pulses, one tester at a time
-    new_tester zero_bus $dir $vdd -ic {vcor 0 vcorn 0}
-    set codes(zero_bus) [trim::search zero_bus]
-    zero_bus close
-    if {"ramp" in $argv} {
-        new_tester ramp $dir $vdd -powerup ramp
-        set codes(ramp) [trim::search ramp]
-        ramp close
-    }
+    # SEARCHES
+    # After off-lock pulses first, with the offset at its code bisected on
+    # the series source in the same tester, within an LSB of zero: the search
+    # ends within half an LSB. Then from a supply ramp when asked.
     new_tester pulses $dir $vdd -offlock 6
     pulses wait_frames 6
     set codes(pulses) [trim::search pulses]
     set code $codes(pulses)
-
-    # OFFSET AT THE CHOSEN CODE
-    # Bisection on the series source, in the tester that ran the off-lock
-    # search, within an LSB of zero: the search ends within half an LSB.
     set lsb [expr {3e-3*$vdd/1.2}]
     set residual [measure pulses $code 0 $lsb 1e-4]
+    set reads [pulses reads]
+    pulses close
+    if {"ramp" in $argv} {
+        new_tester ramp $dir $vdd -powerup ramp
+        set codes(ramp) [trim::search ramp]
+        incr reads [ramp reads]
+        ramp close
+    }
 
-    # firing delay after phir, from the last frame of the bisection
-    set phir [last_phir pulses]
-    set fire [pulses meas "when v(xtrim.fire)=[expr {$vdd/2}] rise=1 from=$phir to=[expr {$phir + 3e-9}]"]
-    set delay [expr {$fire - $phir}]
+    # Then from buses at 0 V, in the tester that reads the buses after its
+    # search, by when the references have left their operating point.
+    new_tester zero_bus $dir $vdd -ic {vcor 0 vcorn 0} -reltol 3e-5
+    set codes(zero_bus) [trim::search zero_bus]
 
-    # BUS READINGS, COMPARATOR HELD
+    # BUS READINGS
     # A local step or the half step is a difference of bus charge, read from
     # Vcor2 - Vcor2n at the firing instant. The offset at any other code is
-    # the residual less the change of that difference.
-    pulses set_pins {fire 0}
+    # the residual less the change of that difference. The codes near the
+    # chosen one are read in turn, a code apart, one frame each; the ends of
+    # the range two frames each.
+    # The comparator joins its inputs, with the series source between them,
+    # so every frame now ends with vos across the templates and 3 to 5% of
+    # it in the next frame: the same in every reading once vos has held a
+    # frame.
+    zero_bus set_pins {vos 0.1}
+    zero_bus wait_frames 1
     set readings [dict create]
-    set wanted [list $trim::centre 0 31 $code [expr {$code - 1}] [expr {$code + 1}]]
-    foreach run [array names codes] {
-        lappend wanted $codes($run)
+    set order [list [list $codes(zero_bus) 0 1] [list $code 0 1]]
+    if {$code < 31} {
+        lappend order [list [expr {$code + 1}] 0 1]
     }
-    foreach reading [lsort -integer -unique $wanted] {
-        if {$reading >= 0 && $reading <= 31} {
-            dict set readings $reading [bus_difference pulses $reading 0 $delay]
+    lappend order [list $code 1 1]
+    if {$code > 0} {
+        lappend order [list [expr {$code - 1}] 0 1]
+    }
+    foreach run [array names codes] {
+        lappend order [list $codes($run) 0 1]
+    }
+    lappend order [list $trim::centre 0 1] {0 0 2} {31 0 2}
+    foreach step $order {
+        lassign $step reading trim_en frames
+        set key [expr {$trim_en ? "trim" : $reading}]
+        if {![dict exists $readings $key]} {
+            dict set readings $key [bus_difference zero_bus $reading $trim_en $vdd $frames]
         }
     }
-    dict set readings trim [bus_difference pulses $code 1 $delay]
-    pulses close
+    incr reads [zero_bus reads]
+    zero_bus close
 
     set figures [trim::figures $code $residual $readings]
     set after ""
@@ -190,5 +213,4 @@ foreach step [dict get $figures steps] {
     puts "lsb_mv = [format %.3f [expr {$step*1e3}]]"
 }
 puts "half_step_ratio = [format %.3f [dict get $figures half_ratio]]"
-puts "fire_ns = [format %.3f [expr {$delay*1e9}]]"
-puts "reads = [expr {[zero_bus reads] + [pulses reads]}]"
+puts "reads = $reads"

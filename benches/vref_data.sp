@@ -48,7 +48,7 @@ vtcentre ptcentre 0 {tcentre}
 set num_threads=1
 save v(vdd) v(sign) v(ptstart) v(ptcentre)
 + v(xdut.vcor1) v(xdut.vcor1n) v(xdut.vcor2) v(xdut.vcor2n)
-+ v(xdut.xcore.xlate.fire) v(xdut.xcore.xdata.fire)
++ v(xdut.xcore.xlate.sense2) v(xdut.xcore.xdata.sense2)
 tran 10p 282n 0 100p
 let vdd_level = v(vdd)[0]
 let half = vdd_level/2
@@ -57,7 +57,9 @@ let t_centre = v(ptcentre)[0]
 
 * BUS DIFFERENCES AT EACH FIRING INSTANT, FRAMES 8 TO 27
 * Frames 0 to 7 are warm-up, while the references and the input coupling
-* leave their operating point.
+* leave their operating point. Each difference is read as sense2 falls
+* through VDD/2, the stage before fire, before the comparator moves the
+* buses with its own decision.
 let frames = 28
 let first = 8
 let signs = vector(frames)*0
@@ -78,8 +80,8 @@ while k lt frames
   let vcor1_level = -1
   let vcor1n_level = -1
   meas tran bit_sign find v(sign) at=$&t_bit
-  meas tran t_late when v(xdut.xcore.xlate.fire)=$&half rise=1 td=$&t_phir
-  meas tran t_data when v(xdut.xcore.xdata.fire)=$&half rise=1 td=$&t_phir
+  meas tran t_late when v(xdut.xcore.xlate.sense2)=$&half fall=1 td=$&t_phir
+  meas tran t_data when v(xdut.xcore.xdata.sense2)=$&half fall=1 td=$&t_phir
   if t_late gt t_phir and t_late lt t_close
     meas tran vcor2_level find v(xdut.vcor2) at=$&t_late
     meas tran vcor2n_level find v(xdut.vcor2n) at=$&t_late

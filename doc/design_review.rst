@@ -347,3 +347,121 @@ the fixed code (L6).
        both buses alike (a first version stepped up and lifted the
        comparator input to 0.5 V at ss_cold), with 1.72 x 1.72 um units.
      - trim (trim_lsb, trim_span, trim_residual), dt.
+
+The differential readout and the drawn core were reviewed in turn, by
+reading the netlists, benches and layout script and by short schematic runs
+at one corner each, some on copies of the extracted netlist. Cases R17 to
+R23 came from that reading. The circuit side of R17 and R18 and cases R19 to
+R22 are mended on the schematic here; the drawing of R17, R18 and R23 is the
+next round's. Unless a line says otherwise, every figure is from the
+schematic, run by `signoff sim signoff/novcorr.toml BENCH --corner
+tt,ss_cold,ff_hot` on commit 3d2d6e5 of this round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R17
+     - Couplings of 1 to 2 fF more on one side of each StrongARM (eval_n to
+       outa, pa to outb, the sense inverters to qn) acted on the extracted
+       core as an input offset of over 80 mV at ff_hot and 21 mV at ss_cold:
+       the falling eval_n lands on the outputs as the latch starts.
+     - blocking
+     - Circuit side met: outa and outb are held by their reset devices
+       (1 um, gate clamp, two inverters after eval_n) for 50 to 120 ps after
+       the tail turns on. 1 fF from eval_n to outa alone moves the offset by
+       -6.9, -3.4 and -12.8 mV at tt, ss_cold and ff_hot, against -45.5,
+       -23.7 and -69.7 mV before. comparator_trim has the same core, net for
+       net. The mirror-symmetric drawing is the next round's.
+     - cmp prints offset_kick_mv (a bench capacitor, no part of the cell) at
+       every corner; the extracted rows are listed in signoff/pending.
+   * - R18
+     - The fire chain's small stages carried 7 to 19 fF of wiring each on the
+       extracted core, 0.5 ns more to fire at ss_cold, and the outputs came
+       after the capture.
+     - blocking
+     - Circuit side met: the replica is sensed in three stages (rep, sense1,
+       sense2, fire), each sized for about 15 fF of wiring. With 15 fF on
+       every chain node a 1 mV decision at ss_cold takes 2.05 ns, against
+       2.37 ns before (a deck outside the benches); comparator_decision is
+       1.86 ns at ss_cold (1.94 ns before). The 1.5 ns aim is not reached
+       (doc/failures.md). Short sharing and fire nets are the next round's.
+     - cmp (comparator_decision, 2 ns), settle (bus_settle); the extracted
+       rows are listed in signoff/pending.
+   * - R19
+     - The DAC stepped its plates onto buses floating alone before the
+       sharing, taking them to -0.13 to -0.24 V away from code 16, so the
+       reset and sharing switches conducted and the local steps ran from
+       -0.54 to 3.66 mV.
+     - blocking
+     - The plates step while the buses are shared, from share, a stage of
+       the cross-correlator beside rp, through 2.6 kohm of rppd into the
+       NANDs' pull-down, so that they move as the sharing switches conduct
+       at every corner. A step taken while the buses float is about ten
+       times larger on them than on Vcor2. The levels stay vdd and vrefx,
+       because vrefx can take charge but not give it (a complementary DAC
+       between vss and vrefx sagged it by 40 mV).
+     - dac: every code, no mismatch, with rows trim_step (each local step
+       2.6 to 3.4 mV) and bus_floor (each bus 0.1 V or more while it
+       floats).
+   * - R20
+     - Trim mode's half step was one full-span unit on vcor alone: it moved
+       the buses' common level by 6.3 mV and was 1.66 to 1.89 mV whatever
+       the local step, so the search at code 28 could end 1.89 mV off.
+     - serious
+     - While the buses float, trim mode joins the plate of one unit on vcor
+       (held on vdd) with that of one on vcorn (held on vref): each moves
+       half the span the opposite way, so the step is half an LSB made of
+       the code steps' own units and span, and moves neither bus's common
+       level.
+     - trim prints half_step_ratio, row trim_half_step (0.4 to 0.6, ten
+       samples, every corner); trim_residual.
+   * - R21
+     - trim_lsb was the end-to-end step, (offset at code 0 - offset at code
+       31)/31, so it could not see uneven local steps.
+     - serious
+     - The trim bench bisects only the chosen code. The local steps into and
+       out of it, trim mode's step and the offsets at codes 0, 16 and 31
+       come from Vcor2 - Vcor2n at the firing instant, read as sense2 falls,
+       with the comparator held to one decision by the series source. The
+       searches run at reltol 1e-4 and the readings at 3e-5.
+     - trim_lsb on the local steps (ten samples, every corner); the trim
+       procedure's figure code is tested in make test (trim::figures).
+   * - R22
+     - vref_data read vref and vrefx, neither of them a comparator input since
+       the differential readout. Read as comparator_trim sees it, Vcor2 -
+       Vcor2n moved by 7.9 to 9.6 mV with the previous bit: every template
+       kept the bus difference after readout and dumped it into cin in the
+       next frame (with cin held by 10 ohm, 0.22 mV).
+     - serious
+     - Each comparator joins its inputs through a 12 um switch once it has
+       decided, which empties the templates shared between the two buses
+       before phir falls (case R4's aim, which the reset after phir falls
+       had lost).
+     - vref_data, row reference_data_step (0.3 mV, every corner) on the bus
+       difference at the firing instant, bits 1 1 0 0 at lock.
+   * - R23
+     - The core is drawn by a script that places every device in rows from
+       the netlist and routes channels, so nothing in it is placed for the
+       circuit: 0.112 mm2, 171 fF on cin and about 145 fF on each sharing
+       gate.
+     - serious
+     - Open: a floorplan of the core is the next round's. Here
+       layout/core.tcl only learns the new devices; DRC and LVS of
+       signoff/core.toml pass.
+     - signoff/core.toml; listed in signoff/pending.
+   * - R10 again
+     - With the DAC no longer losing charge into clamped buses, two of the
+       kit's least MIMs (1.62 um square) gave a step of 3.49 mV at ff_hot,
+       and the supply alone spreads the step by 1.22 against the window's
+       1.31.
+     - serious
+     - The unit is 1.605 um square, 1.97 least MIM areas, which centres the
+       step in 2.6 to 3.4 mV. R10's aim holds: the half step uses whole
+       units and is half an LSB by construction.
+     - dac (trim_step), trim (trim_lsb).

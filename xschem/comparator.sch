@@ -320,30 +320,30 @@ C {lab_pin.sym} 3400 9270 0 1 {name=lrrep1 sig_type=std_logic lab=repm}
 C {lab_pin.sym} 3400 9330 0 1 {name=lrrep2 sig_type=std_logic lab=rep_low}
 T {about 2 kohm of rppd in series with MREP: the replica delay then scales less than the switch over the corners. 4 um long (was 5 um) so that fire stays 0.31 ns after phir at ff_hot with the faster chain and the sense stages} 3340 9350 0 0 0.2 0.2 {}
 T {EQUALIZE AFTER THE DECISION} 4740 10140 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4800 10300 0 0 {name=MPDC1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 10300 0 0 {name=MPDC1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4820 10330 0 1 {name=leq1 sig_type=std_logic lab=decided}
 C {lab_pin.sym} 4780 10300 0 0 {name=leq2 sig_type=std_logic lab=sa_n}
 C {lab_pin.sym} 4820 10270 0 1 {name=leq3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4820 10300 0 1 {name=leq4 sig_type=std_logic lab=vdd}
-T {decided: NAND of the reading inverters, high once either side has regenerated and low again in precharge} 4740 10350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5120 10300 0 0 {name=MPDC2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {decided: NAND of the reading inverters, high once either side has regenerated and low again in precharge; 1 um drives the 12 um switch} 4740 10350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5120 10300 0 0 {name=MPDC2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5140 10330 0 1 {name=leq5 sig_type=std_logic lab=decided}
 C {lab_pin.sym} 5100 10300 0 0 {name=leq6 sig_type=std_logic lab=sb_n}
 C {lab_pin.sym} 5140 10270 0 1 {name=leq7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5140 10300 0 1 {name=leq8 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5440 10300 0 0 {name=MNDC1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5440 10300 0 0 {name=MNDC1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5460 10270 0 1 {name=leq9 sig_type=std_logic lab=decided}
 C {lab_pin.sym} 5420 10300 0 0 {name=leq10 sig_type=std_logic lab=sa_n}
 C {lab_pin.sym} 5460 10330 0 1 {name=leq11 sig_type=std_logic lab=dec_x}
 C {lab_pin.sym} 5460 10300 0 1 {name=leq12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5760 10300 0 0 {name=MNDC2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5760 10300 0 0 {name=MNDC2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5780 10270 0 1 {name=leq13 sig_type=std_logic lab=dec_x}
 C {lab_pin.sym} 5740 10300 0 0 {name=leq14 sig_type=std_logic lab=sb_n}
 C {lab_pin.sym} 5780 10330 0 1 {name=leq15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5780 10300 0 1 {name=leq16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6080 10300 0 0 {name=MEQ l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6080 10300 0 0 {name=MEQ l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6100 10270 0 1 {name=leq17 sig_type=std_logic lab=inm}
 C {lab_pin.sym} 6060 10300 0 0 {name=leq18 sig_type=std_logic lab=decided}
 C {lab_pin.sym} 6100 10330 0 1 {name=leq19 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 6100 10300 0 1 {name=leq20 sig_type=std_logic lab=vss}
-T {joins the two buses once the decision is made: the templates, still shared between them, are emptied before phir falls, so no charge reaches cin in the next frame; 4 um settles 1.5 pF of template in about 0.3 ns, within the 2.7 ns left at ss_cold} 6020 10350 0 0 0.2 0.2 {}
+T {joins the two buses once the decision is made: the templates, still shared between them, are emptied before phir falls, so no charge reaches cin in the next frame. 12 um: at 4 um the decision came too late at ss_cold (1.8 ns) to empty 1.4 pF of auto template, and 0.9 mV of the previous bit reached Vcor2; 16 um did no better} 6020 10350 0 0 0.2 0.2 {}

@@ -460,3 +460,111 @@ Vref.
 In ngspice, `let vcor1 = v(vcor1) - v(vcor1n)` makes a vector that v(vcor1) then returns, so the corr
 bench's reset residual read the difference minus Vref (358 mV) and the core bench's common level was half
 a bus voltage. Both benches now take the node vectors before they name the differences.
+
+## Trim DAC stepping onto floating buses (design review R19)
+
+The differential DAC took its code when the bus reset let go, onto buses that then floated alone until the
+sharing. A deck of crosscorr, comparator_trim and refgen with the input at rest (nominal, tt, commit cccd476)
+put vcor at -0.27 V at code 0 and vcorn at -0.24 V at code 31. Even at code 16 both buses sat near -0.02 V,
+from a reset level of about 0.29 V. The step from code 15 to 16 was 0.24 mV. The floating bus is about 225 fF
+against 2.3 pF once the templates join it, so a step taken before the sharing is about ten times larger on
+the bus than on Vcor2. The plates now step while the buses are shared (see the entries below).
+
+## A complementary DAC on vrefx
+
+A DAC whose bits move one bus up and the other down keeps the common level and halves the excursion of
+each bus, but it would still have reached about 0.01 V while floating. Stepped at the sharing between vss
+and vrefx (4.8 fF units, the same LSB), it drew about 107 fC a frame out of vrefx, whose buffer can take
+charge but not give it: vrefx sagged by 40 mV, and the steps ran from 2.3 to 3.3 mV (dac, tt, a trial
+netlist). It was dropped. The DAC steps from vdd down to vrefx, which vrefx can absorb.
+
+## Trim LSB without the clamped buses
+
+Once no bus went below ground, the 1.72 um units gave a step of 3.52 mV at tt, 3.17 mV at ss_cold and
+3.87 mV at ff_hot (a trial deck, reltol 1e-5, read with the comparator held): the old DAC had lost part of
+its charge into the clamped buses. The corner ratio is the supply ratio, 1.22, against the window's 1.31,
+so the unit must put the step close to 2.65 and 3.3 mV at the two ends. Two of the kit's least MIMs
+(1.62 um square) gave 3.49 mV at ff_hot in the same reading, and the unit went to 1.57 um. That reading
+was 3 to 5% high (see the entry on held readings below): read with the comparator deciding, 1.57 um gave
+2.52 to 2.66 mV at ss_cold and 3.12 to 3.23 mV at ff_hot (dac). The unit is 1.6 um square, 1.95 least MIM
+areas: see design review R10.
+
+## Plates stepping before the sharing switches conduct
+
+With share taken from rb, beside rp, the plates fell about 25 ps before sh crossed VDD/2 at tt, and at
+ss_cold, where the sharing switches turn on at a higher share of a lower supply, a floating bus fell to
+0.047 V (dac, ss_cold). Taking share from rpb, beside sh, made the plates late everywhere: the bus
+difference at the firing instant was still 2.9 to 9.2 mV from settled, and the steps ran from 0.4 to
+5.5 mV. About 2.6 kohm of rppd between share and the NANDs' pull-down gates delays only the step, by an RC
+that is longest at ss_cold and shortest at ff_hot: floors 0.23 to 0.35 V, the bus difference at the firing
+instant within 0.1 mV of settled (dac, a trial netlist, comparator held). 4.2 kohm widened the steps to 2.58 to 3.38 mV. A first version put the RC
+on the pull-up gates too, and the NAND then fought itself through the slow edge, which made the plates
+later (0.32 mV from settled at ff_hot).
+
+## Bus readings at reltol 1e-4
+
+Read at one instant in successive frames at the same code, Vcor2 - Vcor2n scattered by up to 0.15 mV at
+reltol 1e-4, half of the margin that the LSB window leaves, and by 0.03 mV at 3e-5 (a trial deck of 15
+frames, tt). vntol 1e-7 did not help. chgtol 1e-16 and trtol 1 did as well as 3e-5 for 1.4 to 1.6 times the
+run time. The dac and trim benches run at 3e-5, about 1.3 times as long as at 1e-4.
+
+## Templates carrying the previous frame (design review R22)
+
+Read as comparator_trim sees it, Vcor2 - Vcor2n at the firing instant moved by 7.9 to 9.6 mV with the
+previous bit (vref_data, every corner), and Vcor1 - Vcor1n by 12 to 14 mV. After the readout every
+template capacitor still held the bus difference, and the next frame's sampling dumped it into cin, which
+both correlators sample. Decks outside the benches (tt) narrowed it down: fed from a 150 ohm source in
+place of the VGA the step was 8.2 mV, with the comparators held 8.0 mV, and with cin held by a 10 ohm
+source 0.22 mV. Each comparator now joins its two inputs once it has decided, which empties the templates
+between the two buses before phir falls: 0.113 mV at tt (vref_data, trial netlist).
+
+## Bus readings with the comparator held
+
+The trim bench first read the bus difference with comparator_trim held in precharge, to keep its kickback
+out. Held, the comparator never decides and never joins its inputs, so 3 to 5% of each frame's bus
+difference reached the next frame: a reading at code 14 taken after one at code 0 came out 1.2 mV low,
+and trim mode read after code 31 came out 1.6 mV high, a half step ratio of -0.04 (trim, tt). In a sweep
+of one code a frame the same memory raised every step by 3 to 5% and lowered the first. Both benches now
+let the comparator decide in every frame. Read as fire rises, the step across the frame where late turns
+came out 0.25 mV low: by then the comparator moves the buses with its decision, and the frame after a
+turned decision carries it. The benches read as sense2 falls, one stage before fire, with 0.1 V in series
+with the comparator's input, beyond the span, so that it decides alike in every reading. The 0.25 mV is
+the comparator's own hysteresis, and the trim search meets it.
+
+## Equalizing switch too weak at ss_cold
+
+The first switch that joins the comparator inputs was 4 um. At ss_cold the data comparator decides at
+about 1.8 ns, and 4 um left about 1% of the 97 mV on the 1.4 pF of auto template when phir fell: 0.93 mV
+of the previous bit on Vcor2 (vref_data, ss_cold). 12 um with a 1 um NAND gave 0.17 mV there, and 16 um no
+better.
+
+## Trim DAC steps at ss_cold (open)
+
+With the comparator held to one decision, the steps at tt lie within 1.1% of each other, but at ss_cold
+the carries into bits 3 and 4 (7 to 8, 15 to 16, 23 to 24) read about 3.5% below the others (dac, 1.57 um
+units). Gate chains sized in proportion to each bit's units, with 1 kohm in place of 2.6 kohm, made every
+corner worse (2.48 to 3.32 mV) and were not kept. The cause is not found; the unit size leaves about 1% of
+the window at ss_cold and ff_hot for it.
+
+## Comparator: edge kick on the outputs (design review R17)
+
+One femtofarad from eval_n to outa alone, a bench capacitor, moved the data comparator's offset by -45.5,
+-23.7 and -69.7 mV at tt, ss_cold and ff_hot (cmp, offset_kick_mv): the falling eval_n lands on the
+outputs as the latch starts to regenerate. outa and outb are now held by their reset devices (1 um, gate
+clamp, two inverters after eval_n) for 50 to 120 ps after the tail turns on, and the offset moves by
+-6.9, -3.4 and -12.8 mV. With the reset devices at 0.3 um the dip under the held clamp cut the kick only
+2 to 3 times. About 13 mV remains at ff_hot, where the 1 fF adds about 7% to outa once the clamp lets go;
+no clamp delay from 50 to 68 ps or width from 0.6 to 2 um changed that by more than 2 mV. A longer clamp
+(270 to 470 ps at ss_cold) cut the integration gain from 14 to 5 or 6 and slowed the decision by 180 to
+390 ps.
+
+## Comparator: fire chain and its wiring (design review R18)
+
+With 15 fF on every node of the fire chain, a 1 mV decision at ss_cold took 2.37 ns (a deck outside the
+benches). The chain now senses rep in three stages (rep, sense1, sense2, fire), each sized for about
+15 fF of wiring, which brings that case to 2.05 ns and the bench decision to 1.85 ns. A balanced or
+NMOS-heavy fire inverter fired 47 to 120 ps later at ss_cold, where Vtn + |Vtp| is close to VDD, so the
+first stage keeps its strong PMOS. A wider input pair (12 um) and tail (16 um) gained 22 ps at ss_cold for
+50% more kickback and was not kept. The 1.5 ns aim at ss_cold is not reached: the replica cannot fire
+earlier there without firing earlier at ff_hot, and the latch regenerates from about 0.5 V with both
+devices in weak inversion.
