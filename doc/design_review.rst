@@ -461,7 +461,7 @@ tt,ss_cold,ff_hot` on commit 3d2d6e5 of this round.
        and the supply alone spreads the step by 1.22 against the window's
        1.31.
      - serious
-     - The unit is 1.605 um square, 1.97 least MIM areas, which centres the
+     - The unit is 1.61 x 1.60 um, 1.97 least MIM areas, which centres the
        step in 2.6 to 3.4 mV. R10's aim holds: the half step uses whole
        units and is half an LSB by construction.
      - dac (trim_step), trim (trim_lsb).

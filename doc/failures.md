@@ -486,8 +486,9 @@ its charge into the clamped buses. The corner ratio is the supply ratio, 1.22, a
 so the unit must put the step close to 2.65 and 3.3 mV at the two ends. Two of the kit's least MIMs
 (1.62 um square) gave 3.49 mV at ff_hot in the same reading, and the unit went to 1.57 um. That reading
 was 3 to 5% high (see the entry on held readings below): read with the comparator deciding, 1.57 um gave
-2.52 to 2.66 mV at ss_cold and 3.12 to 3.23 mV at ff_hot (dac). The unit is 1.6 um square, 1.95 least MIM
-areas: see design review R10.
+2.52 to 2.66 mV at ss_cold and 3.12 to 3.23 mV at ff_hot (dac). The unit is 1.61 x 1.60 um, 1.97 least
+MIM areas, the area of a 1.605 um square on the drawn array's 10 nm grid: see design review R10. A 1.605 um
+square unit broke the array's column plates in the layout (LVS).
 
 ## Plates stepping before the sharing switches conduct
 
