@@ -48,7 +48,7 @@ Clate late 0 20f
 
 .control
 set num_threads=1
-save v(vcor1) v(vcor1n) v(vcor2) v(vcor2n) v(vref) v(vdd) v(data) v(late)
+save v(vcor1) v(vcor1n) v(vcor2) v(vcor2n) v(vref) v(vdd) v(data) v(late) v(xdut.xdata.sense2) v(xdut.xlate.sense2)
 run
 * the common level of the Vcor2 buses, before vcor2 is redefined below
 * (which would shadow the node vector)
@@ -56,27 +56,46 @@ let cm2 = (v(vcor2) + v(vcor2n))/2
 * each correlator's output is the difference of its two buses
 let vcor1 = v(vcor1) - v(vcor1n)
 let vcor2 = v(vcor2) - v(vcor2n)
-* levels at phir + 1 ns, decisions at phir + 2 ns (the capture)
-meas tran c1_lock find vcor1 at=26.45n
-meas tran c2_late find vcor2 at=46.45n
-meas tran c2_early find vcor2 at=66.45n
-meas tran c2_cm find cm2 at=66.45n
+let half = v(vdd)[0]/2
+
+* LEVELS AT THE FIRING INSTANTS
+* Each bus difference is read as its comparator's sense2 falls through
+* VDD/2, the stage before fire: once decided, a comparator joins its inputs.
+let t1 = -1
+let t2 = -1
+let t3 = -1
+meas tran t1 when v(xdut.xdata.sense2)=$&half fall=1 from=25.45n to=28.45n
+meas tran t2 when v(xdut.xlate.sense2)=$&half fall=1 from=45.45n to=48.45n
+meas tran t3 when v(xdut.xlate.sense2)=$&half fall=1 from=65.45n to=68.45n
+let failed = (t1 lt 0) + (t2 lt 0) + (t3 lt 0)
+if failed gt 0
+  echo "error: a comparator did not fire in frame 2, 4 or 6"
+else
+  meas tran c1_lock find vcor1 at=$&t1
+  meas tran c2_late find vcor2 at=$&t2
+  meas tran c2_early find vcor2 at=$&t3
+  meas tran c2_cm find cm2 at=$&t3
+end
+
+* decisions at phir + 2 ns (the capture)
 meas tran data_lock find v(data) at=27.45n
 meas tran data_zero find v(data) at=37.45n
 meas tran late_late find v(late) at=47.45n
 meas tran late_early find v(late) at=67.45n
-let vcor1_lock_mv = 1000*c1_lock
-let slope_mv_per_ps = 1000*(c2_early - c2_late)/200
-* Vcor2 halfway between the late and early frames: the offset before trim
-let vcor2_offset_mv = 1000*(c2_early + c2_late)/2
 let vhi = 0.7*v(vdd)[0]
 let vlo = 0.3*v(vdd)[0]
 let decisions_ok = (data_lock gt vhi)*(data_zero lt vlo)*(late_late gt vhi)*(late_early lt vlo)
-echo "vcor1_lock_mv = $&vcor1_lock_mv"
-echo "slope_mv_per_ps = $&slope_mv_per_ps"
-echo "vcor2_offset_mv = $&vcor2_offset_mv"
-let vcor2_common_v = c2_cm
-echo "vcor2_common_v = $&vcor2_common_v"
+if failed eq 0
+  let vcor1_lock_mv = 1000*c1_lock
+  let slope_mv_per_ps = 1000*(c2_early - c2_late)/200
+  * Vcor2 halfway between the late and early frames: the offset before trim
+  let vcor2_offset_mv = 1000*(c2_early + c2_late)/2
+  let vcor2_common_v = c2_cm
+  echo "vcor1_lock_mv = $&vcor1_lock_mv"
+  echo "slope_mv_per_ps = $&slope_mv_per_ps"
+  echo "vcor2_offset_mv = $&vcor2_offset_mv"
+  echo "vcor2_common_v = $&vcor2_common_v"
+end
 echo "decisions_ok = $&decisions_ok"
 .endc
 .end

@@ -37,10 +37,10 @@ bsignal signal 0 v = 0.5*v(vdd)
 rsignal signal vga_out 100
 
 * CODE
-* Ten frames at code 0, then codes 0 to 31, one a frame. The references
-* settle within about 100 ns once the clocks start, and steps read earlier
-* came out up to 4% low. The pins change 0.5 ns after phir falls, while the
-* bus reset holds the buses and every DAC plate is at rest.
+* Ten frames at code 0, then codes 0 to 31, one a frame: vref and vrefx
+* recover within 80 to 120 ns once the clocks start (startup). The pins
+* change 0.5 ns after phir falls, while the bus reset holds the buses and
+* every DAC plate is at rest.
 bcode code 0 v = max(0, min(31, floor((time - {tcode})/10n) - 10))
 btrim4 t4s 0 v = v(vdd)*(floor((v(code) + 0.5)/16) - 2*floor((v(code) + 0.5)/32))
 btrim3 t3s 0 v = v(vdd)*(floor((v(code) + 0.5)/8) - 2*floor((v(code) + 0.5)/16))
@@ -58,9 +58,9 @@ vtrim_en trim_en 0 0
 xcross vdd 0 vga_out cin vb vrefx phi1 phi2 phi3 phi4 phi5 phi6 phi7 phir trim_en vcor vcorn busrst share crosscorr
 xtrim vdd 0 vcor vcorn_cmp vrefx phir busrst share trim4 trim3 trim2 trim1 trim0 trim_en late comparator_trim
 * 0.1 V in series with the comparator's vcorn input, beyond the trim span,
-* so that it decides late at every code: a comparator that turned between
-* two frames read 0.25 mV apart in the frame after, which is its own
-* hysteresis and no part of the DAC.
+* so that it decides early at every code: the frame after a turned decision
+* read 0.25 mV apart, which is the comparator's own hysteresis and no part
+* of the DAC.
 vos vcorn vcorn_cmp 0.1
 cw_vcor vcor 0 8f
 cw_vcorn vcorn 0 8f
@@ -73,9 +73,8 @@ save v(vdd) v(phir) v(vcor) v(vcorn) v(busrst) v(code) v(xcross.sh) v(xtrim.sens
 * The comparator fires in every frame: once it has decided it joins the two
 * buses, which empties the templates before the next frame. Held, it left
 * 3 to 5% of each frame's bus difference in the next one. Each bus
-* difference is read as sense2 falls through VDD/2, the stage before fire:
-* by the time fire crosses VDD/2 the comparator has begun to move the buses
-* with its decision, by about 0.3 mV between late and early frames.
+* difference is read as sense2 falls through VDD/2, the stage before fire,
+* so that none of the comparator's kickback is in it.
 tran 10p 421n 0 25p
 meas tran supply avg v(vdd) from=1n to=5n
 let half = supply/2

@@ -93,15 +93,14 @@ proc last_phir {tester} {
 
 # Vcor2 - Vcor2n at the firing instant of the frame after the pins change,
 # as sense2 (the stage before fire) falls through VDD/2, before the
-# comparator moves the buses with its decision. The plates take the new
+# comparator's kickback. The plates take the new
 # code in that frame, and the comparator, having decided, joined the buses
 # in the frame before, which leaves no charge of the old code in the
 # templates. The series source holds 0.1 V, beyond any offset in the span,
-# so that the comparator decides alike in every reading: one that turned
-# between two frames read 0.25 mV apart in the second. About 0.45% of the
-# last frame's bus difference still reaches the next one (the plates'
-# return at phir fall), so a reading after a jump of many codes waits
-# FRAMES = 2.
+# so that the comparator decides alike in every reading: the frame after a
+# turned decision read 0.25 mV apart. About 0.45% of the
+# last frame's bus difference still reached the next one in the trim runs,
+# so a reading after a jump of many codes waits FRAMES = 2.
 proc bus_difference {tester code trim_en vdd frames} {
     $tester set_pins [concat [trim::pins $code $trim_en] {vos 0.1}]
     $tester wait_frames $frames
@@ -157,12 +156,12 @@ if {[catch {
     # A local step or the half step is a difference of bus charge, read from
     # Vcor2 - Vcor2n at the firing instant. The offset at any other code is
     # the residual less the change of that difference. The codes near the
-    # chosen one are read in turn, a code apart, one frame each; the ends of
-    # the range two frames each.
-    # The comparator joins its inputs, with the series source between them,
-    # so every frame now ends with vos across the templates and 3 to 5% of
-    # it in the next frame: the same in every reading once vos has held a
-    # frame.
+    # chosen one are read in turn, a code apart, one frame each, and the ends
+    # of the range two frames each.
+
+    # The comparator joins its inputs with the series source between them,
+    # so every frame ends with vos across the templates and 3 to 5% of it in
+    # the next frame: the same in every reading once vos has held a frame.
     zero_bus set_pins {vos 0.1}
     zero_bus wait_frames 1
     set readings [dict create]

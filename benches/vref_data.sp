@@ -58,8 +58,7 @@ let t_centre = v(ptcentre)[0]
 * BUS DIFFERENCES AT EACH FIRING INSTANT, FRAMES 8 TO 27
 * Frames 0 to 7 are warm-up, while the references and the input coupling
 * leave their operating point. Each difference is read as sense2 falls
-* through VDD/2, the stage before fire, before the comparator moves the
-* buses with its own decision.
+* through VDD/2, the stage before fire, before the comparator's kickback.
 let frames = 28
 let first = 8
 let signs = vector(frames)*0

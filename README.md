@@ -22,10 +22,18 @@ The timing decision is late XNOR data, formed by the patch's logic (1 = late).
 Each correlator reads out onto two buses, Vcor and Vcorn: at readout each unit capacitor has one plate on
 each, so a positive weight puts its sampled plate on Vcor and a negative weight on Vcorn, and the comparator
 decides on their difference. Both buses take the same mix of plates, so the charge that the plates' switch
-junctions and wiring carry from sampling (at Vb) moves both alike (case L4 of the design review). The buses
-are reset to Vref (the auto-correlator) and Vrefx (the cross-correlator) by a pulse after phir falls; the
-plates return no charge to either. comparator_trim's DAC is differential too: a set bit takes its A plates on
-Vcor2n down to Vrefx, a clear bit its B plates on Vcor2, when the bus reset lets go.
+junctions and wiring carry from sampling (at Vb) moves both alike (case L4 of the design review). Once a
+comparator has decided, it joins its two inputs through a 12 um switch, which empties the templates between
+the buses before phir falls, so no charge of one frame reaches cin in the next (case R22). The buses are then
+reset to Vref (the auto-correlator) and Vrefx (the cross-correlator) by a pulse after phir falls.
+
+comparator_trim's DAC is differential. Each bit has units on both Vcor2 buses, resting on VDD. While the
+cross-correlator shares (its output share), a set bit takes its units on Vcor2n down to Vrefx and a clear bit
+those on Vcor2, so Vcor2 rises with the code by one LSB a code. The plates step as the sharing switches
+conduct (share reaches the plates' drivers through 2.6 kohm of rppd), so no plate steps onto a bus that
+floats alone (case R19), and they return to VDD when phir falls. Trim mode joins the
+plate of one unit on Vcor2 (held on VDD) with that of one on Vcor2n (held on Vrefx) while the buses float:
+a step of half an LSB, made of the same units and span, that moves neither bus's common level (case R20).
 
 ## Readout
 

@@ -526,11 +526,12 @@ out. Held, the comparator never decides and never joins its inputs, so 3 to 5% o
 difference reached the next frame: a reading at code 14 taken after one at code 0 came out 1.2 mV low,
 and trim mode read after code 31 came out 1.6 mV high, a half step ratio of -0.04 (trim, tt). In a sweep
 of one code a frame the same memory raised every step by 3 to 5% and lowered the first. Both benches now
-let the comparator decide in every frame. Read as fire rises, the step across the frame where late turns
-came out 0.25 mV low: by then the comparator moves the buses with its decision, and the frame after a
-turned decision carries it. The benches read as sense2 falls, one stage before fire, with 0.1 V in series
-with the comparator's input, beyond the span, so that it decides alike in every reading. The 0.25 mV is
-the comparator's own hysteresis, and the trim search meets it.
+let the comparator decide in every frame. The step from the last frame decided late to the first decided
+early then came out 0.25 mV low, read as fire rises or as sense2 falls, while the step after it was whole:
+the frame after a turned decision carries 0.25 mV of it. That is the comparator's own hysteresis, which
+the trim search meets, and no part of the DAC. The benches read as sense2 falls, one stage before fire, to
+keep the kickback out, with 0.1 V in series with the comparator's input, beyond the span, so that it
+decides alike in every reading.
 
 ## Equalizing switch too weak at ss_cold
 
