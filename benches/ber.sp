@@ -46,15 +46,18 @@ vtcentre ptcentre 0 {tcentre}
 
 .control
 set num_threads=1
-save v(data) v(sign) v(vdd) i(vsupply) v(ptstart) v(ptcentre) v(xdut.vcor1) v(xdut.vcor1n)
+save v(data) v(sign) v(vdd) i(vsupply) v(ptstart) v(ptcentre) v(xdut.vcor1) v(xdut.vcor1n) v(xdut.xcore.xdata.sense2)
 tran 10p 695n 0 100p
 let vdd_level = v(vdd)[0]
+let half_level = vdd_level/2
 let t_start = v(ptstart)[0]
 let t_centre = v(ptcentre)[0]
 
 * bits 5 to 68: data is read at the capture (phir + 2 ns) and again at phir + 4 ns;
 * an output that is not a valid logic level at the capture (beyond 30% or 70%
-* of VDD), or is on the other side of VDD/2 later, is counted as an error
+* of VDD), or is on the other side of VDD/2 later, is counted as an error.
+* The sign of Vcor1 - Vcor1n is read as the data comparator's sense2 falls,
+* before it decides and joins its inputs.
 let errors = 0
 let unsettled = 0
 let sign_errors = 0
@@ -65,7 +68,8 @@ while k lt 69
   let t_bit = t_centre + k*10e-9
   let t_capture = t_start + k*10e-9 + 6.5e-9
   let t_hold = t_start + k*10e-9 + 8.5e-9
-  let t_settled = t_start + k*10e-9 + 6.5e-9
+  let t_phir = t_start + k*10e-9 + 4.5e-9
+  let t_latest = t_phir + 3e-9
   let bit_sign = 0
   let data_capture = -1
   let data_hold = -1
@@ -75,8 +79,14 @@ while k lt 69
   if bit_sign eq 0 or data_capture lt -0.5 or data_hold lt -0.5
     let failed = failed + 1
   end
-  meas tran vcor_level find v(xdut.vcor1) at=$&t_settled
-  meas tran vcorn_level find v(xdut.vcor1n) at=$&t_settled
+  let t_fire = -1
+  meas tran t_fire when v(xdut.xcore.xdata.sense2)=$&half_level fall=1 from=$&t_phir to=$&t_latest
+  if t_fire lt 0
+    let failed = failed + 1
+    let t_fire = t_capture
+  end
+  meas tran vcor_level find v(xdut.vcor1) at=$&t_fire
+  meas tran vcorn_level find v(xdut.vcor1n) at=$&t_fire
   let expected = bit_sign gt 0
   let high = data_capture gt 0.7*vdd_level and data_hold gt vdd_level/2
   let low = data_capture lt 0.3*vdd_level and data_hold lt vdd_level/2

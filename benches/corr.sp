@@ -77,7 +77,7 @@ Cinj inj vcor2 5f
 
 .control
 set num_threads=1
-save v(cin) v(vga_out) v(vcor1) v(vcor1n) v(vcor2) v(vcor2n) v(xauto.rst) v(rst2) v(vref) v(vb) v(vdd) v(xcross.gb2) v(xcross.gb3) v(data) v(late) i(vbs) i(vrefs)
+save v(cin) v(vga_out) v(vcor1) v(vcor1n) v(vcor2) v(vcor2n) v(xauto.rst) v(rst2) v(vref) v(vb) v(vdd) v(xcross.gb2) v(xcross.gb3) v(data) v(late) i(vbs) i(vrefs) v(xdata.sense2) v(xlate.sense2)
 run
 
 * each bus against Vref, for the reset residual (before vcor1 and vcor2 are
@@ -91,13 +91,26 @@ let bus2n = v(vcor2n) - v(vref)
 let vcor1 = v(vcor1) - v(vcor1n)
 let vcor2 = v(vcor2) - v(vcor2n)
 
-* LEVELS JUST BEFORE PHIR + 1 NS
-meas tran c1_lock find vcor1 at=26.45n
-meas tran c2_lock find vcor2 at=26.45n
-meas tran c2_late find vcor2 at=46.45n
-meas tran c2_early find vcor2 at=66.45n
-meas tran c2_late0 find vcor2 at=86.45n
-meas tran c1_late0 find vcor1 at=86.45n
+* LEVELS AT THE FIRING INSTANTS
+* Each bus difference is read as its comparator's sense2 falls through
+* VDD/2, the stage before fire: once decided, a comparator joins its inputs.
+* phir rises at 25.5 ns in frame 2.
+let half_vdd = v(vdd)[0]/2
+meas tran td2 when v(xdata.sense2)=$&half_vdd fall=1 from=25.5n to=28.5n
+meas tran tl2 when v(xlate.sense2)=$&half_vdd fall=1 from=25.5n to=28.5n
+meas tran tl4 when v(xlate.sense2)=$&half_vdd fall=1 from=45.5n to=48.5n
+meas tran tl6 when v(xlate.sense2)=$&half_vdd fall=1 from=65.5n to=68.5n
+meas tran td8 when v(xdata.sense2)=$&half_vdd fall=1 from=85.5n to=88.5n
+meas tran tl8 when v(xlate.sense2)=$&half_vdd fall=1 from=85.5n to=88.5n
+meas tran c1_lock find vcor1 at=$&td2
+meas tran c2_lock find vcor2 at=$&tl2
+meas tran c2_late find vcor2 at=$&tl4
+meas tran c2_early find vcor2 at=$&tl6
+meas tran c2_late0 find vcor2 at=$&tl8
+meas tran c1_late0 find vcor1 at=$&td8
+
+* BUS CAPACITANCE PROBE AND QUIET FRAMES
+* read at fixed times in frames 9 and 12
 meas tran cb_before find vcor2 at=96.15n
 meas tran cb_after find vcor2 at=96.9n
 meas tran cq_before find vcor2 at=126.15n

@@ -14,9 +14,11 @@ namespace eval frames {
     variable phir_rise 4.5e-9
     variable capture 6.5e-9       ;# the patch's logic captures data and late
     variable hold 8.5e-9          ;# outputs still held, before the next decision
-    variable settled 6.5e-9       ;# buses settled, before the reset (phir + 2.5 ns at the earliest)
     # the other bus of each correlator, which each bus is read against
     variable references {vcor1 vcor1n vcor2 vcor2n}
+    # Each bus pair is read as its comparator's sense2, the stage before
+    # fire, falls through VDD/2: once decided, a comparator joins its inputs.
+    variable firing {vcor1 xcore.xdata.sense2 vcor2 xcore.xlate.sense2}
 }
 
 # SIMULATOR SET-UP
@@ -71,8 +73,9 @@ proc frames::deck {options} {
     variable dvga
     variable capture
     variable hold
-    variable settled
     variable references
+    variable firing
+    variable phir_rise
     set defaults [dict create gain 3 amplitude 0.01 trim {1 0 0 0 0} \
         ripple_pp 0 ripple_phase 0 dvga $dvga]
     set options [dict merge $defaults $options]
@@ -105,10 +108,11 @@ proc frames::deck {options} {
     lappend lines [stimulus::stepped_pwl vdelay delay $delays $centre]
     lappend lines {*}[body $vdd $gain $amplitude $dvga]
 
-    # per frame: outputs at the capture and while still held, buses settled
+    # per frame: outputs at the capture and while still held, buses at their
+    # comparators' firing instants
     set saved {v(data) v(late) i(vsupply)}
     foreach {bus reference} $references {
-        lappend saved v(xdut.$bus) v(xdut.$reference)
+        lappend saved v(xdut.$bus) v(xdut.$reference) v(xdut.[dict get $firing $bus])
     }
     lappend lines ".control" "set num_threads=1"
     lappend lines "save [join [lsort -unique $saved]]"
@@ -117,7 +121,8 @@ proc frames::deck {options} {
         set start [expr {$tstart + $k * 10e-9}]
         set at_capture [format %.6g [expr {$start + $capture}]]
         set at_hold [format %.6g [expr {$start + $hold}]]
-        set at_settled [format %.6g [expr {$start + $settled}]]
+        set at_phir [format %.6g [expr {$start + $phir_rise}]]
+        set at_latest [format %.6g [expr {$start + $phir_rise + 3e-9}]]
         set fields {}
         foreach pin {data late} {
             lappend lines "meas tran ${pin}c$k find v($pin) at=$at_capture" \
@@ -125,8 +130,10 @@ proc frames::deck {options} {
             lappend fields "\$&${pin}c$k" "\$&${pin}h$k"
         }
         foreach {bus reference} $references {
-            lappend lines "meas tran ${bus}_$k find v(xdut.$bus) at=$at_settled" \
-                "meas tran ${bus}_ref$k find v(xdut.$reference) at=$at_settled"
+            set edge [dict get $firing $bus]
+            lappend lines "meas tran ${bus}_t$k when v(xdut.$edge)=[expr {$vdd/2.0}] fall=1 from=$at_phir to=$at_latest" \
+                "meas tran ${bus}_$k find v(xdut.$bus) at=\$&${bus}_t$k" \
+                "meas tran ${bus}_ref$k find v(xdut.$reference) at=\$&${bus}_t$k"
             lappend fields "\$&${bus}_$k" "\$&${bus}_ref$k"
         }
         lappend lines "echo \"frame $k [join $fields]\""
