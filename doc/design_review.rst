@@ -400,7 +400,7 @@ tt,ss_cold,ff_hot` on commit 3d2d6e5 of this round.
        -0.54 to 3.66 mV.
      - blocking
      - The plates step while the buses are shared, from share, a stage of
-       the cross-correlator beside rp, through 2.6 kohm of rppd into the
+       the cross-correlator beside rp, through 1.6 kohm of rppd into the
        NANDs' pull-down, so that they move as the sharing switches conduct
        at every corner. A step taken while the buses float is about ten
        times larger on them than on Vcor2. The levels stay vdd and vrefx,

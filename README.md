@@ -30,7 +30,7 @@ reset to Vref (the auto-correlator) and Vrefx (the cross-correlator) by a pulse 
 comparator_trim's DAC is differential. Each bit has units on both Vcor2 buses, resting on VDD. While the
 cross-correlator shares (its output share), a set bit takes its units on Vcor2n down to Vrefx and a clear bit
 those on Vcor2, so Vcor2 rises with the code by one LSB a code. The plates step as the sharing switches
-conduct (share reaches the plates' drivers through 2.6 kohm of rppd), so no plate steps onto a bus that
+conduct (share reaches the plates' drivers through 1.6 kohm of rppd), so no plate steps onto a bus that
 floats alone (case R19), and they return to VDD when phir falls. Trim mode joins the
 plate of one unit on Vcor2 (held on VDD) with that of one on Vcor2n (held on Vrefx) while the buses float:
 a step of half an LSB, made of the same units and span, that moves neither bus's common level (case R20).

@@ -495,12 +495,13 @@ square unit broke the array's column plates in the layout (LVS).
 With share taken from rb, beside rp, the plates fell about 25 ps before sh crossed VDD/2 at tt, and at
 ss_cold, where the sharing switches turn on at a higher share of a lower supply, a floating bus fell to
 0.047 V (dac, ss_cold). Taking share from rpb, beside sh, made the plates late everywhere: the bus
-difference at the firing instant was still 2.9 to 9.2 mV from settled, and the steps ran from 0.4 to
-5.5 mV. About 2.6 kohm of rppd between share and the NANDs' pull-down gates delays only the step, by an RC
+difference at the firing instant was still 2.9 to 9.2 mV from settled, and the steps ran from 0.4 to 5.5
+mV. About 2.6 kohm of rppd between share and the NANDs' pull-down gates delays only the step, by an RC
 that is longest at ss_cold and shortest at ff_hot: floors 0.23 to 0.35 V, the bus difference at the firing
-instant within 0.1 mV of settled (dac, a trial netlist, comparator held). 4.2 kohm widened the steps to 2.58 to 3.38 mV. A first version put the RC
-on the pull-up gates too, and the NAND then fought itself through the slow edge, which made the plates
-later (0.32 mV from settled at ff_hot).
+instant within 0.1 mV of settled (dac, a trial netlist, comparator held). 4.2 kohm widened the steps to
+2.58 to 3.38 mV. A first version put the RC on the pull-up gates too, and the NAND then fought itself
+through the slow edge, which made the plates later (0.32 mV from settled at ff_hot). With the wider gate
+chains of the entry on the carries below, the RC is 1.6 kohm.
 
 ## Bus readings at reltol 1e-4
 
@@ -540,13 +541,32 @@ about 1.8 ns, and 4 um left about 1% of the 97 mV on the 1.4 pF of auto template
 of the previous bit on Vcor2 (vref_data, ss_cold). 12 um with a 1 um NAND gave 0.17 mV there, and 16 um no
 better.
 
-## Trim DAC steps at ss_cold (open)
+## Trim DAC steps at the carries into bits 3 and 4 (open)
 
-With the comparator held to one decision, the steps at tt lie within 1.1% of each other, but at ss_cold
+With the comparator held to one decision the steps at tt lay within 1.1% of each other, but at ss_cold
 the carries into bits 3 and 4 (7 to 8, 15 to 16, 23 to 24) read about 3.5% below the others (dac, 1.57 um
-units). Gate chains sized in proportion to each bit's units, with 1 kohm in place of 2.6 kohm, made every
-corner worse (2.48 to 3.32 mV) and were not kept. The cause is not found; the unit size leaves about 1% of
-the window at ss_cold and ff_hot for it.
+units), and at the crossed corners 2.34 mV at ss_bcs and 2.40 mV at ff_low_hot (make crossed). At the
+firing instant at ss_bcs bit 2's plates were still 10 to 20 mV from vrefx and bits 3 and 4 within 3 mV
+(a diagnostic deck): bit 2's gate chain, at 0.4 um, rose 23 ps after bit 4's, because its fixed
+parasitics weigh more. Three attempts are recorded (dac at tt, ss_cold, ff_hot, ss_bcs and ff_low_hot):
+
+- Gate chains of 0.3 um a unit with 1 kohm: every corner worse, 2.48 to 3.32 mV at the locked corners.
+- Chains of 0.15 um a unit and 0.6 um at least, with 1.6 kohm: 2.98 to 3.06 mV at tt, 2.61 to 2.77 mV at
+  ss_cold and 3.26 to 3.38 mV at ff_hot, but still 2.37 mV at ss_bcs and 2.44 mV at ff_low_hot, where
+  bits 0 to 2 now settle first. Kept.
+- The same chains with a least-size transmission gate in place of the rppd, so that the delay follows
+  the MOS corner: the plates then stepped far too late, 1.4 to 14.5 mV at ss_cold. Not kept.
+
+Every bit's plates would have to settle to a few mV by the firing instant, which asks for wider drivers on
+every bit. Listed in signoff/pending.
+
+## Trim DAC stepping early at ss_bcs (open)
+
+At ss_bcs (slow MOS at 1.08 V and -20 C with low rppd and MIM values) a floating bus fell to 0.001 V before
+the sharing switches conducted (dac, chains of the second attempt above). The delay that holds the step
+back is an rppd RC, which is short there, while the switches turn on as late as at ss_cold. A delay that
+follows the MOS corner (the transmission gate above) made the plates too late at every corner. Listed in
+signoff/pending.
 
 ## Comparator: edge kick on the outputs (design review R17)
 
