@@ -4,8 +4,9 @@
 namespace eval crossed {}
 
 # Reads signoff's values.csv (row,where,value,unit,netlist). Returns a dict
-# of "row where-less-corner" to a dict of corner to value, and the corners
-# in the order met.
+# of "row where-less-corner" to a dict of corner to the list of its values,
+# and the corners in the order met. A figure printed many times a run (a
+# step at every code) has all its values there.
 proc crossed::read_values {path} {
     if {![file exists $path]} {
         error "crossed: no $path"
@@ -32,12 +33,27 @@ proc crossed::read_values {path} {
             error "crossed: line '$line' names no corner"
         }
         set key [join [concat [list $row] [lrange $where 1 end] [list ($unit)]]]
-        dict set grid $key $corner $value
+        set values {}
+        if {[dict exists $grid $key $corner]} {
+            set values [dict get $grid $key $corner]
+        }
+        dict set grid $key $corner [lappend values $value]
         if {$corner ni $corners} {
             lappend corners $corner
         }
     }
     return [list $grid $corners]
+}
+
+# A cell is the value, or least..greatest where a corner has several
+proc crossed::cell {values} {
+    set values [lsort -real $values]
+    set least [format %.4g [lindex $values 0]]
+    set greatest [format %.4g [lindex $values end]]
+    if {$least eq $greatest} {
+        return $least
+    }
+    return "$least..$greatest"
 }
 
 proc crossed::table {grid corners} {
@@ -46,7 +62,7 @@ proc crossed::table {grid corners} {
         set cells {}
         foreach corner $corners {
             if {[dict exists $grid $key $corner]} {
-                lappend cells [format %.4g [dict get $grid $key $corner]]
+                lappend cells [cell [dict get $grid $key $corner]]
             } else {
                 lappend cells "no value"
             }

@@ -115,7 +115,7 @@ design. At tt the VGA draws 2.88 mW (vga_ac), the refgen 0.32 mW (ota_loop) and 
 (vga_noise under `signoff sim`, an estimate from .noise, tt, schematic), from an earlier round's run that
 was not repeated in this one. The corr, vga_noise and trim_ramp benches carry no row, so `signoff run`
 leaves them out and they are run with `signoff sim`. The crossed corners are recorded in
-`doc/crossed_corners.md`, from the single-ended design; they were not run again on this one.
+`doc/crossed_corners.md`, whose last section is this design's run.
 
 ## Layout
 
