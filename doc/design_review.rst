@@ -199,7 +199,8 @@ from that reading.
        the plates return no charge to Vref or Vrefx at all: these are the
        buses' reset level and the trim DAC's low level.
      - vref_data (project row reference_data_step, 0.3 mV at most, every
-       corner); ota_loop holds both loops to 60 degrees.
+       corner), which since case R22 reads what the comparators compare;
+       ota_loop holds both loops to 60 degrees.
    * - R15
      - Holding cin at Vb in trim mode moved the Vcor2 offset by 0.6 to 2 mV
        against normal operation, and the DAC's binary bits were single
@@ -218,7 +219,12 @@ from that reading.
        releases it at full VDD, then holds vref and vrefx to 0.3 VDD, vb to
        0.1012 VDD (1%) and vbn to 0.57 to 0.77 V.
      - startup row, and the planted fault that removes the start-up device,
-       which fails the row at tt and ss_cold.
+       which fails the row at tt and ss_cold. Since this round the bench
+       also holds the levels at the end of its clocked frames: vref and
+       vrefx within 1% and vb within -1 to +10% (rows vref_clocked,
+       vrefx_clocked, vb_clocked). vb's divider went from 2 to 3 um when
+       the clean-clone CI run of commit 0506dd9 read vb 11.9% high at
+       ss_cold (7.9% after, startup at ss_cold).
    * - R3 again
      - Driven through the VGA's own output (186 ohm at 1 GHz at ss_cold),
        the phase 3 templates leave a dip on cin that does not recover within
@@ -353,9 +359,12 @@ reading the netlists, benches and layout script and by short schematic runs
 at one corner each, some on copies of the extracted netlist. Cases R17 to
 R23 came from that reading. The circuit side of R17 and R18 and cases R19 to
 R22 are mended on the schematic here; the drawing of R17, R18 and R23 is the
-next round's. Unless a line says otherwise, every figure is from the
-schematic, run by `signoff sim signoff/novcorr.toml BENCH --corner
-tt,ss_cold,ff_hot` on commit 3d2d6e5 of this round.
+next round's. Figures in the failing-case column are the review's, read on
+the design before this round. Unless a line says otherwise, figures in the
+fix column are from the schematic, from `signoff sim signoff/novcorr.toml
+BENCH --corner tt,ss_cold,ff_hot` runs made while each fix went in; the
+rows' figures on the final design, and the rows still missed, are those of
+the clean-clone CI run named in the README's Results section.
 
 .. list-table::
    :header-rows: 1
@@ -432,6 +441,11 @@ tt,ss_cold,ff_hot` on commit 3d2d6e5 of this round.
        searches run at reltol 1e-4 and the readings at 3e-5.
      - trim_lsb on the local steps (ten samples, every corner); the trim
        procedure's figure code is tested in make test (trim::figures).
+       Open: with mismatch the local step at the carry into bit 4 reached
+       3.454 mV at ff_hot sample 4 (clean-clone CI run of commit 0506dd9),
+       which the kit's MIM matching on 2-MIM units explains (failure notes,
+       'Trim LSB at the major carry with mismatch'); listed in
+       signoff/pending.
    * - R22
      - vref_data read vref and vrefx, neither of them a comparator input since
        the differential readout. Read as comparator_trim sees it, Vcor2 -

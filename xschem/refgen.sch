@@ -19,13 +19,13 @@ T {7:3 divider, about 10 uA, tap at 0.3 VDD for both buffers} 60 40 0 0 0.2 0.2 
 C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=Rlow w=0.5u l=69u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -30 0 1 {name=l3 sig_type=std_logic lab=vtap}
 C {lab_pin.sym} 400 30 0 1 {name=l4 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=Rvbtop w=2u l=138u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=Rvbtop w=3u l=138u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 1 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 800 30 0 1 {name=l6 sig_type=std_logic lab=vb}
-C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=Rvbbot w=2u l=15.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=Rvbbot w=3u l=15.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -30 0 1 {name=l5b sig_type=std_logic lab=vb}
 C {lab_pin.sym} 1000 30 0 1 {name=l6b sig_type=std_logic lab=vss}
-T {own 9:1 divider at about 60 uA, so the 6 uA of plate charge moves vb by about 10 mV and the vref tap not at all} 860 40 0 0 0.2 0.2 {}
+T {own 9:1 divider at about 90 uA (3 um rppd): the 5 to 6 uA that the plates push into vb with the clocks running lift it by about 8 mV at ss_cold, 2 um (60 uA) by 13 mV; the vref tap not at all} 860 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=Cvb model=cap_cmim w=82u l=82u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 1 {name=l7 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 1200 30 0 1 {name=l8 sig_type=std_logic lab=vss}

@@ -152,7 +152,10 @@ What fails, each listed in `signoff/pending`:
   step back until the sharing switches conduct is short with bcs passives, while the switches turn on as
   late as at ss_cold.
 - vb with the clocks running, 10.8% and 10.9% above its design level at ss_hot and ss_bcs, against the
-  10% of the row vb_clocked (met at the locked corners, 8.7% at ss_cold).
+  10% of the row vb_clocked. The clean-clone CI run of commit 0506dd9 then read 11.9% at ss_cold too.
+  vb's divider is now 3 um wide in place of 2 um (the same ratio at about 90 uA), and `signoff sim
+  corners/crossed.toml startup --corner ss_hot,ss_bcs --samples 0` read 6.9% at ss_hot and 7.4% at
+  ss_bcs (schematic); the other crossed corners were not run again.
 
 The pattern runs with no bit error at every crossed corner and both gains, the comparator decides in
 1.75 ns at ss_bcs, the reference buffers keep 68.8 degrees or more, and vref and vrefx stay within 0.44%

@@ -590,3 +590,28 @@ first stage keeps its strong PMOS. A wider input pair (12 um) and tail (16 um) g
 50% more kickback and was not kept. The 1.5 ns aim at ss_cold is not reached: the replica cannot fire
 earlier there without firing earlier at ff_hot, and the latch regenerates from about 0.5 V with both
 devices in weak inversion.
+
+## Trim LSB at the major carry with mismatch (open)
+
+The whole run on a clean clone of commit 0506dd9 read trim_lsb of 2.602 to 3.454 mV over the 60 local
+steps of the ten samples at three corners, 4 of them above 3.4 mV, all at ff_hot (3.454 mV at sample 4),
+while the dac bench, without mismatch, gives 3.24 to 3.36 mV at ff_hot and 2.61 to 2.77 mV at ss_cold.
+The step is the unit's capacitance over the bus's times 0.7 VDD, so the supply alone spreads it by 1.22
+between ss_cold and ff_hot, and the window's 3.4/2.6 = 1.31 leaves 7% for everything else. Near code 16
+the local step turns bit 4's 32 units against bits 0 to 3's 30: with the kit's MIM matching (1% over the
+square root of the area in um2, 0.62% for one 1.61 x 1.60 um unit) the step, two units' worth, has a sigma
+of sqrt(62) x 0.62% / 2 = 2.4%, and two sigma at both ends of the supply range take 9.8%, more than the 7%
+left, before any systematic spread between codes (3.5% at ss_cold at the carries into bits 3 and 4, see
+below). Attempts on the unit are recorded above and below: 1.72 um (3.87 mV at ff_hot), 1.57 um (2.52 mV at
+ss_cold, dac) and 1.61 x 1.60 um, kept, which misses at ff_hot with mismatch. A larger share of the bus
+on the DAC with a smaller reference step (the sigma goes as one over the square root of the switched area),
+or unary upper bits (a carry then switches a few units, not 62), is a redesign of the DAC and of the bus
+capacitance; listed in signoff/pending.
+
+## vb lifted by the plates with the clocks running
+
+The whole run on a clean clone of commit 0506dd9 read vb_clocked of 11.86% at ss_cold against 10%: the
+auto-correlator's plates push 5 to 6 uA into vb, and the 2 um rppd divider, about 60 uA and a source
+resistance of about 2.3 kohm, rose by 13.0 mV (startup, ss_cold). The divider is now 3 um wide at the same
+lengths, the same ratio at about 90 uA (36 uW more at tt): 7.93% at ss_cold (`signoff sim
+signoff/novcorr.toml startup --corner ss_cold`, schematic).
