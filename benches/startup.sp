@@ -169,20 +169,23 @@ echo "vbn_v = $&vbn_final"
 * to 39, an even number because vb moves with the alternating bits. Each level
 * is averaged over whole frames, since the bus resets, the samples and the
 * trim DAC move the references within a frame. The recovery is the end of
-* the last frame in which vref or vrefx lies outside 1% of 0.3 VDD.
+* the last frame in which vref or vrefx lies outside 1% of 0.3 VDD. A level
+* that was not measured keeps the value -100 V; a dead reference reads near 0
+* V or below, which is a level, and fails its row.
+let missing = -100
 let recovery = 0
 let frame_missing = 0
 let k = 0
 while k lt 40
   let t_from = t_start + k*10e-9
   let t_to = t_from + 10e-9
-  let vref_frame = -1
-  let vrefx_frame = -1
-  let vb_frame = -1
+  let vref_frame = missing
+  let vrefx_frame = missing
+  let vb_frame = missing
   meas tran vref_frame avg v(xdut.vref) from=$&t_from to=$&t_to
   meas tran vrefx_frame avg v(xdut.vrefx) from=$&t_from to=$&t_to
   meas tran vb_frame avg v(xdut.vb) from=$&t_from to=$&t_to
-  if vref_frame gt 0 and vrefx_frame gt 0 and vb_frame gt 0
+  if vref_frame gt missing and vrefx_frame gt missing and vb_frame gt missing
     let vref_frame_mv = (vref_frame - 0.3*vdd_level)*1e3
     let vrefx_frame_mv = (vrefx_frame - 0.3*vdd_level)*1e3
     let vb_frame_mv = (vb_frame - 0.1012*vdd_level)*1e3
@@ -199,15 +202,15 @@ end
 
 let t_from = t_start + 320e-9
 let t_to = t_start + 400e-9
-let vref_clocked = -1
-let vrefx_clocked = -1
-let vb_clocked = -1
-let vbn_clocked = -1
+let vref_clocked = missing
+let vrefx_clocked = missing
+let vb_clocked = missing
+let vbn_clocked = missing
 meas tran vref_clocked avg v(xdut.vref) from=$&t_from to=$&t_to
 meas tran vrefx_clocked avg v(xdut.vrefx) from=$&t_from to=$&t_to
 meas tran vb_clocked avg v(xdut.vb) from=$&t_from to=$&t_to
 meas tran vbn_clocked avg v(xdut.vbn) from=$&t_from to=$&t_to
-if frame_missing eq 0 and vref_clocked gt 0 and vrefx_clocked gt 0 and vb_clocked gt 0 and vbn_clocked gt 0
+if frame_missing eq 0 and vref_clocked gt missing and vrefx_clocked gt missing and vb_clocked gt missing and vbn_clocked gt missing
   let vref_clocked_error_pct = (vref_clocked/(0.3*vdd_level) - 1)*100
   let vrefx_clocked_error_pct = (vrefx_clocked/(0.3*vdd_level) - 1)*100
   let vb_clocked_error_pct = (vb_clocked/(0.1012*vdd_level) - 1)*100

@@ -210,7 +210,9 @@ from that reading.
      - The hold is removed, so trim mode adds only the half-LSB step. The
        DAC units are separate instances, as they are drawn.
      - trim (trim_residual, trim_span and trim_lsb over 10 samples at every
-       corner); trim_ramp (a search from a supply ramp, outside CI).
+       corner); trim_ramp (a search from a supply ramp, outside CI: code 15
+       and a residual of 0.98 mV at tt on commit 2d9f4d4, the code that the
+       searches from 0 V buses and after off-lock pulses chose).
    * - R16
      - The start-up bench's ramp started the bias loop with or without its
        start-up device and never checked final levels.

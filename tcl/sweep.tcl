@@ -8,7 +8,10 @@ namespace eval sweep {
     variable coarse_span 120e-12
     variable wide_span 200e-12
     variable fine_step 5e-12
-    variable fine_span 20e-12
+    # The fine sweep reaches one fine step beyond each end of the coarse
+    # bracket: the same delay read after another frame can sit 0.3 mV away
+    # (dt at ss_cold), so the crossing may lie just outside the bracket.
+    variable fine_span 25e-12
     # an undecided step may lie within 1 mV of the threshold: 1 mV over the
     # least Vcor2 slope of 0.18 mV/ps
     variable undecided_band 5.6e-12
@@ -106,13 +109,18 @@ proc sweep::around {centre span step} {
     return [range [expr {$centre - $span}] [expr {$centre + $span}] $step]
 }
 
+# Fine delays around a coarse crossing, the midpoint of its bracket
+proc sweep::fine_delays {coarse} {
+    variable fine_step
+    variable fine_span
+    return [around $coarse $fine_span $fine_step]
+}
+
 # Crossing of each polarity: a coarse sweep of +-SPAN around its CENTRE, then
 # a fine sweep around the coarse bracket. Delays in seconds. Returns the two
 # crossings and the coarse sweep (delays and samples).
 proc sweep::search {dir options name centre_one centre_zero span} {
     variable coarse_step
-    variable fine_step
-    variable fine_span
 
     set ones [around $centre_one $span $coarse_step]
     set zeros [around $centre_zero $span $coarse_step]
@@ -120,8 +128,8 @@ proc sweep::search {dir options name centre_one centre_zero span} {
     set coarse_one [crossing $ones [decisions $samples 1]]
     set coarse_zero [crossing $zeros [decisions $samples 0]]
 
-    set fine_one [around $coarse_one $fine_span $fine_step]
-    set fine_zero [around $coarse_zero $fine_span $fine_step]
+    set fine_one [fine_delays $coarse_one]
+    set fine_zero [fine_delays $coarse_zero]
     set fine [run $dir $options ${name}_fine $fine_one $fine_zero]
     return [dict create one [crossing $fine_one [decisions $fine 1]] \
         zero [crossing $fine_zero [decisions $fine 0]] \

@@ -56,6 +56,19 @@ check decisions_xnor_and_undecided {
     expr {[sweep::decisions $samples 1] eq {1 x0} && [sweep::decisions $samples 0] eq {0 x0}}
 }
 
+# The fine sweep around a coarse bracket of 0 to 40 ps (midpoint 20 ps) runs
+# from -5 to 45 ps in 5 ps steps: both bracket ends and one step beyond each.
+check fine_delays_reach_beyond_bracket {
+    set delays [sweep::fine_delays 20e-12]
+    expr {[llength $delays] == 11 && [near [lindex $delays 0] -5e-12 1e-18]
+        && [near [lindex $delays 1] 0 1e-18] && [near [lindex $delays end-1] 40e-12 1e-18]
+        && [near [lindex $delays end] 45e-12 1e-18]}
+}
+check fine_delays_follow_centre {
+    set delays [sweep::fine_delays -100e-12]
+    expr {[near [lindex $delays 0] -125e-12 1e-18] && [near [lindex $delays end] -75e-12 1e-18]}
+}
+
 # TRIM PIN CHANGES
 #
 # A code change must land while phir is low, after the previous frame's phir

@@ -37,23 +37,27 @@ a step of half an LSB, made of the same units and span, that moves neither bus's
 
 ## Readout
 
-Each comparator fires from a replica of the sharing switch and its driver (a 1.5 um switch with 2.5 kohm of
-rppd in series), so the firing follows the switch over process, supply and temperature. The times below
-are after phir rises, from the settle bench of the CI run above (schematic, 100 ps off-lock pulses at A =
+Each comparator fires from a replica of the sharing switch and its driver (a 1.5 um switch with about 2 kohm
+of rppd in series), so the firing follows the switch over process, supply and temperature. The replica is
+sensed in three stages (rep, sense1, sense2) before the fire buffer, each sized for about 15 fF of wiring,
+and the outputs are held by their reset devices for 50 to 120 ps after the tail turns on, so that the edge
+of eval_n lands on clamped outputs (cases R17 and R18). The times below
+are after phir rises, from the settle bench of the CI run named under Results (schematic, 100 ps off-lock pulses at A =
 160 mV at the correlator input).
 
 | Event | ss_cold | tt | ff_hot |
 |---|---|---|---|
-| sharing switches on (sh at VDD/2) | 0.37 ns | 0.21 ns | 0.14 ns |
-| Vcor2 within 0.5 mV of its settled value | 0.54 to 0.57 ns | 0.34 to 0.40 ns | 0.26 to 0.29 ns |
-| both comparators fire | 0.84 ns | 0.47 ns | 0.31 ns |
-| late captured in the latch (90%) | 1.52 to 1.79 ns | 0.87 to 0.92 ns | 0.57 to 0.60 ns |
+| sharing switches on (sh at VDD/2) | 0.40 ns | 0.23 ns | 0.16 ns |
+| Vcor2 within 0.5 mV of its settled value | 0.68 to 0.71 ns | 0.38 to 0.39 ns | 0.26 to 0.27 ns |
+| both comparators fire | 0.85 ns | 0.48 ns | 0.32 ns |
+| late captured in the latch (90%) | 1.45 to 1.53 ns | 0.86 ns | 0.58 ns |
 | capture by the patch's logic | 2.0 ns | 2.0 ns | 2.0 ns |
 | phir falls | 4.5 ns | 4.5 ns | 4.5 ns |
-| bus reset starts (rst at 10%) | 4.74 ns | 4.64 ns | 4.60 ns |
+| bus reset starts (rst at 10%) | 4.78 ns | 4.66 ns | 4.61 ns |
 
-The buses are reset by a pulse after phir falls (0.5 to 1 ns), and the trim DAC takes its code when that
-pulse lets go, while the buses float until the next sharing. The benches read
+The buses are reset by a pulse after phir falls (0.5 to 1 ns) and float from then until the next sharing.
+The trim DAC's plates rest on VDD through that time and step at the sharing; trim mode's half step is
+taken when the reset lets go, while the buses float. The benches read
 data and late at the capture (phir + 2 ns) and again at phir + 4 ns. An output that is not a valid logic
 level at the capture (beyond 30% or 70% of VDD), or crosses VDD/2 after it, counts as an error in ber and
 sim. In dt and ripple it keeps the value it settles to and is allowed only within 5.6 ps of the crossing,
@@ -61,13 +65,14 @@ which is 1 mV at the least Vcor2 slope of 0.18 mV/ps.
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit cfa157a with an empty HOME (35 minutes
-on 8 cores; SIGNOFF OPEN for both configurations, every failing row in `signoff/pending`). The Netlist
-column says what each figure was simulated on: the schematic (xschem netlists with the kit's models,
-estimated wire loads at the top level) or the extracted layout. The whole-macro benches of
-`signoff/novcorr.toml` simulate the core from its schematic (see Layout); the core's own row in
-`signoff/core.toml` simulates its extracted layout. A figure that misses its limit is listed in
-`signoff/pending` with its reason.
+The figures below come from one `.ci/run` on a clean clone of commit @COMMIT@ with an empty HOME (@MINUTES@
+minutes on 8 cores, against the aim of 45; @VERDICT@). The Netlist column says what each figure was
+simulated on: the schematic (xschem netlists with the kit's models, estimated wire loads at the top level)
+or the extracted layout. The whole-macro benches of `signoff/novcorr.toml` simulate the core from its
+schematic (see Layout); the core's own row in `signoff/core.toml` simulates its extracted layout. A figure
+that misses its limit is listed in `signoff/pending` with its reason. Where a row gives one figure a
+corner it is the worst over the codes or polarities; rows over mismatch samples give the least and
+greatest over the ten samples.
 
 Rows of the specification (the locked limits):
 
@@ -75,14 +80,14 @@ Rows of the specification (the locked limits):
 |---|---|---|---|---|---|---|
 | function_tt (sim) | 0 bit errors | 0 | | | schematic | met |
 | bit_errors (ber, gain 0 and 3) | 0 bit errors | 0, 0 | 0, 0 | 0, 0 | schematic | met |
-| decision_window (dt) | +-125 ps | 12.8 ps | 5.8 ps | 5.7 ps | schematic | met (stretch +-62.5 ps met) |
-| trim_residual (trim, 10 samples) | +-2 mV | -1.73 to 1.27 mV | -1.22 to 0.97 mV | -2.09 to 1.11 mV | schematic | open (ff_hot sample 9) |
-| trim_span (trim, 10 samples) | 40 mV or more | 46.4 to 49.6 mV | 43.8 to 45.9 mV | 41.8 to 45.5 mV | schematic | met |
+| decision_window (dt) | +-125 ps | 8.0 ps | -6.5 ps | 6.4 ps | schematic | met (stretch +-62.5 ps met) |
+| trim_residual (trim, 10 samples) | +-2 mV | -0.98 to 1.72 mV | -1.22 to 0.80 mV | -1.62 to 1.52 mV | schematic | met |
+| trim_span (trim, 10 samples) | 40 mV or more | 46.6 to 47.5 mV | 41.8 to 42.8 mV | 51.3 to 52.3 mV | schematic | met |
 | vga_bandwidth (vga_ac, 24 dB) | 1.2 GHz or more | 1.30 GHz | 1.11 GHz | 1.47 GHz | schematic | open |
 | vga_gain_error (vga_ac, all codes) | 1 dB at most | 0.48 dB | 0.57 dB | 0.89 dB | schematic | met |
 | vga_peaking (vga_ac, all codes) | 1 dB at most | 0.06 dB | 0.12 dB | 0.02 dB | schematic | met |
-| ripple_shift (ripple) | 62.5 ps at most | 7.9 ps | 12.7 ps | 7.9 ps | schematic | met (stretch 31 ps met) |
-| power (sim) | 4.4 mW at most | 3.57 mW | | | schematic | met |
+| ripple_shift (ripple) | 62.5 ps at most | 7.9 ps | 7.9 ps | 10.6 ps | schematic | met (stretch 31 ps met) |
+| power (sim) | 4.4 mW at most | 3.64 mW | | | schematic | met |
 | buffer_phase_margin (ota_loop, both buffers) | 60 deg or more | 71.0 deg | 71.7 deg | 69.6 deg | schematic | met |
 | startup (startup) | 5 us at most | 2.94 us | 3.78 us | 2.19 us | schematic | met |
 | model_slope (model) | 15% at most | not built | | | | open |
@@ -94,28 +99,41 @@ The project's own rows, from the design review and the plan's budgets:
 | tracking_error (track) | 1% at most | 0.26% | 2.52% | 0.05% | schematic | open |
 | vga_supply_gain (vga_ac, all codes) | 1.8 at most | 1.40 | 1.27 | 1.60 | schematic | met |
 | vga_input_impedance (vga_ac, all codes) | 1 kohm or more | 1.56 kohm | 1.64 kohm | 1.46 kohm | schematic | met |
-| trim_lsb (trim, 10 samples) | 2.6 to 3.4 mV | 2.99 to 3.20 mV | 2.82 to 2.96 mV | 2.69 to 2.93 mV | schematic | met |
-| vcor2_slope (dt) | 0.18 mV/ps or more | 0.219 | 0.194 | 0.227 | schematic | met |
-| comparator_noise (cmp_noise, .noise estimate) | 500 uV at most | 354 uV | 273 uV | 432 uV | schematic | met |
-| comparator_decision (cmp) | 2 ns at most | 0.97 ns | 1.94 ns | 0.62 ns | schematic | met |
-| bus_settle (settle) | 0.5 mV at most | 0.33 mV | 0.15 mV | 0.44 mV | schematic | met |
-| reference_data_step (vref_data) | 0.3 mV at most | 0.024 mV | 0.013 mV | 0.027 mV | schematic | met |
-| gain_step (gain_step) | 50 ns at most | 4.87 ns | 4.87 ns | 4.87 ns | schematic | met |
-| core_decisions (core, signoff/core.toml) | 1 (all four decisions right) | 0 (3 of 4) | 0 (1 of 4) | 0 (2 of 4) | extracted | open |
+| trim_lsb (trim, local steps into and out of the chosen code, 10 samples) | 2.6 to 3.4 mV | 2.965 to 3.114 mV | 2.596 to 2.796 mV | 3.268 to 3.481 mV | schematic | open (7 of 60 outside) |
+| trim_half_step (trim, half step over the local step, 10 samples) | 0.4 to 0.6 | 0.49 to 0.53 | 0.48 to 0.53 | 0.49 to 0.53 | schematic | met |
+| trim_step (dac, every local step, no mismatch) | 2.6 to 3.4 mV | 2.986 to 3.068 mV | 2.613 to 2.786 mV | 3.258 to 3.358 mV | schematic | met |
+| bus_floor (dac, each Vcor2 bus while it floats) | 0.1 V or more | 0.206 V | 0.146 V | 0.227 V | schematic | met |
+| vcor2_slope (dt) | 0.18 mV/ps or more | 0.231 | 0.201 | 0.236 | schematic | met |
+| comparator_noise (cmp_noise, .noise estimate) | 500 uV at most | 361 uV | 273 uV | 432 uV | schematic | met |
+| comparator_decision (cmp) | 2 ns at most | 0.95 ns | 1.90 ns | 0.62 ns | schematic | met |
+| bus_settle (settle) | 0.5 mV at most | 0.010 mV | 0.035 mV | 0.006 mV | schematic | met |
+| reference_data_step (vref_data, Vcor2 - Vcor2n after the opposite bit) | 0.3 mV at most | 0.071 mV | 0.236 mV | 0.063 mV | schematic | met |
+| vref_clocked (startup, clocked frames) | +-1% | 0.11% | 0.15% | 0.06% | schematic | met |
+| vrefx_clocked (startup, clocked frames) | +-1% | 0.39% | 0.42% | 0.33% | schematic | met |
+| vb_clocked (startup, clocked frames) | -1 to +10% | 5.9% | 7.9% | 5.0% | schematic | met |
+| gain_step (gain_step) | 50 ns at most | 4.88 ns | 4.88 ns | 4.87 ns | schematic | met |
+| core_decisions (core, signoff/core.toml) | 1 (all four decisions right) | 1 | 0 | 1 | extracted | open |
 
-Where a row gives one figure a corner it is the worst over the codes or polarities. The planted fault that
-removes the start-up device of refgen fails the startup row, and the planted layout fault fails LVS of the
-core (the faults checks of the same run). Since commit 08583bd each correlator reads out onto two buses and
-the trim DAC is differential, with 1.72 x 1.72 um units (design review, cases L4 and L8); the trim rows above
-are of that DAC. trim_residual misses at one of the 30 samples (ff_hot sample 9, whose offset before trim is
-38 mV) and is listed in `signoff/pending`. The trim search from a supply ramp (trim_ramp) was last run on
-commit 0107114, with the previous single-ended DAC (code 16, residual -0.89 mV at tt), and not on this
-design. At tt the VGA draws 2.88 mW (vga_ac), the refgen 0.32 mW (ota_loop) and the data comparator 36 uW
-(cmp), printed by the same CI run (schematic). The VGA noise figure is 4.2 dB at 24 dB and 14.4 dB at 6 dB
-(vga_noise under `signoff sim`, an estimate from .noise, tt, schematic), from an earlier round's run that
-was not repeated in this one. The corr, vga_noise and trim_ramp benches carry no row, so `signoff run`
-leaves them out and they are run with `signoff sim`. The crossed corners are recorded in
+The planted fault that removes the start-up device of refgen fails the startup row, and the planted layout
+fault fails LVS of the core (the faults checks of the same run). trim_lsb misses at ff_hot and once at
+ss_cold with mismatch: the supply spreads the step by 1.22 of the window's 1.31, and the kit's MIM matching
+spreads the local step at the carry into bit 4 by 2.4% (sigma), more than is left (failure notes, 'Trim LSB
+at the major carry with mismatch'). The trim search from a supply ramp (trim_ramp, `signoff sim signoff/novcorr.toml trim_ramp --corner tt` on
+commit 2d9f4d4, 106 minutes) chose code 15, as the searches from 0 V buses and after off-lock pulses did,
+with a residual of 0.98 mV. At tt the VGA
+draws 2.88 mW (vga_ac), the refgen 0.35 mW (ota_loop; the plan's budget for refgen and bias is 0.3 mW, and
+the wider vb divider added about 36 uW) and the data comparator 49 uW (cmp), printed by the same CI run
+(schematic). One femtofarad from eval_n to outa alone moves the data comparator's offset by -6.7, -3.3 and
+-12.6 mV at tt, ss_cold and ff_hot (cmp, offset_kick_mv). The VGA noise figure is 4.2 dB at 24 dB and 14.4
+dB at 6 dB (vga_noise under `signoff sim`, an estimate from .noise, tt, schematic), from an earlier round's
+run that was not repeated in this one. The corr, vga_noise and trim_ramp benches carry no row, so `signoff
+run` leaves them out and they are run with `signoff sim`. The crossed corners are recorded in
 `doc/crossed_corners.md`, whose last section is this design's run.
+
+The run takes @MINUTES@ minutes against the aim of 45: of its @BENCHSEC@ bench seconds, the trim bench's 30
+runs (ten samples at three corners, about 41 frames each of crosscorr, comparator_trim and refgen at
+reltol 1e-4 and 3e-5) take @TRIMSEC@, and the whole-macro benches (sim, ber, dt, ripple, gain_step) about
+@MACROSEC@ at 9 to 15 s a frame. `.ci/run` prints each bench's time.
 
 ## Layout
 
@@ -136,30 +154,29 @@ tracks.
 
 ![core layout](doc/core_layout.png)
 
-`doc/core_layout.png` is written by `make layout-png` (`layout/png.py`, KLayout) from the built GDS. The drawn core is 1.12e5 um2 (core.area_um2 of the CI run
-above), with the 63 um coupling capacitor Cc at the side of the cross-correlator's array.
+`doc/core_layout.png` is written by `make layout-png` (`layout/png.py`, KLayout) from the built GDS. The drawn core is 1.20e5 um2 (core.area_um2 of the CI run
+named under Results), with the 63 um coupling capacitor Cc at the side of the cross-correlator's array.
 
 The extracted core does not yet do what the schematic does, so the whole-macro benches of
 `signoff/novcorr.toml` still simulate the core from its schematic (`core_extracted` in `signoff/pending`).
 The core bench (known lock, late and early frames, trim code 16, bench `core` of `signoff/core.toml`) side
-by side, on commit cfa157a: schematic from `signoff sim signoff/core.toml core --corner tt,ss_cold,ff_hot
---schematic`, extracted from the CI run above. The Vcor figures are the difference of each correlator's
-two buses:
+by side: schematic from `signoff sim signoff/core.toml core --corner tt,ss_cold,ff_hot --schematic` on
+commit 2d9f4d4, extracted from the CI run named under Results. The Vcor figures are the difference of each
+correlator's two buses:
 
 | Figure | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted |
 |---|---|---|---|---|---|---|
-| Vcor1, locked 1 bit | 100.2 mV | 92.2 mV | 99.3 mV | 83.9 mV | 99.1 mV | 91.7 mV |
-| Vcor2 slope | 0.203 mV/ps | 0.182 mV/ps | 0.204 mV/ps | 0.173 mV/ps | 0.199 mV/ps | 0.179 mV/ps |
-| Vcor2 offset at code 16 | -1.9 mV | -8.6 mV | 2.5 mV | 5.2 mV | -4.7 mV | -10.3 mV |
-| decisions right at the capture (data of a 1 and a 0 bit, late of a late and an early frame) | 4 of 4 | 3 of 4 | 4 of 4 | 1 of 4 | 4 of 4 | 2 of 4 |
+| Vcor1, locked 1 bit | 103.6 mV | 96.1 mV | 102.5 mV | 92.7 mV | 102.4 mV | 95.9 mV |
+| Vcor2 slope | 0.205 mV/ps | 0.180 mV/ps | 0.205 mV/ps | 0.177 mV/ps | 0.200 mV/ps | 0.180 mV/ps |
+| Vcor2 offset at code 16 | -1.1 mV | 1.0 mV | 3.7 mV | 23.4 mV | -3.4 mV | -6.5 mV |
+| Vcor2 buses' common level when comparator_trim fires | 0.148 V | 0.320 V | 0.098 V | 0.253 V | 0.208 V | 0.384 V |
+| decisions right at the capture (data of a 1 and a 0 bit, late of a late and an early frame) | 4 of 4 | 4 of 4 | 4 of 4 | 1 of 4 | 4 of 4 | 4 of 4 |
 
-With one bus read against Vref, the template plates' 10 to 60 fF of switch junctions and wiring, charged at
-Vb, had put Vcor2 35 mV below Vref at tt and Vcor1 at half the schematic's (commit df5df1b); the two buses
-of the differential readout take that charge alike (case L4 of the design review). What the extracted core
-still misses: at ss_cold its decisions come after the capture, and at code 16 the Vcor2 buses sit 8.6 and
-10.3 mV apart at tt and ff_hot, so that the early frame reaches the trim comparator as only 9.6 and 7.7 mV,
-which it decides as late; at ff_hot data is wrong for the 0 bit too (cases L3 and L6). The whole-macro benches trim before they read late; the core
-bench does not.
+What the extracted core still misses: at ss_cold data and late come after the capture, and on the drawing
+the trim DAC steps after comparator_trim has fired, because share and share_d carry 87 and 40 fF of channel
+wiring against about 10 fF of gates: the Vcor2 buses then sit 0.15 to 0.18 V above the schematic's when the
+comparator fires, and the DAC's step is not in the decision. The next round's floorplan keeps these nets
+short (design review R18, R23). The whole-macro benches trim before they read late; the core bench does not.
 
 ## Set-up
 

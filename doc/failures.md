@@ -333,7 +333,10 @@ minutes, still in the wait. It is a bench of its own (trim_ramp) that CI leaves 
 `signoff sim signoff/novcorr.toml trim_ramp --corner tt` on commit 0107114 (nominal, no mismatch sample),
 took 59 minutes of wall time on a shared machine. The search from the ramp chose code 16, as the searches
 from a 0 V bus and after off-lock pulses did, and the residual at that code is -0.89 mV (span 44.6 mV, LSB
-2.878 mV, schematic).
+2.878 mV, schematic). On the design of commit 2d9f4d4 (the differential DAC stepping at share, with its
+half step), the same command took 106 minutes on a machine that a CI run shared: the search from the ramp
+chose code 15, as the searches from 0 V buses and after off-lock pulses did, and the residual at code 15 is
+0.98 mV (span 47.1 mV, local steps 3.010 and 3.044 mV, half step ratio 0.513, schematic).
 
 ## Trim DAC unit under the kit's least MIM area
 
@@ -595,7 +598,8 @@ devices in weak inversion.
 
 The whole run on a clean clone of commit 0506dd9 read trim_lsb of 2.602 to 3.454 mV over the 60 local
 steps of the ten samples at three corners, 4 of them above 3.4 mV, all at ff_hot (3.454 mV at sample 4),
-while the dac bench, without mismatch, gives 3.24 to 3.36 mV at ff_hot and 2.61 to 2.77 mV at ss_cold.
+and that of commit 2d9f4d4, with the wider vb divider below, 2.596 to 3.481 mV, 6 above the window at
+ff_hot and one below at ss_cold (sample 6), while the dac bench, without mismatch, gives 3.24 to 3.36 mV at ff_hot and 2.61 to 2.77 mV at ss_cold.
 The step is the unit's capacitance over the bus's times 0.7 VDD, so the supply alone spreads it by 1.22
 between ss_cold and ff_hot, and the window's 3.4/2.6 = 1.31 leaves 7% for everything else. Near code 16
 the local step turns bit 4's 32 units against bits 0 to 3's 30: with the kit's MIM matching (1% over the
@@ -615,3 +619,21 @@ auto-correlator's plates push 5 to 6 uA into vb, and the 2 um rppd divider, abou
 resistance of about 2.3 kohm, rose by 13.0 mV (startup, ss_cold). The divider is now 3 um wide at the same
 lengths, the same ratio at about 90 uA (36 uW more at tt): 7.93% at ss_cold (`signoff sim
 signoff/novcorr.toml startup --corner ss_cold`, schematic).
+
+## Fine sweep that missed its own bracket
+
+In the whole run on a clean clone of commit 2d9f4d4, dt and ripple at ss_cold stopped with "decision is
+late over the whole sweep": the 0 bit's crossing lay about 1.5 ps before the early end of the coarse
+bracket, and the fine sweep, which spanned that bracket exactly (+-20 ps around its midpoint), read its
+first delay 0.31 mV later on Vcor2 than the coarse sweep had (-0.16 against -0.47 mV), because there it
+followed another frame, and decided it late. The fine sweep now reaches one fine step beyond each end of
+the coarse bracket (+-25 ps), 1 mV at the least slope: dt at ss_cold then gives a crossing of -6.5 ps and a
+slope of 0.201 mV/ps (`signoff sim signoff/novcorr.toml dt --corner ss_cold`, schematic).
+
+## Start-up fault read as a missing level
+
+In the same run the planted fault that removes refgen's start-up device was not caught: with the bias loop
+dead, vref averaged -24 mV over the clocked frames at tt, the bench took any level at or below 0 V for a
+measurement that had failed, printed an error, and the run gave no figure at all, so the startup row could
+not go from pass to fail. A level not measured is now marked -100 V, and a dead reference is a level that
+fails its rows.
