@@ -387,7 +387,9 @@ the clean-clone CI run named in the README's Results section.
        (1 um, gate clamp, two inverters after eval_n) for 50 to 120 ps after
        the tail turns on. 1 fF from eval_n to outa alone moves the offset by
        -6.9, -3.4 and -12.8 mV at tt, ss_cold and ff_hot, against -45.5,
-       -23.7 and -69.7 mV before. comparator_trim has the same core, net for
+       -23.7 and -69.7 mV before (cmp); -6.7, -3.3 and -12.6 mV with the
+       12 um equalizing switch of R22, in the clean-clone CI run of commit
+       7ff2ba9. comparator_trim has the same core, net for
        net. The mirror-symmetric drawing is the next round's.
      - cmp prints offset_kick_mv (a bench capacitor, no part of the cell) at
        every corner; the extracted rows are listed in signoff/pending.
@@ -399,8 +401,9 @@ the clean-clone CI run named in the README's Results section.
      - Circuit side met: the replica is sensed in three stages (rep, sense1,
        sense2, fire), each sized for about 15 fF of wiring. With 15 fF on
        every chain node a 1 mV decision at ss_cold takes 2.05 ns, against
-       2.37 ns before (a deck outside the benches); comparator_decision is
-       1.86 ns at ss_cold (1.94 ns before). The 1.5 ns aim is not reached
+       2.37 ns before (a deck outside the benches); comparator_decision was
+       1.86 ns at ss_cold (1.94 ns before), and is 1.90 ns with the 12 um
+       equalizing switch of R22 (clean-clone CI run of commit 7ff2ba9). The 1.5 ns aim is not reached
        (doc/failures.md). Short sharing and fire nets are the next round's.
      - cmp (comparator_decision, 2 ns), settle (bus_settle); the extracted
        rows are listed in signoff/pending.

@@ -65,14 +65,14 @@ which is 1 mV at the least Vcor2 slope of 0.18 mV/ps.
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit @COMMIT@ with an empty HOME (@MINUTES@
-minutes on 8 cores, against the aim of 45; @VERDICT@). The Netlist column says what each figure was
-simulated on: the schematic (xschem netlists with the kit's models, estimated wire loads at the top level)
-or the extracted layout. The whole-macro benches of `signoff/novcorr.toml` simulate the core from its
-schematic (see Layout); the core's own row in `signoff/core.toml` simulates its extracted layout. A figure
-that misses its limit is listed in `signoff/pending` with its reason. Where a row gives one figure a
-corner it is the worst over the codes or polarities; rows over mismatch samples give the least and
-greatest over the ten samples.
+The figures below come from one `.ci/run` on a clean clone of commit 7ff2ba9 with an empty HOME (73 minutes
+on 8 cores, against the aim of 45; SIGNOFF OPEN for both configurations, every failing row in
+`signoff/pending`). The Netlist column says what each figure was simulated on: the schematic (xschem
+netlists with the kit's models, estimated wire loads at the top level) or the extracted layout. The
+whole-macro benches of `signoff/novcorr.toml` simulate the core from its schematic (see Layout); the core's
+own row in `signoff/core.toml` simulates its extracted layout. A figure that misses its limit is listed in
+`signoff/pending` with its reason. Where a row gives one figure a corner it is the worst over the codes or
+polarities; rows over mismatch samples give the least and greatest over the ten samples.
 
 Rows of the specification (the locked limits):
 
@@ -130,10 +130,10 @@ run that was not repeated in this one. The corr, vga_noise and trim_ramp benches
 run` leaves them out and they are run with `signoff sim`. The crossed corners are recorded in
 `doc/crossed_corners.md`, whose last section is this design's run.
 
-The run takes @MINUTES@ minutes against the aim of 45: of its @BENCHSEC@ bench seconds, the trim bench's 30
+The run takes 73 minutes against the aim of 45: of its 28,870 bench seconds, the trim bench's 30
 runs (ten samples at three corners, about 41 frames each of crosscorr, comparator_trim and refgen at
-reltol 1e-4 and 3e-5) take @TRIMSEC@, and the whole-macro benches (sim, ber, dt, ripple, gain_step) about
-@MACROSEC@ at 9 to 15 s a frame. `.ci/run` prints each bench's time.
+reltol 1e-4 and 3e-5, about 12 s a frame) take 14,280 s, and the whole-macro benches (sim, ber, dt,
+ripple, gain_step) 9,540 s (about 8 s a frame in ber). `.ci/run` prints each bench's time.
 
 ## Layout
 
