@@ -403,7 +403,8 @@ the clean-clone CI run named in the README's Results section.
        every chain node a 1 mV decision at ss_cold takes 2.05 ns, against
        2.37 ns before (a deck outside the benches); comparator_decision was
        1.86 ns at ss_cold (1.94 ns before), and is 1.90 ns with the 12 um
-       equalizing switch of R22 (clean-clone CI run of commit 7ff2ba9). The 1.5 ns aim is not reached
+       equalizing switch of R22 (clean-clone CI run of commit 7ff2ba9).
+       The 1.5 ns aim is not reached
        (doc/failures.md). Short sharing and fire nets are the next round's.
      - cmp (comparator_decision, 2 ns), settle (bus_settle); the extracted
        rows are listed in signoff/pending.
@@ -446,9 +447,9 @@ the clean-clone CI run named in the README's Results section.
        searches run at reltol 1e-4 and the readings at 3e-5.
      - trim_lsb on the local steps (ten samples, every corner); the trim
        procedure's figure code is tested in make test (trim::figures).
-       Open: with mismatch the local step at the carry into bit 4 reached
-       3.454 mV at ff_hot sample 4 (clean-clone CI run of commit 0506dd9),
-       which the kit's MIM matching on 2-MIM units explains (failure notes,
+       Open: with mismatch the local steps near the carry into bit 4
+       reached 3.481 mV at ff_hot sample 4 and 2.596 mV at ss_cold sample
+       6 (clean-clone CI run of commit 7ff2ba9), which the kit's MIM matching on 2-MIM units explains (failure notes,
        'Trim LSB at the major carry with mismatch'); listed in
        signoff/pending.
    * - R22
