@@ -34,6 +34,8 @@ cd $outdir
 foreach f [glob -nocomplain $outdir/*.mag] { file delete $f }
 
 proc fail {msg} { puts stderr "core.tcl: error: $msg"; quit -noprompt; exit 1 }
+set HOME core
+source [file join $root layout devices.tcl]
 
 # ---------------------------------------------------------------- NETLIST
 # Reads .subckt blocks: name -> {ports {instance lines}}
@@ -88,13 +90,6 @@ proc flatten {subs cell prefix portmap} {
     return $devs
 }
 
-proc si {v} {
-    if {![regexp {^([-+0-9.eE]+)([a-z]*)$} $v -> num suf]} { fail "value $v" }
-    set mult [dict create "" 1 u 1e-6 n 1e-9 p 1e-12 f 1e-15 m 1e-3 k 1e3]
-    if {![dict exists $mult $suf]} { fail "suffix in $v" }
-    return [expr {$num * [dict get $mult $suf] * 1e6}]
-}
-
 set subs [read_spice $root/build/netlist/core.spice]
 if {![dict exists $subs core]} { fail "build/netlist/core.spice has no .subckt core (run make netlist)" }
 set ports [dict get $subs core ports]
@@ -109,8 +104,6 @@ foreach d [flatten $subs core "" $pm] {
 puts "core.tcl: [dict size $DEV] devices"
 
 # ---------------------------------------------------------------- GEOMETRY
-# Coordinates in um on a 5 nm grid.
-proc g {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
 set M4 {}   ;# Metal4 drawn so far, which the trunks keep clear of
 proc rect {layer x1 y1 x2 y2} {
     if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
@@ -119,63 +112,10 @@ proc rect {layer x1 y1 x2 y2} {
     box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
     paint $layer
 }
-proc via {layer x y {s 0.2}} { rect $layer [expr {$x-$s/2}] [expr {$y-$s/2}] [expr {$x+$s/2}] [expr {$y+$s/2}] }
 
 set W 0.3     ;# Metal2 stub and Metal3 track width
 set TP 0.8    ;# track pitch: 0.5 um space, for less coupling than M3.b allows
 set KP 0.8    ;# trunk pitch
-
-# Device cells: one cell per size, drawn by the kit's generators, read back
-# from the .mag to find the stripes, gate contacts and labels.
-set DEFS [dict create]
-set NDEF 0
-proc magread {def} {
-    set fh [open $def.mag]; set text [read $fh]; close $fh
-    set scale 0.01
-    if {[regexp {magscale 1 2} $text]} { set scale 0.005 }
-    set layer ""; set rects {}; set labels {}
-    foreach l [split $text \n] {
-        if {[regexp {^<< (\S+) >>} $l -> layer]} continue
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $l -> a b c d]} {
-            lappend rects [list $layer [expr {$a*$scale}] [expr {$b*$scale}] [expr {$c*$scale}] [expr {$d*$scale}]]
-        } elseif {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) \S+ \S+ \S+ (\S+)} $l -> ll x y name]} {
-            lappend labels [list $name [expr {$x*$scale}] [expr {$y*$scale}]]
-        }
-    }
-    return [list $rects $labels]
-}
-proc mkdef {gen args} {
-    global DEFS
-    set key "$gen $args"
-    if {[dict exists $DEFS $key]} { return [dict get $DEFS $key] }
-    load scratch
-    box 0 0 0 0
-    magic::gencell sg13g2::$gen tmpdev {*}$args
-    set def [instance list celldef tmpdev]
-    select cell tmpdev; delete
-    # the kit's generator names its cells by a short hash, which can repeat
-    # for other sizes: each size gets a name of its own
-    set own ${gen}_[incr ::NDEF]
-    cellname rename $def $own
-    set def $own
-    load $def; save $def; load core
-    dict set DEFS $key [list $def {*}[magread $def]]
-    return [dict get $DEFS $key]
-}
-
-# Layout finger count: fingers of FWMAX at most, and no narrower than 0.3 um
-# (the kit's cells lose their contacts there), on the kit cell's 10 nm grid
-# with W kept within 0.5%. Magic extracts each finger as a device, so fewer,
-# wider fingers than the schematic's ng keep the extracted netlist quick to
-# simulate; LVS compares total W.
-set FWMAX 4.0
-proc fingers {w} {
-    for {set nf [expr {max(1, int(ceil($w / $::FWMAX - 1e-9)))}]} {$nf <= max(1, int($w / 0.3))} {incr nf} {
-        set fw [expr {round($w / $nf / 0.01) * 0.01}]
-        if {($fw >= 0.3 || $nf == 1) && abs($fw * $nf - $w) <= 0.005 * $w} { return $nf }
-    }
-    fail "no finger count draws W=$w"
-}
 
 # TERMINALS: each device records its pins as {net side x y row}, where side
 # is up or dn (the channel the stub goes to) and (x, y) a point on Metal2.
