@@ -47,7 +47,9 @@ save v(xdut.vga_out) v(gain1) v(gain0) v(vdd)
 let tstart = 2e-9
 let frame = 10e-9
 let strobe = 0.1e-9
-let last_frame = 17
+* frames 3 to 10: the row's 50 ns after the change ends in frame 7, and
+* three frames more show the level staying in the band
+let last_frame = 10
 let band = 5e-3
 let worst = 0
 let failed = 0

@@ -7,8 +7,9 @@ source [file join $root tcl sweep.tcl]
 # The ripple runs at the frame rate, so each ripple phase gives a fixed error
 # and the shift goes as D cos(phase - phase0). Shifts at 0 and 90 degrees give
 # D and phase0, and one run at the worse polarity's phase0 confirms it. Each
-# search sweeps +-25 ps around the crossing without ripple, widens to +-100 ps
-# when the crossing lies outside, and fails when the decision never changes.
+# search sweeps +-15 ps around the crossing without ripple (the shifts read
+# 7.9 to 10.6 ps in the CI run of commit 7ff2ba9), widens to +-100 ps when the
+# crossing lies outside, and fails when the decision never changes.
 if {[catch {
     set dir [frames::env SIGNOFF_DIR]
     lassign [sweep::trimmed $dir] code options
@@ -17,7 +18,7 @@ if {[catch {
     set shifts [dict create]
     foreach phase {0 90} {
         set found [sweep::near $dir [dict merge $options [dict create ripple_pp 0.02 ripple_phase $phase]] \
-            ripple$phase [dict get $quiet one] [dict get $quiet zero] 25e-12 100e-12]
+            ripple$phase [dict get $quiet one] [dict get $quiet zero] 15e-12 100e-12]
         foreach polarity {one zero} {
             dict set shifts $polarity $phase [expr {([dict get $found $polarity] - [dict get $quiet $polarity]) * 1e12}]
         }
@@ -36,7 +37,7 @@ if {[catch {
         }
     }
     set found [sweep::near $dir [dict merge $options [dict create ripple_pp 0.02 ripple_phase $worst_phase]] \
-        confirm [dict get $quiet one] [dict get $quiet zero] 25e-12 100e-12]
+        confirm [dict get $quiet one] [dict get $quiet zero] 15e-12 100e-12]
     foreach polarity {one zero} {
         set confirmed [expr {([dict get $found $polarity] - [dict get $quiet $polarity]) * 1e12}]
         dict set shifts $polarity confirmed $confirmed

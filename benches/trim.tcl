@@ -91,16 +91,15 @@ proc last_phir {tester} {
     return [expr {[$tester now] - 5e-9}]
 }
 
-# Vcor2 - Vcor2n at the firing instant of the frame after the pins change,
-# as sense2 (the stage before fire) falls through VDD/2, before the
-# comparator's kickback. The plates take the new
-# code in that frame, and the comparator, having decided, joined the buses
-# in the frame before, which leaves no charge of the old code in the
-# templates. The series source holds 0.1 V, beyond any offset in the span,
-# so that the comparator decides alike in every reading: the frame after a
-# turned decision read 0.25 mV apart. About 0.45% of the
-# last frame's bus difference still reached the next one in the trim runs,
-# so a reading after a jump of many codes waits FRAMES = 2.
+# Vcor2 - Vcor2n at the firing instant of the last of FRAMES frames after
+# the pins change, as sense2 (the stage before fire) falls through VDD/2,
+# before the comparator's kickback. The plates take the new code in the
+# first of them, and the comparator, having decided, joined the buses in the
+# frame before, which leaves little charge of the old code in the templates
+# (about 0.45% of the last frame's bus difference reached the next one in
+# the trim runs). The series source holds 0.1 V, beyond any offset in the
+# span, so that the comparator decides alike in every reading: the frame
+# after a turned decision read 0.25 mV apart.
 proc bus_difference {tester code trim_en vdd frames} {
     $tester set_pins [concat [trim::pins $code $trim_en] {vos 0.1}]
     $tester wait_frames $frames
@@ -129,17 +128,33 @@ if {[catch {
     }
 
     # SEARCHES
-    # After off-lock pulses first, with the offset at its code bisected on
-    # the series source in the same tester, within an LSB of zero: the search
-    # ends within half an LSB. Then from a supply ramp when asked.
-    new_tester pulses $dir $vdd -offlock 6
-    pulses wait_frames 6
-    set codes(pulses) [trim::search pulses]
-    set code $codes(pulses)
+    # The two starts of design review R6, buses at 0 V and off-lock pulses
+    # just before the search, are hazards of the procedure and not of
+    # mismatch: they run in the first sample (and a run without mismatch),
+    # and every other sample searches from the operating point with the
+    # input at rest, as a tester meets a powered part. The tester that
+    # searches last also measures the offset at its code, bisected on the
+    # series source within an LSB of zero (the search ends within half an
+    # LSB), and reads the buses.
+    set seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : ""}]
+    set starts [expr {$seed eq "" || $seed eq "0" || $seed eq "1"}]
+    set reads 0
+    if {$starts} {
+        new_tester zero_bus $dir $vdd -ic {vcor 0 vcorn 0}
+        set codes(zero_bus) [trim::search zero_bus]
+        incr reads [zero_bus reads]
+        zero_bus close
+        set main pulses
+        new_tester pulses $dir $vdd -offlock 6 -reltol 3e-5
+        pulses wait_frames 6
+    } else {
+        set main rest
+        new_tester rest $dir $vdd -reltol 3e-5
+    }
+    set codes($main) [trim::search $main]
+    set code $codes($main)
     set lsb [expr {3e-3*$vdd/1.2}]
-    set residual [measure pulses $code 0 $lsb 1e-4]
-    set reads [pulses reads]
-    pulses close
+    set residual [measure $main $code 0 $lsb 1e-4]
     if {"ramp" in $argv} {
         new_tester ramp $dir $vdd -powerup ramp
         set codes(ramp) [trim::search ramp]
@@ -147,45 +162,40 @@ if {[catch {
         ramp close
     }
 
-    # Then from buses at 0 V, in the tester that reads the buses after its
-    # search, by when the references have left their operating point.
-    new_tester zero_bus $dir $vdd -ic {vcor 0 vcorn 0} -reltol 3e-5
-    set codes(zero_bus) [trim::search zero_bus]
-
     # BUS READINGS
     # A local step or the half step is a difference of bus charge, read from
     # Vcor2 - Vcor2n at the firing instant. The offset at any other code is
-    # the residual less the change of that difference. The codes near the
-    # chosen one are read in turn, a code apart, one frame each, and the ends
-    # of the range two frames each.
-
-    # The comparator joins its inputs with the series source between them,
-    # so every frame ends with vos across the templates and 3 to 5% of it in
-    # the next frame: the same in every reading once vos has held a frame.
-    zero_bus set_pins {vos 0.1}
-    zero_bus wait_frames 1
+    # the residual less the change of that difference. Each code is read in
+    # the frame after its pins change. The comparator joins its inputs with
+    # the series source between them, so every frame ends with vos across
+    # the templates and 3 to 5% of it in the next frame: the same in every
+    # reading once vos has held a frame. About 0.45% of a frame's bus
+    # difference reaches the next frame, 0.2 mV at most on the jumps to the
+    # ends of the range, under 0.5% of the span.
+    $main set_pins {vos 0.1}
+    $main wait_frames 1
     set readings [dict create]
-    set order [list [list $codes(zero_bus) 0 1] [list $code 0 1]]
+    set order [list [list $code 0]]
     if {$code < 31} {
-        lappend order [list [expr {$code + 1}] 0 1]
+        lappend order [list [expr {$code + 1}] 0]
     }
-    lappend order [list $code 1 1]
+    lappend order [list $code 1]
     if {$code > 0} {
-        lappend order [list [expr {$code - 1}] 0 1]
+        lappend order [list [expr {$code - 1}] 0]
     }
     foreach run [array names codes] {
-        lappend order [list $codes($run) 0 1]
+        lappend order [list $codes($run) 0]
     }
-    lappend order [list $trim::centre 0 1] {0 0 2} {31 0 2}
+    lappend order [list $trim::centre 0] {0 0} {31 0}
     foreach step $order {
-        lassign $step reading trim_en frames
+        lassign $step reading trim_en
         set key [expr {$trim_en ? "trim" : $reading}]
         if {![dict exists $readings $key]} {
-            dict set readings $key [bus_difference zero_bus $reading $trim_en $vdd $frames]
+            dict set readings $key [bus_difference $main $reading $trim_en $vdd 1]
         }
     }
-    incr reads [zero_bus reads]
-    zero_bus close
+    incr reads [$main reads]
+    $main close
 
     set figures [trim::figures $code $residual $readings]
     set after ""

@@ -62,8 +62,10 @@ the plan, and the last column names the bench or test that now covers it.
      - serious
      - The reset of R4, and the trim procedure waits two frames after
        trim_en and after each code change. LSB held to 2.6 to 3.4 mV.
-     - trim from a 0 V bus and after off-lock pulses; the procedure's tests
-       against a comparator model that remembers its last input.
+     - trim bench, first mismatch sample at each corner: searches from a
+       0 V bus and after off-lock pulses (the other nine samples search from
+       the operating point); the procedure's tests against a comparator
+       model that remembers its last input.
    * - R7
      - Supply ripple reaches Vcor2 through the shunt-feedback PMOS at twice
        the planned level.
