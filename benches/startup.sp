@@ -74,7 +74,7 @@ save v(vdd) v(data) v(sign) v(ptimes) v(phold) v(pvbnlow) v(pvbnhigh)
 + v(xdut.vref) v(xdut.vrefx) v(xdut.vb) v(xdut.vbn) v(xdut.vga_out)
 + v(xdut.xvga.out1) v(xdut.xvga.vdd1) v(xdut.xvga.gn1a) v(xdut.xvga.gn1b) v(xdut.xvga.gn2)
 + v(xdut.xvga.gp1a) v(xdut.xvga.gp1b) v(xdut.xvga.gp2)
-tran 1n 8.51u 0 5n uic
+tran 1n 8.41u 0 5n uic
 let t_start = v(ptimes)[0]
 let t_final = v(phold)[0]
 let t_end = time[length(time) - 1]
@@ -164,9 +164,10 @@ echo "vbn_v = $&vbn_final"
 
 * REFERENCES WITH THE CLOCKS RUNNING
 * The trim DAC puts about 110 fC a frame into vrefx, which rises by about
-* 10 mV in the first frames before the buffer's loop takes up the load and
-* takes some 20 frames to recover. The figures are therefore averaged over frames 32
-* to 39, an even number because vb moves with the alternating bits. Each level
+* 10 mV in the first frames before the buffer's loop takes up the load, and
+* recovers by 80 to 130 ns (CI run of commit 7ff2ba9). The figures are
+* therefore averaged over frames 20 to 27, an even number because vb moves
+* with the alternating bits. Each level
 * is averaged over whole frames, since the bus resets, the samples and the
 * trim DAC move the references within a frame. The recovery is the end of
 * the last frame in which vref or vrefx lies outside 1% of 0.3 VDD. A level
@@ -176,7 +177,7 @@ let missing = -100
 let recovery = 0
 let frame_missing = 0
 let k = 0
-while k lt 40
+while k lt 28
   let t_from = t_start + k*10e-9
   let t_to = t_from + 10e-9
   let vref_frame = missing
@@ -200,8 +201,8 @@ while k lt 40
   let k = k + 1
 end
 
-let t_from = t_start + 320e-9
-let t_to = t_start + 400e-9
+let t_from = t_start + 200e-9
+let t_to = t_start + 280e-9
 let vref_clocked = missing
 let vrefx_clocked = missing
 let vb_clocked = missing

@@ -53,10 +53,10 @@ proc body {vdd offlock} {
 
 # Pins change and late is read 0.5 ns after phir falls: the bus reset holds
 # the buses, every DAC plate is at rest, and late still holds the last frame.
-# -reltol sets the tester's tolerance: at 1e-4 one code read up to 0.07 mV
-# apart in successive frames, enough for decisions, and at 3e-5 within
-# 0.03 mV, a hundredth of an LSB, for the bus readings, at 1.3 times the
-# run time.
+# -reltol sets the tester's tolerance. At 1e-4 one code read up to 0.15 mV
+# apart in successive frames (0.03 mV at 3e-5, for 1.3 times the run time),
+# which the half step's window leaves room for, so the buses are read at
+# 1e-4 and the DAC's own steps are held by the dac bench at 3e-5.
 proc new_tester {name dir vdd args} {
     array set option {-offlock 0 -ic {} -powerup dc -reltol 1e-4}
     array set option $args
@@ -145,11 +145,11 @@ if {[catch {
         incr reads [zero_bus reads]
         zero_bus close
         set main pulses
-        new_tester pulses $dir $vdd -offlock 6 -reltol 3e-5
+        new_tester pulses $dir $vdd -offlock 6
         pulses wait_frames 6
     } else {
         set main rest
-        new_tester rest $dir $vdd -reltol 3e-5
+        new_tester rest $dir $vdd
     }
     set codes($main) [trim::search $main]
     set code $codes($main)

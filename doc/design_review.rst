@@ -446,7 +446,8 @@ the clean-clone CI run named in the README's Results section.
        out of it, trim mode's step and the offsets at codes 0, 16 and 31
        come from Vcor2 - Vcor2n at the firing instant, read as sense2 falls,
        with the comparator held to one decision by the series source. The
-       searches run at reltol 1e-4 and the readings at 3e-5.
+       search, the bisection and the readings run in one tester at reltol
+       1e-4; the dac bench holds the DAC's own steps at 3e-5.
      - trim_lsb on the local steps (ten samples, every corner); the trim
        procedure's figure code is tested in make test (trim::figures).
        Open: with mismatch the local steps near the carry into bit 4

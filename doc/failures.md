@@ -511,7 +511,10 @@ chains of the entry on the carries below, the RC is 1.6 kohm.
 Read at one instant in successive frames at the same code, Vcor2 - Vcor2n scattered by up to 0.15 mV at
 reltol 1e-4, half of the margin that the LSB window leaves, and by 0.03 mV at 3e-5 (a trial deck of 15
 frames, tt). vntol 1e-7 did not help. chgtol 1e-16 and trtol 1 did as well as 3e-5 for 1.4 to 1.6 times the
-run time. The dac and trim benches run at 3e-5, about 1.3 times as long as at 1e-4.
+run time. The dac bench runs at 3e-5, about 1.3 times as long as at 1e-4. The trim bench read its
+buses at 3e-5 too until its readings moved into the tester that searches, which runs at 1e-4: at 3e-5 that
+tester took 333 s a sample against 249 s (tt sample 2, `signoff sim`), some 2,300 s of a CI run, so the trim
+bench's local steps (trim_lsb, pending) and half step carry up to 0.15 mV of this scatter.
 
 ## Templates carrying the previous frame (design review R22)
 
