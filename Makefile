@@ -15,7 +15,7 @@ CROSSED_CORNERS := ss_hot,ff_cold,ff_low_hot,ff_wcs,ss_bcs
 CROSSED_BENCHES := vga_ac ota_loop startup track cmp dac ber
 CROSSED_JOBS ?= 6
 
-.PHONY: all netlist layout layout-png sim sweep-dt trim crossed test check-corner check-gain check-seed clean
+.PHONY: all netlist layout layout-png sim sweep-dt trim crossed wiring test check-corner check-gain check-seed clean
 
 all: netlist layout
 
@@ -83,6 +83,12 @@ crossed: netlist
 	  --samples 0 -j $(CROSSED_JOBS) --out build/crossed > build/crossed.log 2>&1 || status=$$?; \
 	tclsh tcl/crossed.tcl build/crossed; \
 	echo "signoff sim exited with $$status, log in build/crossed.log"; exit $$status
+
+# WIRING
+# Critical nets of the extracted core, read from signoff's output.
+WIRING_NETLIST ?= build/signoff/core/netlists/core.spice
+wiring:
+	tclsh tcl/wiring.tcl $(WIRING_NETLIST)
 
 test:
 	tclsh tests/run.tcl

@@ -200,6 +200,7 @@ make netlist
 | `make trim CORNER=ff_hot SEED=4` | production trim on one corner and mismatch sample, prints code and offsets |
 | `make layout` | draws the core with Magic into `build/layout/core.gds` (from `build/netlist/core.spice`) |
 | `make layout-png` | writes `doc/core_layout.png` from the built GDS |
+| `make wiring` | wiring capacitance of the extracted core's critical nets in fF, and each comparator's largest difference between mirrored couplings (from signoff's `build/signoff/core/netlists/core.spice`, or `WIRING_NETLIST=file`) |
 | `make crossed` | each block's shortest bench at the crossed corners of `corners/crossed.toml`, one table (not in CI) |
 | `make test` | tests of the project's own measurement code and trim procedure |
 
