@@ -36,7 +36,6 @@ foreach f [glob -nocomplain $outdir/*.mag] { file delete $f }
 proc fail {msg} { puts stderr "core.tcl: error: $msg"; quit -noprompt; exit 1 }
 set HOME core
 source [file join $root layout devices.tcl]
-source [file join $root layout strongarm.tcl]
 
 # ---------------------------------------------------------------- NETLIST
 # Reads .subckt blocks: name -> {ports {instance lines}}
@@ -474,7 +473,6 @@ proc dnnets {spec} {
         set flip [lindex $opt 1]
         return [lsort -unique [lmap col $names {lindex $col [expr {$flip ? 0 : 1}]}]]
     }
-    if {$kind eq "B"} { return [lsort -unique [dict values [lindex $opt 1]]] }
     set nets {}
     foreach n $names {
         lassign [dict get $DEV $n] model dn
@@ -504,16 +502,6 @@ proc row {spec} {
     set FACE [expr {$kind eq "N" ? $opt : {}}]
     set x 1.5
     switch $kind {
-        B {
-            # a hand-drawn block, its pads on its bottom edge
-            lassign $opt prefix ports
-            set drawn [${names}::draw $prefix $x $Y $ports]
-            dict for {net pads} [dict get $drawn pins] {
-                foreach pad $pads { pin $net dn {*}$pad }
-            }
-            set top [expr {$Y + [dict get $drawn height]}]
-            set x [expr {$x + [dict get $drawn width]}]
-        }
         N {
             # p-tap strip along the bottom; sources cross it in Metal2
             set ys [expr {$Y + 1.4}]
@@ -683,12 +671,6 @@ proc comparator {p} {
            [take N [list ${p}xmnl*]] \
            [take P [list ${p}xmpl*]]
 }
-# a block drawn by hand: every device under its prefix is its own
-proc block {name prefix ports} {
-    global DEV PLACED
-    foreach n [dict keys $DEV ${prefix}*] { dict set PLACED $n 1 }
-    return [list [list B $name [list $prefix $ports]]]
-}
 # the trim DAC's plate drivers and trim mode's plate switches, their
 # outputs facing the array under them
 proc dacrows {p} {
@@ -708,7 +690,7 @@ set PLAN [concat \
     [set COLS $colsA; swrow [list ${A}xmsa* ${A}xmsb* ${A}xmrb* ${A}xmrr*] $Ab up] \
     $arrA \
     [swrow [list ${A}xmsa* ${A}xmrb* ${A}xmrr*] $Aa dn [list ${A}xmrst*]] \
-    [block strongarm $D {vdd vdd vss vss inp vcor1 inm vcor1n phir phirc out data}] \
+    [comparator $D] \
     [take M [list ${X}xcc ${X}xrbias]] \
     [set COLS $colsX; swrow [list ${X}xmsa* ${X}xmsb* ${X}xmrb* ${X}xmrr*] $Xa up [list ${X}xmrst*]] \
     $arrX \

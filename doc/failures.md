@@ -640,3 +640,26 @@ dead, vref averaged -24 mV over the clocked frames at tt, the bench took any lev
 measurement that had failed, printed an error, and the run gave no figure at all, so the startup row could
 not go from pass to fail. A level not measured is now marked -100 V, and a dead reference is a level that
 fails its rows.
+
+## Hand-drawn comparators in the channel-routed core (open)
+
+The StrongARM was drawn by hand in mirror symmetry (cross-quad input pair, mirrored latch, resets and
+output inverters, its own rails; 55.2 x 113.9 um), and the trim DAC as a mirrored block (107.3 x 90.8 um),
+each DRC-clean and LVS-matched on its own, to replace the comparators' rows of the present core script.
+Placed as blocks in that script, with its channel router joining their pads, they did not help, so the
+core is drawn as before and the blocks wait for the floorplan of their own:
+- The data comparator as the block (LVS clean): the core bench's decisions stayed right at tt and ff_hot
+  and wrong at ss_cold, Vcor1 fell from 96.1 to 92.6 mV, and the Vcor2 offset before trim moved from 1.0
+  to 3.7 mV at tt with comparator_trim unchanged (`signoff run signoff/core.toml`, extracted).
+- Both StrongARMs as blocks (LVS clean): late read 0 in late and early frames at every corner, with a
+  Vcor2 offset before trim of 19.1 mV at tt. The firing instants did not move (46.25 against 46.23 ns),
+  so the comparator is not the cause: the router's bus wiring alone moves the Vcor2 offset by tens of
+  millivolts (make wiring on that drawing: phi6 couples 3.25 fF to vcor2 and 0.18 fF to vcor2n, the
+  template plates up to 5.5 fF more to one bus than the other).
+- With the trim DAC block as well, Magic's ext2spice ran for over 10 minutes on the core's coupling
+  capacitors without ending (4 s without them), and the flattened core held ThickGateOx and nBuLay shapes
+  across the bottom rows that no script draws, with 58 thick-oxide PMOS and 12 varactors extracted. The
+  block alone extracts in seconds. Not found yet.
+Drawing the StrongARM also showed that sa_n and sb_n cannot carry equal loads in the schematic: sa_n
+drives MPLNA (3 um), MNLNA (2 um) and a detector pair, 7 um of gate in all, and sb_n drives MPLQA (4 um),
+MNLQA (4 um) and its pair, 10 um.
