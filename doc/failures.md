@@ -658,8 +658,12 @@ core is drawn as before and the blocks wait for the floorplan of their own:
   template plates up to 5.5 fF more to one bus than the other).
 - With the trim DAC block as well, Magic's ext2spice ran for over 10 minutes on the core's coupling
   capacitors without ending (4 s without them), and the flattened core held ThickGateOx and nBuLay shapes
-  across the bottom rows that no script draws, with 58 thick-oxide PMOS and 12 varactors extracted. The
-  block alone extracts in seconds. Not found yet.
+  and 58 thick-oxide PMOS and 12 varactors. The block drew its transistors at its own frame's origin
+  instead of its place in the core, on top of the auto-correlator's drivers; it alone, drawn at the
+  origin, had extracted cleanly. Placed right (on its branch), the core with both StrongARMs and the trim
+  DAC as blocks is LVS clean and its decisions are right at tt and ff_hot and wrong at ss_cold, as
+  before, but the Vcor2 offset before trim reads 17.7, 18.1 and 17.7 mV at tt, ss_cold and ff_hot, which
+  is not explained yet.
 Drawing the StrongARM also showed that sa_n and sb_n cannot carry equal loads in the schematic: sa_n
 drives MPLNA (3 um), MNLNA (2 um) and a detector pair, 7 um of gate in all, and sb_n drives MPLQA (4 um),
 MNLQA (4 um) and its pair, 10 um.
