@@ -662,8 +662,12 @@ core is drawn as before and the blocks wait for the floorplan of their own:
   instead of its place in the core, on top of the auto-correlator's drivers; it alone, drawn at the
   origin, had extracted cleanly. Placed right (on its branch), the core with both StrongARMs and the trim
   DAC as blocks is LVS clean and its decisions are right at tt and ff_hot and wrong at ss_cold, as
-  before, but the Vcor2 offset before trim reads 17.7, 18.1 and 17.7 mV at tt, ss_cold and ff_hot, which
-  is not explained yet.
+  before, but the Vcor2 offset before trim reads 17.7, 18.1 and 17.7 mV at tt, ss_cold and ff_hot. At tt
+  (the core bench's deck with the DAC plates probed) the plates start to step at 46.0 ns and settle by
+  46.5 ns, while comparator_trim fires at 46.25 ns with bit 4's plate at about 0.45 V of its way from
+  VDD to 0.36 V: the Vcor2 difference reads 2 mV there and -15.9 mV once settled. The block's fire chain
+  no longer carries the channel wiring that used to delay it, and the share2 net that starts the DAC
+  still does, so the floorplan must keep share2 short or load the replica with the same wiring.
 Drawing the StrongARM also showed that sa_n and sb_n cannot carry equal loads in the schematic: sa_n
 drives MPLNA (3 um), MNLNA (2 um) and a detector pair, 7 um of gate in all, and sb_n drives MPLQA (4 um),
 MNLQA (4 um) and its pair, 10 um.
