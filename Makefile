@@ -40,7 +40,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 layout: build/layout/core.gds
 
-build/layout/core.gds: layout/core.tcl layout/devices.tcl layout/extblock.py build/netlist/core.spice
+build/layout/core.gds: layout/core.tcl layout/devices.tcl layout/correlator.tcl layout/strongarm.tcl layout/trimdac.tcl layout/extblock.py build/netlist/core.spice
 	@test -f "$(MAGICRC)" || { echo "error: the kit's magicrc is not under PDK_ROOT ($(PDK_ROOT))" >&2; exit 1; }
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout.log 2>&1 || true

@@ -7,6 +7,11 @@
 proc g {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
 proc via {layer x y {s 0.2}} { rect $layer [expr {$x-$s/2}] [expr {$y-$s/2}] [expr {$x+$s/2}] [expr {$y+$s/2}] }
 
+# Blocks label their port nets unless the drawing they go into labels its
+# own nets (PORT_LABELS 0): two labels of one name would join two pieces that
+# the wiring leaves open, and LVS would not see the open.
+proc port_labels {} { expr {![info exists ::PORT_LABELS] || $::PORT_LABELS} }
+
 proc si {v} {
     if {![regexp {^([-+0-9.eE]+)([a-z]*)$} $v -> num suf]} { fail "value $v" }
     set mult [dict create "" 1 u 1e-6 n 1e-9 p 1e-12 f 1e-15 m 1e-3 k 1e3]
