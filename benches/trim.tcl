@@ -128,29 +128,26 @@ if {[catch {
     }
 
     # SEARCHES
-    # The two starts of design review R6, buses at 0 V and off-lock pulses
-    # just before the search, are hazards of the procedure and not of
-    # mismatch: they run in the first sample (and a run without mismatch),
-    # and every other sample searches from the operating point with the
-    # input at rest, as a tester meets a powered part. The tester that
-    # searches last also measures the offset at its code, bisected on the
+    # Every sample searches after six frames of off-lock pulses, and the
+    # tester that searched measures the offset at its code, bisected on the
     # series source within an LSB of zero (the search ends within half an
-    # LSB), and reads the buses.
+    # LSB), and reads the buses. Searched from the operating point without
+    # them, tt sample 4 ended at -2.02 mV: its first decisions came while the
+    # references still moved from the clocks' start. The other start of
+    # design review R6, buses at 0 V, is a hazard of the procedure and not
+    # of mismatch: it runs in the first sample only (and in a run without
+    # mismatch).
     set seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : ""}]
-    set starts [expr {$seed eq "" || $seed eq "0" || $seed eq "1"}]
     set reads 0
-    if {$starts} {
+    if {$seed eq "" || $seed eq "0" || $seed eq "1"} {
         new_tester zero_bus $dir $vdd -ic {vcor 0 vcorn 0}
         set codes(zero_bus) [trim::search zero_bus]
         incr reads [zero_bus reads]
         zero_bus close
-        set main pulses
-        new_tester pulses $dir $vdd -offlock 6
-        pulses wait_frames 6
-    } else {
-        set main rest
-        new_tester rest $dir $vdd
     }
+    set main pulses
+    new_tester pulses $dir $vdd -offlock 6
+    pulses wait_frames 6
     set codes($main) [trim::search $main]
     set code $codes($main)
     set lsb [expr {3e-3*$vdd/1.2}]

@@ -62,10 +62,10 @@ the plan, and the last column names the bench or test that now covers it.
      - serious
      - The reset of R4, and the trim procedure waits two frames after
        trim_en and after each code change. LSB held to 2.6 to 3.4 mV.
-     - trim bench, first mismatch sample at each corner: searches from a
-       0 V bus and after off-lock pulses (the other nine samples search from
-       the operating point); the procedure's tests against a comparator
-       model that remembers its last input.
+     - trim bench: every sample searches after off-lock pulses, and the
+       first mismatch sample at each corner also from a 0 V bus; the
+       procedure's tests against a comparator model that remembers its last
+       input.
    * - R7
      - Supply ripple reaches Vcor2 through the shunt-feedback PMOS at twice
        the planned level.
@@ -362,8 +362,8 @@ The differential readout and the drawn core were reviewed in turn, by
 reading the netlists, benches and layout script and by short schematic runs
 at one corner each, some on copies of the extracted netlist. Cases R17 to
 R23 came from that reading. The circuit side of R17 and R18 and cases R19 to
-R22 are mended on the schematic here; the drawing of R17, R18 and R23 is the
-next round's. Figures in the failing-case column are the review's, read on
+R22 are mended on the schematic; the drawing of R17, R18 and R23 came after,
+with the core's floorplan. Figures in the failing-case column are the review's, read on
 the design before this round. Unless a line says otherwise, figures in the
 fix column are from the schematic, from `signoff sim signoff/novcorr.toml
 BENCH --corner tt,ss_cold,ff_hot` runs made while each fix went in; the
@@ -392,9 +392,14 @@ the clean-clone CI run named in the README's Results section.
        -23.7 and -69.7 mV before (cmp); -6.7, -3.3 and -12.6 mV with the
        12 um equalizing switch of R22, in the clean-clone CI run of commit
        7ff2ba9. comparator_trim has the same core, net for
-       net. The mirror-symmetric drawing is the next round's.
+       net. Drawing side: both StrongARMs are one block drawn by hand in
+       mirror symmetry (cross-quad input pair, mirrored latch, resets and
+       output inverters); on the block alone the mirror pairs differ by
+       0.095 fF (inputs), 0.076 fF (pa/pb), 0.098 fF (outa/outb) and
+       0.161 fF (sa_n/sb_n, unequal devices in the schematic, listed).
      - cmp prints offset_kick_mv (a bench capacitor, no part of the cell) at
-       every corner; the extracted rows are listed in signoff/pending.
+       every corner; make wiring reads the extracted core; the extracted
+       rows are listed in signoff/pending.
    * - R18
      - The fire chain's small stages carried 7 to 19 fF of wiring each on the
        extracted core, 0.5 ns more to fire at ss_cold, and the outputs came
@@ -407,9 +412,14 @@ the clean-clone CI run named in the README's Results section.
        1.86 ns at ss_cold (1.94 ns before), and is 1.90 ns with the 12 um
        equalizing switch of R22 (clean-clone CI run of commit 7ff2ba9).
        The 1.5 ns aim is not reached
-       (doc/failures.md). Short sharing and fire nets are the next round's.
-     - cmp (comparator_decision, 2 ns), settle (bus_settle); the extracted
-       rows are listed in signoff/pending.
+       (doc/failures.md). Drawing side: the fire chain is abutted inside
+       the StrongARM block (5.5 to 7 fF of wiring a stage, 26 fF on eval_n)
+       and each sharing gate carries 52 fF, against 145 fF before (make
+       wiring on the extracted core of commit 7972e04). The trim DAC still
+       steps as comparator_trim fires, and ss_cold decisions still come
+       after the capture.
+     - cmp (comparator_decision, 2 ns), settle (bus_settle), make wiring;
+       the extracted rows are listed in signoff/pending.
    * - R19
      - The DAC stepped its plates onto buses floating alone before the
        sharing, taking them to -0.13 to -0.24 V away from code 16, so the
@@ -474,10 +484,13 @@ the clean-clone CI run named in the README's Results section.
        circuit: 0.112 mm2, 171 fF on cin and about 145 fF on each sharing
        gate.
      - serious
-     - Open: a floorplan of the core is the next round's. Here
-       layout/core.tcl only learns the new devices; DRC and LVS of
-       signoff/core.toml pass.
-     - signoff/core.toml; listed in signoff/pending.
+     - layout/core.tcl draws the core from its floorplan: each correlator,
+       the trim DAC and the StrongARM is a block drawn by hand and placed
+       by its own proc, and the wiring between them is drawn net by net.
+       0.058 mm2 (aim 0.04), 117 fF on cin (aim 60), 52 fF on each sharing
+       gate; DRC and LVS pass (signoff/core.toml, commit 7972e04).
+     - signoff/core.toml, make wiring; the aims not met are listed in
+       signoff/pending.
    * - R10 again
      - With the DAC no longer losing charge into clamped buses, two of the
        kit's least MIMs (1.62 um square) gave a step of 3.49 mV at ff_hot,

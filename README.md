@@ -137,46 +137,54 @@ ripple, gain_step) 9,540 s (about 8 s a frame in ber). `.ci/run` prints each ben
 
 ## Layout
 
-The core (both correlators and both comparators, `spice/core.spice`) is drawn by one Magic script,
-`layout/core.tcl` (`make layout`), from the kit's device cells and its own wiring, and signed off alone in
-`signoff/core.toml`: DRC (the kit's KLayout deck), LVS and extraction pass, and the planted layout fault
-(the gate Via1 dropped from every PMOS, `tests/faults/pmos_gate_via.patch`) fails LVS. The script reads the
-core's netlist, so what connects to what comes from the schematic; it places rows of NMOS and mirrored
-PMOS, each PMOS over its NMOS partner, with Metal3 channels between them and Metal4 trunks within each
-net's span. Each correlator's unit capacitors stand in one array of columns, every template's columns
-spread in mirror pairs about the centre, a dummy column at each side, and each column's units on one
-Metal5 plate and one TopMetal1 strap. Every sampling and sharing switch is split into one part at the end
-of each of its template's columns, sized to the column's units. Each comparator's input pair is drawn as
-two halves a device (b a tail a b), so that both integration nodes have the same wiring. comparator_trim,
-the Vcor2 buses and the trim DAC array take the top, furthest from the edge that faces the patch's logic.
-The references and cin run between Vss tracks, the four Vcor buses and the template plates between empty
-tracks.
+The core (both correlators and both comparators, `spice/core.spice`) is drawn by `layout/core.tcl` (`make
+layout`) from its floorplan and signed off alone in `signoff/core.toml`: DRC (the kit's KLayout deck), LVS
+and extraction pass, and the planted layout fault (comparator_trim's phirc track left off its strap,
+`tests/faults/phirc_strap.patch`) fails LVS. Bottom to top, the bottom edge facing the patch's logic:
+
+- a channel with the phases, phir, vdd and vss of both correlators;
+- the cross-correlator, with Cc at its right end, and the auto-correlator, abutting at cin
+  (`layout/correlator.tcl`): each template's units in its own columns of a unit array inside a ring of
+  dummy units, its switch slice under its columns and its phase driver under the slice;
+- a channel with the buses, the references, share2, rst2 and the trim bits;
+- the trim DAC over the cross-correlator (`layout/trimdac.tcl`, its A and B sides mirrored about the
+  comparator's centre line) and the data comparator over the auto-correlator;
+- a channel with the Vcor2 buses, which rise past the trim DAC from the cross-correlator;
+- comparator_trim's StrongARM over the trim DAC, its inputs over the DAC's bus pads.
+
+Both StrongARMs are one block (`layout/strongarm.tcl`) drawn by hand in mirror symmetry about its centre
+line: the input pair as a cross-quad, the integration capacitors, latch, resets, output inverters and
+decided detector in mirror pairs, the MIM capacitors over the devices. Each block is placed by its own proc
+and the wiring between the blocks is drawn net by net; the script reads no netlist for placement, and LVS
+checks it against the schematic. `make wiring` reads the extracted core and prints the wiring of cin, the
+sharing gates, the comparators' fire nets and the buses, and each comparator's largest mirror difference.
 
 ![core layout](doc/core_layout.png)
 
-`doc/core_layout.png` is written by `make layout-png` (`layout/png.py`, KLayout) from the built GDS. The drawn core is 1.20e5 um2 (core.area_um2 of the CI run
-named under Results), with the 63 um coupling capacitor Cc at the side of the cross-correlator's array.
+`doc/core_layout.png` is written by `make layout-png` (`layout/png.py`, KLayout) from the built GDS. The
+core is 267.5 x 217.7 um, 5.76e4 um2 (core.area_um2 of the CI run named under Results), against 1.21e5
+um2 for the row-and-channel drawing it replaced; cin carries 117 fF of wiring and each sharing gate 52 fF
+(make wiring on that run's extracted core).
 
-The extracted core does not yet do what the schematic does, so the whole-macro benches of
-`signoff/novcorr.toml` still simulate the core from its schematic (`core_extracted` in `signoff/pending`).
-The core bench (known lock, late and early frames, trim code 16, bench `core` of `signoff/core.toml`) side
-by side: schematic from `signoff sim signoff/core.toml core --corner tt,ss_cold,ff_hot --schematic` on
-commit 2d9f4d4, extracted from the CI run named under Results. The Vcor figures are the difference of each
-correlator's two buses:
+The whole-macro benches of `signoff/novcorr.toml` still simulate the core from its schematic
+(`core_extracted` in `signoff/pending`). The core bench (known lock, late and early frames, trim code 16,
+bench `core` of `signoff/core.toml`) side by side: schematic from `signoff sim signoff/core.toml core
+--corner tt,ss_cold,ff_hot --schematic` on commit 2d9f4d4 (the core's schematic has not changed since),
+extracted from the CI run named under Results. The Vcor figures are the difference of each correlator's two
+buses:
 
 | Figure | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted |
 |---|---|---|---|---|---|---|
-| Vcor1, locked 1 bit | 103.6 mV | 96.1 mV | 102.5 mV | 92.7 mV | 102.4 mV | 95.9 mV |
-| Vcor2 slope | 0.205 mV/ps | 0.180 mV/ps | 0.205 mV/ps | 0.177 mV/ps | 0.200 mV/ps | 0.180 mV/ps |
-| Vcor2 offset at code 16 | -1.1 mV | 1.0 mV | 3.7 mV | 23.4 mV | -3.4 mV | -6.5 mV |
-| Vcor2 buses' common level when comparator_trim fires | 0.148 V | 0.320 V | 0.098 V | 0.253 V | 0.208 V | 0.384 V |
+| Vcor1, locked 1 bit | 103.6 mV | 98.5 mV | 102.5 mV | 98.0 mV | 102.4 mV | 97.7 mV |
+| Vcor2 slope | 0.205 mV/ps | 0.187 mV/ps | 0.205 mV/ps | 0.189 mV/ps | 0.200 mV/ps | 0.184 mV/ps |
+| Vcor2 offset at code 16 | -1.1 mV | 12.3 mV | 3.7 mV | 13.1 mV | -3.4 mV | 16.5 mV |
+| Vcor2 buses' common level when comparator_trim fires | 0.148 V | 0.234 V | 0.098 V | 0.187 V | 0.208 V | 0.294 V |
 | decisions right at the capture (data of a 1 and a 0 bit, late of a late and an early frame) | 4 of 4 | 4 of 4 | 4 of 4 | 1 of 4 | 4 of 4 | 4 of 4 |
 
-What the extracted core still misses: at ss_cold data and late come after the capture, and on the drawing
-the trim DAC steps after comparator_trim has fired, because share and share_d carry 87 and 40 fF of channel
-wiring against about 10 fF of gates: the Vcor2 buses then sit 0.15 to 0.18 V above the schematic's when the
-comparator fires, and the DAC's step is not in the decision. The next round's floorplan keeps these nets
-short (design review R18, R23). The whole-macro benches trim before they read late; the core bench does not.
+What the extracted core still misses: at ss_cold data and late come after the capture, and the trim DAC's
+plates are still stepping when comparator_trim fires (at tt they settle by 46.5 ns, and the comparator fires
+at 46.25 ns), which is the Vcor2 offset above. The whole-macro benches trim before they read late; the core
+bench does not.
 
 ## Set-up
 

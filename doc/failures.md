@@ -641,13 +641,13 @@ measurement that had failed, printed an error, and the run gave no figure at all
 not go from pass to fail. A level not measured is now marked -100 V, and a dead reference is a level that
 fails its rows.
 
-## Hand-drawn comparators in the channel-routed core (open)
+## Hand-drawn comparators in the channel-routed core
 
 The StrongARM was drawn by hand in mirror symmetry (cross-quad input pair, mirrored latch, resets and
 output inverters, its own rails; 55.2 x 113.9 um), and the trim DAC as a mirrored block (107.3 x 90.8 um),
 each DRC-clean and LVS-matched on its own, to replace the comparators' rows of the present core script.
-Placed as blocks in that script, with its channel router joining their pads, they did not help, so the
-core is drawn as before and the blocks wait for the floorplan of their own:
+Placed as blocks in that script, with its channel router joining their pads, they did not help, and the
+core was drawn as before until the floorplan of the next entry:
 - The data comparator as the block (LVS clean): the core bench's decisions stayed right at tt and ff_hot
   and wrong at ss_cold, Vcor1 fell from 96.1 to 92.6 mV, and the Vcor2 offset before trim moved from 1.0
   to 3.7 mV at tt with comparator_trim unchanged (`signoff run signoff/core.toml`, extracted).
@@ -671,3 +671,33 @@ core is drawn as before and the blocks wait for the floorplan of their own:
 Drawing the StrongARM also showed that sa_n and sb_n cannot carry equal loads in the schematic: sa_n
 drives MPLNA (3 um), MNLNA (2 um) and a detector pair, 7 um of gate in all, and sb_n drives MPLQA (4 um),
 MNLQA (4 um) and its pair, 10 um.
+
+## Floorplan of the core (open)
+
+layout/core.tcl now draws the core from its floorplan: the cross-correlator (with Cc at its end) and the
+auto-correlator as blocks abutting at cin, the trim DAC and comparator_trim's StrongARM over the
+cross-correlator, the data comparator over the auto-correlator, and the wiring between the blocks drawn net
+by net in three channels. The blocks were made smaller for it: the StrongARM 25.9 x 57.5 um (MIM units over
+the devices, shared channels, 0.52 um track pitch), the trim DAC 73.0 x 41.0 um (tracks shared by nets
+whose spans do not overlap, arrays over the driver rows). The core is 267.5 x 217.7 um (0.058 mm2, against
+0.121 mm2 before and the aim of 0.04 mm2). What was found on the way:
+- The first StrongARM drawing's coupling figures summed only the capacitance inside the device cells, so
+  every mirror pair read 0.000 fF. Summed over the whole extracted block, the largest mirror differences
+  are 0.095 fF (inp/inm), 0.076 fF (pa/pb), 0.098 fF (outa/outb) and 0.161 fF (sa_n/sb_n, the latch's
+  unequal devices), and eval_n carries 21 fF of wiring (block alone, hand-run Magic extraction).
+- Each block labelled its port nets with the core's names. In the flattened core two pieces with one
+  label are one net to LVS, so an open between them went unseen: the planted fault that leaves
+  comparator_trim's phirc track off its strap passed LVS. The blocks now leave their port nets to the
+  core's own labels (PORT_LABELS), and the fault fails LVS.
+- comparator_trim's StrongARM was first placed for the first drawing's pad positions, and with the smaller
+  drawing its vdd pad stood over the trim DAC's vcor2n pad: LVS reported vdd shorted to vcor2n. The block is
+  now placed from its pads, read from a first drawing in a scratch cell.
+
+## Trim search from the operating point
+
+To save CI time the trim bench's samples 2 to 10 searched from the operating point, without the six frames
+of off-lock pulses that came before every search until then. In the whole run on a clean clone of commit
+7972e04, tt sample 4 chose code 13 with a residual of -2.02 mV against 2 mV, where code 12 lies about 1 mV
+the other side: the search starts as the clocks start, and the references take 80 to 130 ns to recover
+from it (startup), so its first decisions read moving references. Every sample again searches after
+the off-lock pulses, and only the search from 0 V buses stays in the first sample alone.
