@@ -149,33 +149,18 @@ proc correlator::mos {name xl ys orient} {
     set fw [expr {round(double($w) / $nf / 0.01) * 0.01}]
     if {$fw < 0.3 || $fw > 4.0} { fail "$name: finger of $fw um" }
     set up [expr {$orient eq "up"}]
-    lassign [mkdef sg13_lv_${type}mos w $fw l $l nf $nf topc $up botc [expr {1 - $up}] \
-                 viagate 0 conn_gates 1 viasrc $VIAS viadrn $VIAS] def rects labels
-    set dx1 1e9; set dx2 -1e9; set dy1 1e9; set dy2 -1e9
+    set dev [mosdef $type $fw $l $nf $up $VIAS]
+    set def [dict get $dev cell]
+    set rects [dict get $dev rects]
+    lassign [dict get $dev diff] dx1 dy1 dx2 dy2
+    set cols [dict get $dev stripes]
     set gy1 1e9; set gy2 -1e9; set gx1 1e9; set gx2 -1e9
-    set vias {}
-    foreach r $rects {
-        lassign $r layer a b c d
-        if {$layer in {ndiff pdiff ndiffc pdiffc nmos pmos}} {
-            set dx1 [expr {min($dx1,$a)}]; set dx2 [expr {max($dx2,$c)}]
-            set dy1 [expr {min($dy1,$b)}]; set dy2 [expr {max($dy2,$d)}]
-        }
-        if {$layer eq "via1"} { lappend vias [list $a $b $c $d] }
-    }
     foreach r $rects {
         lassign $r layer a b c d
         if {$layer eq "metal1" && ($b > $dy2 || $d < $dy1)} {
             set gy1 [expr {min($gy1,$b)}]; set gy2 [expr {max($gy2,$d)}]
             set gx1 [expr {min($gx1,$a)}]; set gx2 [expr {max($gx2,$c)}]
         }
-    }
-    set cols {}
-    foreach v [lsort -real -index 0 $vias] {
-        lassign $v a b c d
-        if {[llength $cols] && $a <= [lindex $cols end 1] + 1e-6} {
-            lassign [lindex $cols end] x1 x2 y1 y2
-            lset cols end [list $x1 [expr {max($x2,$c)}] [expr {min($y1,$b)}] [expr {max($y2,$d)}]]
-        } else { lappend cols [list $a $c $b $d] }
     }
     set ox [g [expr {$xl + 0.65 - $dx1}]]
     set oy [g [expr {$up ? $ys - $dy1 : $ys - $dy2}]]
@@ -215,16 +200,7 @@ proc correlator::mos {name xl ys orient} {
     }
     foreach k {g f} bar [list $gbar $fbar] net [list $gnet $fnet] {
         variable TAP
-        set xs {}
-        foreach s $st kind $kinds {
-            if {$kind ne $k} continue
-            lassign $s sx sy1 sy2
-            lappend xs $sx
-            set end [expr {($k eq "g") == $up ? $sy2 : $sy1}]
-            rect metal2 [expr {$sx - 0.1}] $end [expr {$sx + 0.1}] $bar
-        }
-        set xs [lsort -real $xs]
-        rect metal2 [expr {[lindex $xs 0] - 0.1}] [expr {$bar - 0.15}] [expr {[lindex $xs end] + 0.1}] [expr {$bar + 0.15}]
+        set xs [stripe_bar [namespace current]::rect $st $kinds $k $bar $up]
         set side [expr {($k eq "g") == $up ? "up" : "dn"}]
         set mx [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
         if {$k eq "f" && $net eq [lindex $TAP 0]} {

@@ -57,6 +57,83 @@ proc mkdef {gen args} {
     return [dict get $DEFS $key]
 }
 
+# A kit MOS cell of one size: the cell, its shapes and labels, its
+# diffusion {x1 y1 x2 y2} and its source/drain stripes {x1 x2 y1 y2}, one a
+# Via1 column, left to right, all in the cell's frame. top 1 puts the gate
+# contacts above the diffusion.
+proc mosdef {type fw l nf top {vias 100}} {
+    lassign [mkdef sg13_lv_${type}mos w $fw l $l nf $nf topc $top botc [expr {1 - $top}] \
+                 viagate 0 conn_gates 1 viasrc $vias viadrn $vias] def rects labels
+    set dx1 1e9; set dx2 -1e9; set dy1 1e9; set dy2 -1e9
+    set vias {}
+    foreach r $rects {
+        lassign $r layer a b c d
+        if {$layer in {ndiff pdiff ndiffc pdiffc nmos pmos}} {
+            set dx1 [expr {min($dx1,$a)}]; set dx2 [expr {max($dx2,$c)}]
+            set dy1 [expr {min($dy1,$b)}]; set dy2 [expr {max($dy2,$d)}]
+        }
+        if {$layer eq "via1"} { lappend vias [list $a $b $c $d] }
+    }
+    set stripes {}
+    foreach v [lsort -real -index 0 $vias] {
+        lassign $v a b c d
+        if {[llength $stripes] && $a <= [lindex $stripes end 1] + 1e-6} {
+            lassign [lindex $stripes end] x1 x2 y1 y2
+            lset stripes end [list $x1 [expr {max($x2,$c)}] [expr {min($y1,$b)}] [expr {max($y2,$d)}]]
+        } else { lappend stripes [list $a $c $b $d] }
+    }
+    return [dict create cell $def rects $rects labels $labels diff [list $dx1 $dy1 $dx2 $dy2] stripes $stripes]
+}
+
+# Joins a device's stripes of kind k (g on the gate side, f on the far
+# side; stripes {x y1 y2}) by a Metal2 bar at y bar, each from its end on
+# the bar's side, drawn with the block's own rect. Returns the stripes' x,
+# left to right.
+proc stripe_bar {draw stripes kinds k bar up} {
+    set xs {}
+    foreach s $stripes kind $kinds {
+        if {$kind ne $k} continue
+        lassign $s sx sy1 sy2
+        lappend xs $sx
+        set end [expr {($k eq "g") == $up ? $sy2 : $sy1}]
+        {*}$draw metal2 [expr {$sx - 0.1}] $end [expr {$sx + 0.1}] $bar
+    }
+    set xs [lsort -real $xs]
+    {*}$draw metal2 [expr {[lindex $xs 0] - 0.1}] [expr {$bar - 0.15}] [expr {[lindex $xs end] + 0.1}] [expr {$bar + 0.15}]
+    return $xs
+}
+
+# An rppd lying along a row, the kit's cell turned a quarter, its lower left
+# at (x, y) in a block's frame: the Metal2 pads of its ends and its guard
+# ring are drawn with the block's rect and via, the cell is left to the
+# caller. Returns the cell, its origin {x y}, its extent along the row and
+# the pads {R1 {x y} R2 {x y} B {x y}}.
+proc rppd_along {draw drawvia w l x y} {
+    lassign [mkdef rppd w $w l $l bar 0] def rects labels
+    set hy 0
+    foreach r $rects { lassign $r layer a b c d; if {$layer ne "checkpaint"} { set hy [expr {max($hy, $d)}] } }
+    set ox [g [expr {$x + $hy}]]; set oy [g [expr {$y + 2.0}]]
+    set ur 0
+    foreach r $rects {
+        lassign $r layer a b c d
+        if {$layer in {metal1 psubdiffcont} && $a > 0 && $d - $b > $l / 2} { set ur [expr {($a + $c) / 2}] }
+    }
+    if {$ur == 0} { fail "no guard ring found in $def" }
+    set pads {}
+    foreach lab $labels {
+        lassign $lab n u v
+        set px [expr {$ox + $v}]; set py [expr {$oy - $u}]
+        if {$n eq "B"} {
+            set px $ox; set py [expr {$oy - $ur}]
+            {*}$draw metal1 [expr {$px - 0.2}] [expr {$py - 0.2}] [expr {$px + 0.2}] [expr {$py + 0.2}]
+            {*}$drawvia via1 $px $py
+        }
+        {*}$draw metal2 [expr {$px - 0.15}] [expr {$py - 0.3}] [expr {$px + 0.15}] [expr {$py + 0.3}]
+        dict set pads $n [list $px $py]
+    }
+    return [dict create cell $def origin [list $ox $oy] extent $hy pads $pads]
+}
+
 # Layout finger count: fingers of FWMAX at most, and no narrower than 0.3 um
 # (the kit's cells lose their contacts there), on the kit cell's 10 nm grid
 # with W kept within 0.5%. Magic extracts each finger as a device, so fewer,

@@ -12,34 +12,18 @@ proc mosplace::place {type w l nf x y orient} {
     set fw [expr {round(double($w) / $nf / 0.01) * 0.01}]
     if {$fw < 0.3 || $fw > 4.0} { fail "MOS finger of $fw um" }
     set top [expr {$orient eq "up"}]
-    lassign [mkdef sg13_lv_${type}mos w $fw l $l nf $nf topc $top botc [expr {1 - $top}] \
-                 viagate 0 conn_gates 1 viasrc 100 viadrn 100] def rects labels
-    set dx1 1e9; set dx2 -1e9; set dy1 1e9; set dy2 -1e9
+    set dev [mosdef $type $fw $l $nf $top]
+    set def [dict get $dev cell]
+    set rects [dict get $dev rects]
+    lassign [dict get $dev diff] dx1 dy1 dx2 dy2
+    set cols [dict get $dev stripes]
     set gy1 1e9; set gy2 -1e9; set gx1 1e9; set gx2 -1e9
-    set vias {}
-    foreach r $rects {
-        lassign $r layer a b c d
-        if {$layer in {ndiff pdiff ndiffc pdiffc nmos pmos}} {
-            set dx1 [expr {min($dx1,$a)}]; set dx2 [expr {max($dx2,$c)}]
-            set dy1 [expr {min($dy1,$b)}]; set dy2 [expr {max($dy2,$d)}]
-        }
-        if {$layer eq "via1"} { lappend vias [list $a $b $c $d] }
-    }
     foreach r $rects {
         lassign $r layer a b c d
         if {$layer eq "metal1" && ($b > $dy2 || $d < $dy1)} {
             set gy1 [expr {min($gy1,$b)}]; set gy2 [expr {max($gy2,$d)}]
             set gx1 [expr {min($gx1,$a)}]; set gx2 [expr {max($gx2,$c)}]
         }
-    }
-    # one stripe per Via1 column
-    set cols {}
-    foreach v [lsort -real -index 0 $vias] {
-        lassign $v a b c d
-        if {[llength $cols] && $a <= [lindex $cols end 1] + 1e-6} {
-            lassign [lindex $cols end] x1 x2 y1 y2
-            lset cols end [list $x1 [expr {max($x2,$c)}] [expr {min($y1,$b)}] [expr {max($y2,$d)}]]
-        } else { lappend cols [list $a $c $b $d] }
     }
     set ox [g [expr {$x - ($dx1 + $dx2) / 2.0}]]
     set oy [g [expr {$top ? $y - $dy1 : $y - $dy2}]]
@@ -185,16 +169,7 @@ proc strongarm::mos {name x ys gdir pad} {
     }
     foreach k {g f} bar [list $gbar $fbar] net [list $gnet $fnet] {
         if {$net eq $supply} continue
-        set xs {}
-        foreach s $st kind $kinds {
-            if {$kind ne $k} continue
-            lassign $s sx sy1 sy2
-            lappend xs $sx
-            set end [expr {($k eq "g") == $up ? $sy2 : $sy1}]
-            rect metal2 [expr {$sx - 0.1}] $end [expr {$sx + 0.1}] $bar
-        }
-        set xs [lsort -real $xs]
-        rect metal2 [expr {[lindex $xs 0] - 0.1}] [expr {$bar - 0.15}] [expr {[lindex $xs end] + 0.1}] [expr {$bar + 0.15}]
+        set xs [stripe_bar [namespace current]::rect $st $kinds $k $bar $up]
         set side [expr {($k eq "g") == $up ? "up" : "dn"}]
         pin $net $side [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}] $bar
     }
@@ -381,32 +356,14 @@ proc strongarm::caps {yc} {
 # rppd lying along the row (the kit's cell turned a quarter), its ends and
 # body pin down into the channel under it
 proc strongarm::res {name n1 n2 x y} {
-    variable W
-    set w 0.5; set l 4.0
-    lassign [mkdef rppd w $w l $l bar 0] def rects labels
-    set hy 0
-    foreach r $rects { lassign $r layer a b c d; if {$layer ne "checkpaint"} { set hy [expr {max($hy, $d)}] } }
-    set ox [g [expr {$x + $hy}]]; set oy [g [expr {$y + 2.0}]]
+    set r [rppd_along [namespace current]::rect [namespace current]::via 0.5 4.0 $x $y]
+    lassign [dict get $r origin] ox oy
     box 0 0 0 0
-    getcell $def 90 child 0 0 parent [expr {$ox + $::strongarm::X0}]um [expr {$oy + $::strongarm::Y0}]um
-    set ur 0
-    foreach r $rects {
-        lassign $r layer a b c d
-        if {$layer in {metal1 psubdiffcont} && $a > 0 && $d - $b > $l / 2} { set ur [expr {($a + $c) / 2}] }
+    getcell [dict get $r cell] 90 child 0 0 parent [expr {$ox + $::strongarm::X0}]um [expr {$oy + $::strongarm::Y0}]um
+    dict for {n pad} [dict get $r pads] {
+        switch $n { R1 { pin $n1 dn {*}$pad } R2 { pin $n2 dn {*}$pad } B { pin vss dn {*}$pad } }
     }
-    if {$ur == 0} { fail "$name: no guard ring found in $def" }
-    foreach lab $labels {
-        lassign $lab n u v
-        set px [expr {$ox + $v}]; set py [expr {$oy - $u}]
-        if {$n eq "B"} {
-            set px $ox; set py [expr {$oy - $ur}]
-            rect metal1 [expr {$px - 0.2}] [expr {$py - 0.2}] [expr {$px + 0.2}] [expr {$py + 0.2}]
-            via via1 $px $py
-        }
-        rect metal2 [expr {$px - $W/2}] [expr {$py - 0.3}] [expr {$px + $W/2}] [expr {$py + 0.3}]
-        switch $n { R1 { pin $n1 dn $px $py } R2 { pin $n2 dn $px $py } B { pin vss dn $px $py } }
-    }
-    return [list [expr {$ox + $hy + 0.5}] [expr {$oy + 2.0}]]
+    return [list [expr {$ox + [dict get $r extent] + 0.5}] [expr {$oy + 2.0}]]
 }
 
 # ---------------------------------------------------------------- CHANNELS

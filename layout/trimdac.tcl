@@ -15,18 +15,13 @@ proc placemos {name type w l x ys up {axis ""} {paint 1}} {
     set nf [fingers $w]
     set fw [expr {round($w / $nf / 0.01) * 0.01}]
     if {abs($fw * $nf - $w) > 0.01 * $w} { fail "$name: $nf fingers of $fw um miss W=$w" }
-    lassign [mkdef sg13_lv_${type}mos w $fw l $l nf $nf topc $up botc [expr {1 - $up}] \
-                 viagate 0 conn_gates 1 viasrc 100 viadrn 100] def rects labels
+    set dev [mosdef $type $fw $l $nf $up]
+    set def [dict get $dev cell]
+    set rects [dict get $dev rects]
+    set labels [dict get $dev labels]
+    lassign [dict get $dev diff] dx1 dy1 dx2 dy2
 
-    # diffusion, gate row and stripes in the cell's frame
-    set dx1 1e9; set dx2 -1e9; set dy1 1e9; set dy2 -1e9
-    foreach r $rects {
-        lassign $r lay a b c d
-        if {$lay in {ndiff pdiff ndiffc pdiffc nmos pmos}} {
-            set dx1 [expr {min($dx1, $a)}]; set dx2 [expr {max($dx2, $c)}]
-            set dy1 [expr {min($dy1, $b)}]; set dy2 [expr {max($dy2, $d)}]
-        }
-    }
+    # gate row in the cell's frame
     set gy ""; set gx2 -1e9
     foreach lab $labels {
         lassign $lab n lx ly
@@ -41,16 +36,7 @@ proc placemos {name type w l x ys up {axis ""} {paint 1}} {
     }
     # stripes are the Via1 columns, drain first from the left (the kit's
     # cell leaves the last stripe unlabelled when nf is even)
-    set vr {}
-    foreach r $rects { if {[lindex $r 0] eq "via1"} { lappend vr [lrange $r 1 4] } }
-    set cols {}
-    foreach r [lsort -real -index 0 $vr] {
-        lassign $r a b c d
-        if {[llength $cols] && $a <= [lindex $cols end 1] + 1e-6} {
-            lassign [lindex $cols end] x1 x2 y1 y2
-            lset cols end [list $x1 [expr {max($x2, $c)}] [expr {min($y1, $b)}] [expr {max($y2, $d)}]]
-        } else { lappend cols [list $a $c $b $d] }
-    }
+    set cols [dict get $dev stripes]
     if {$gy eq "" || [llength $cols] < 2} { fail "$name: cell $def not understood" }
 
     # placement in the unmirrored frame
@@ -393,38 +379,22 @@ proc trimdac::width {n type fw} {
 # RSHD lying along the row (the kit's cell turned a quarter), ends to Metal2
 proc trimdac::resistor {x y} {
     variable PAINT; variable X0; variable Y0
-    lassign [mkdef rppd w 0.5 l 3 bar 0] def rects labels
-    set hy 0
-    foreach r $rects { lassign $r lay a b c d; if {$lay ne "checkpaint"} { set hy [expr {max($hy, $d)}] } }
-    set ox [g [expr {$x + $hy}]]; set oy [g [expr {$y + 2.0}]]
+    set r [rppd_along [namespace current]::rect [namespace current]::via 0.5 3 $x $y]
+    lassign [dict get $r origin] ox oy
     if {$PAINT} {
         box 0 0 0 0
-        getcell $def 90 child 0 0 parent [g [expr {$X0 + $ox}]]um [g [expr {$Y0 + $oy}]]um
+        getcell [dict get $r cell] 90 child 0 0 parent [g [expr {$X0 + $ox}]]um [g [expr {$Y0 + $oy}]]um
         identify XRSHD
     }
-    set ur 0
-    foreach r $rects {
-        lassign $r lay a b c d
-        if {$lay in {metal1 psubdiffcont} && $a > 0 && $d - $b > 1.5} { set ur [expr {($a + $c) / 2}] }
-    }
-    if {$ur == 0} { fail "RSHD: no guard ring found in $def" }
     set pins {}
-    foreach lab $labels {
-        lassign $lab n u v
-        set px [expr {$ox + $v}]; set py [expr {$oy - $u}]
-        if {$n eq "B"} {
-            set px $ox; set py [expr {$oy - $ur}]
-            rect metal1 [expr {$px - 0.2}] [expr {$py - 0.2}] [expr {$px + 0.2}] [expr {$py + 0.2}]
-            via via1 $px $py
-        }
-        rect metal2 [expr {$px - 0.15}] [expr {$py - 0.3}] [expr {$px + 0.15}] [expr {$py + 0.3}]
+    dict for {n pad} [dict get $r pads] {
         switch $n {
-            R1 { lappend pins [list share up $px $py] }
-            R2 { lappend pins [list share_d dn $px $py] }
-            B  { lappend pins [list vss dn $px $py] }
+            R1 { lappend pins [list share up {*}$pad] }
+            R2 { lappend pins [list share_d dn {*}$pad] }
+            B  { lappend pins [list vss dn {*}$pad] }
         }
     }
-    return [list [expr {$ox + $hy + 0.5}] [expr {$oy + 2.0}] $pins]
+    return [list [expr {$ox + [dict get $r extent] + 0.5}] [expr {$oy + 2.0}] $pins]
 }
 
 # ARRAY
