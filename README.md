@@ -65,7 +65,7 @@ which is 1 mV at the least Vcor2 slope of 0.18 mV/ps.
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit 7ff2ba9 with an empty HOME (73 minutes
+The figures below come from one `.ci/run` on a clean clone of commit 6c9740f with an empty HOME (73 minutes
 on 8 cores, against the aim of 45; SIGNOFF OPEN for both configurations, every failing row in
 `signoff/pending`). The Netlist column says what each figure was simulated on: the schematic (xschem
 netlists with the kit's models, estimated wire loads at the top level) or the extracted layout. The
@@ -81,8 +81,8 @@ Rows of the specification (the locked limits):
 | function_tt (sim) | 0 bit errors | 0 | | | schematic | met |
 | bit_errors (ber, gain 0 and 3) | 0 bit errors | 0, 0 | 0, 0 | 0, 0 | schematic | met |
 | decision_window (dt) | +-125 ps | 8.0 ps | -6.5 ps | 6.4 ps | schematic | met (stretch +-62.5 ps met) |
-| trim_residual (trim, 10 samples) | +-2 mV | -0.98 to 1.72 mV | -1.22 to 0.80 mV | -1.62 to 1.52 mV | schematic | met |
-| trim_span (trim, 10 samples) | 40 mV or more | 46.6 to 47.5 mV | 41.8 to 42.8 mV | 51.3 to 52.3 mV | schematic | met |
+| trim_residual (trim, 10 samples) | +-2 mV | -1.27 to 1.45 mV | -1.22 to 0.80 mV | -1.62 to 1.52 mV | schematic | met |
+| trim_span (trim, 10 samples) | 40 mV or more | 46.6 to 47.6 mV | 42.0 to 43.1 mV | 51.2 to 52.1 mV | schematic | met |
 | vga_bandwidth (vga_ac, 24 dB) | 1.2 GHz or more | 1.30 GHz | 1.11 GHz | 1.47 GHz | schematic | open |
 | vga_gain_error (vga_ac, all codes) | 1 dB at most | 0.48 dB | 0.57 dB | 0.89 dB | schematic | met |
 | vga_peaking (vga_ac, all codes) | 1 dB at most | 0.06 dB | 0.12 dB | 0.02 dB | schematic | met |
@@ -99,8 +99,8 @@ The project's own rows, from the design review and the plan's budgets:
 | tracking_error (track) | 1% at most | 0.26% | 2.52% | 0.05% | schematic | open |
 | vga_supply_gain (vga_ac, all codes) | 1.8 at most | 1.40 | 1.27 | 1.60 | schematic | met |
 | vga_input_impedance (vga_ac, all codes) | 1 kohm or more | 1.56 kohm | 1.64 kohm | 1.46 kohm | schematic | met |
-| trim_lsb (trim, local steps into and out of the chosen code, 10 samples) | 2.6 to 3.4 mV | 2.965 to 3.114 mV | 2.596 to 2.796 mV | 3.268 to 3.481 mV | schematic | open (7 of 60 outside) |
-| trim_half_step (trim, half step over the local step, 10 samples) | 0.4 to 0.6 | 0.49 to 0.53 | 0.48 to 0.53 | 0.49 to 0.53 | schematic | met |
+| trim_lsb (trim, local steps into and out of the chosen code, 10 samples) | 2.6 to 3.4 mV | 2.878 to 3.230 mV | 2.613 to 2.993 mV | 3.171 to 3.470 mV | schematic | open (4 of 60 outside) |
+| trim_half_step (trim, half step over the local step, 10 samples) | 0.4 to 0.6 | 0.47 to 0.55 | 0.45 to 0.56 | 0.45 to 0.56 | schematic | met |
 | trim_step (dac, every local step, no mismatch) | 2.6 to 3.4 mV | 2.986 to 3.068 mV | 2.613 to 2.786 mV | 3.258 to 3.358 mV | schematic | met |
 | bus_floor (dac, each Vcor2 bus while it floats) | 0.1 V or more | 0.206 V | 0.146 V | 0.227 V | schematic | met |
 | vcor2_slope (dt) | 0.18 mV/ps or more | 0.231 | 0.201 | 0.236 | schematic | met |
@@ -108,15 +108,15 @@ The project's own rows, from the design review and the plan's budgets:
 | comparator_decision (cmp) | 2 ns at most | 0.95 ns | 1.90 ns | 0.62 ns | schematic | met |
 | bus_settle (settle) | 0.5 mV at most | 0.010 mV | 0.035 mV | 0.006 mV | schematic | met |
 | reference_data_step (vref_data, Vcor2 - Vcor2n after the opposite bit) | 0.3 mV at most | 0.071 mV | 0.236 mV | 0.063 mV | schematic | met |
-| vref_clocked (startup, clocked frames) | +-1% | 0.11% | 0.15% | 0.06% | schematic | met |
-| vrefx_clocked (startup, clocked frames) | +-1% | 0.39% | 0.42% | 0.33% | schematic | met |
+| vref_clocked (startup, clocked frames) | +-1% | 0.11% | 0.13% | 0.06% | schematic | met |
+| vrefx_clocked (startup, clocked frames) | +-1% | 0.37% | 0.42% | 0.32% | schematic | met |
 | vb_clocked (startup, clocked frames) | -1 to +10% | 5.9% | 7.9% | 5.0% | schematic | met |
 | gain_step (gain_step) | 50 ns at most | 4.88 ns | 4.88 ns | 4.87 ns | schematic | met |
 | core_decisions (core, signoff/core.toml) | 1 (all four decisions right) | 1 | 0 | 1 | extracted | open |
 
 The planted fault that removes the start-up device of refgen fails the startup row, and the planted layout
-fault fails LVS of the core (the faults checks of the same run). trim_lsb misses at ff_hot and once at
-ss_cold with mismatch: the supply spreads the step by 1.22 of the window's 1.31, and the kit's MIM matching
+fault fails LVS of the core (the faults checks of the same run). trim_lsb misses at ff_hot with
+mismatch: the supply spreads the step by 1.22 of the window's 1.31, and the kit's MIM matching
 spreads the local step at the carry into bit 4 by 2.4% (sigma), more than is left (failure notes, 'Trim LSB
 at the major carry with mismatch'). The trim search from a supply ramp (trim_ramp, `signoff sim signoff/novcorr.toml trim_ramp --corner tt` on
 commit 2d9f4d4, 106 minutes) chose code 15, as the searches from 0 V buses and after off-lock pulses did,
@@ -130,10 +130,10 @@ run that was not repeated in this one. The corr, vga_noise and trim_ramp benches
 run` leaves them out and they are run with `signoff sim`. The crossed corners are recorded in
 `doc/crossed_corners.md`, whose last section is this design's run.
 
-The run takes 73 minutes against the aim of 45: of its 28,870 bench seconds, the trim bench's 30
-runs (ten samples at three corners, about 41 frames each of crosscorr, comparator_trim and refgen at
-reltol 1e-4 and 3e-5, about 12 s a frame) take 14,280 s, and the whole-macro benches (sim, ber, dt,
-ripple, gain_step) 9,540 s (about 8 s a frame in ber). `.ci/run` prints each bench's time.
+The run takes 73 minutes against the aim of 45 (30 in the specification), with 31,340 bench seconds, of
+which the trim bench's 30 runs (ten samples at three corners, about 30 frames each of crosscorr,
+comparator_trim and refgen at reltol 1e-4) take 11,943 s. Xlonger than in the run of commit 7ff2ba9, on the same 8 cores (failure notes, 'CI over its time aim').
+`.ci/run` prints each bench's time.
 
 ## Layout
 

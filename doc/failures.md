@@ -660,7 +660,7 @@ core was drawn as before until the floorplan of the next entry:
   capacitors without ending (4 s without them), and the flattened core held ThickGateOx and nBuLay shapes
   and 58 thick-oxide PMOS and 12 varactors. The block drew its transistors at its own frame's origin
   instead of its place in the core, on top of the auto-correlator's drivers; it alone, drawn at the
-  origin, had extracted cleanly. Placed right (on its branch), the core with both StrongARMs and the trim
+  origin, had extracted cleanly. Placed right, the core with both StrongARMs and the trim
   DAC as blocks is LVS clean and its decisions are right at tt and ff_hot and wrong at ss_cold, as
   before, but the Vcor2 offset before trim reads 17.7, 18.1 and 17.7 mV at tt, ss_cold and ff_hot. At tt
   (the core bench's deck with the DAC plates probed) the plates start to step at 46.0 ns and settle by
@@ -701,3 +701,32 @@ of off-lock pulses that came before every search until then. In the whole run on
 the other side: the search starts as the clocks start, and the references take 80 to 130 ns to recover
 from it (startup), so its first decisions read moving references. Every sample again searches after
 the off-lock pulses, and only the search from 0 V buses stays in the first sample alone.
+
+## CI over its time aim (open)
+
+The whole run on a clean clone of commit 7ff2ba9 took 73 minutes on 8 cores against the 45 minutes that
+the trim DAC's round set (and the 30 minutes that the project aims at), with 28,870 bench seconds. Three
+rounds of cuts:
+- Simulator options on the trim deck (crosscorr, comparator_trim and refgen, a run profiled before this
+  round): KLU, trap against gear, trtol and maxstep changed the time by under 15%; device evaluation
+  (PSP103 through OSDI) is 86% of it.
+- On the same deck at tt, 12 frames: reltol 1e-3 ran 2.3 times faster and 3e-4 1.6 times, but the bus
+  difference at the firing instant then moved by up to 0.35 and 0.64 mV from frame to frame, against
+  0.09 mV at 1e-4; trtol 20, 50 and 150 cut the time points by 26, 46 and 60% and moved the reading by up
+  to 0.16, 0.31 and 1.4 mV from that at 1e-4. Clock edges drawn without breakpoints (raised-cosine sources in place of
+  PULSE) gave the same number of time points (10,632 against 10,708): the step is set by the circuit's
+  own edges, about 870 time points a frame.
+- Fewer frames: the trim bench searches from 0 V buses in the first sample only and reads the buses in
+  the tester that searched (43 frames a sample before, about 30 now); gain_step runs 10 frames after the change (17 before); ripple sweeps +-15 ps around the quiet
+  crossing (+-25 ps before); start-up averages the clocked references over frames 20 to 27 (32 to 39
+  before); the two configurations run side by side, and the project rows that bring in the longer
+  benches come first, since signoff starts the runs in the order of the rows.
+The whole run on a clean clone of commit 7972e04 then took 62.5 minutes with 26,263 bench seconds. Decks
+that no change touched ran longer than in the run of 7ff2ba9 (dac 2,219 s against 1,655, cmp 884 against
+664, settle 1,091 against 840, vref_data 872 against 638), 30 to 37% more, so the machine itself was
+slower; at the earlier pace the bench work is about 19,900 s. With the off-lock pulses back in every trim
+sample, the run of commit 6c9740f took 73 minutes with 31,340 bench seconds (trim 11,943 s), and the same
+untouched decks ran 31 to 53% longer than in the run of 7ff2ba9 (dac 2,395 s, cmp 1,000, settle 1,102,
+vref_data 974, ber 4,900 against 3,240); at the earlier pace that is about 21,600 s. What is left is mostly what the
+specification fixes: 30 trim runs over ten mismatch samples, 7 runs of the 64-bit pattern through the
+whole macro, and the delay sweeps of dt and ripple.
