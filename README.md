@@ -132,7 +132,8 @@ run` leaves them out and they are run with `signoff sim`. The crossed corners ar
 
 The run takes 73 minutes against the aim of 45 (30 in the specification), with 31,340 bench seconds, of
 which the trim bench's 30 runs (ten samples at three corners, about 30 frames each of crosscorr,
-comparator_trim and refgen at reltol 1e-4) take 11,943 s. Xlonger than in the run of commit 7ff2ba9, on the same 8 cores (failure notes, 'CI over its time aim').
+comparator_trim and refgen at reltol 1e-4) take 11,943 s. The decks that did not change ran 31 to 53%
+longer than in the run of commit 7ff2ba9, on the same 8 cores (failure notes, 'CI over its time aim').
 `.ci/run` prints each bench's time.
 
 ## Layout
