@@ -145,13 +145,12 @@ if {[catch {
         incr reads [zero_bus reads]
         zero_bus close
     }
-    set main pulses
     new_tester pulses $dir $vdd -offlock 6
     pulses wait_frames 6
-    set codes($main) [trim::search $main]
-    set code $codes($main)
+    set codes(pulses) [trim::search pulses]
+    set code $codes(pulses)
     set lsb [expr {3e-3*$vdd/1.2}]
-    set residual [measure $main $code 0 $lsb 1e-4]
+    set residual [measure pulses $code 0 $lsb 1e-4]
     if {"ramp" in $argv} {
         new_tester ramp $dir $vdd -powerup ramp
         set codes(ramp) [trim::search ramp]
@@ -169,8 +168,8 @@ if {[catch {
     # reading once vos has held a frame. About 0.45% of a frame's bus
     # difference reaches the next frame, 0.2 mV at most on the jumps to the
     # ends of the range, under 0.5% of the span.
-    $main set_pins {vos 0.1}
-    $main wait_frames 1
+    pulses set_pins {vos 0.1}
+    pulses wait_frames 1
     set readings [dict create]
     set order [list [list $code 0]]
     if {$code < 31} {
@@ -188,11 +187,11 @@ if {[catch {
         lassign $step reading trim_en
         set key [expr {$trim_en ? "trim" : $reading}]
         if {![dict exists $readings $key]} {
-            dict set readings $key [bus_difference $main $reading $trim_en $vdd 1]
+            dict set readings $key [bus_difference pulses $reading $trim_en $vdd 1]
         }
     }
-    incr reads [$main reads]
-    $main close
+    incr reads [pulses reads]
+    pulses close
 
     set figures [trim::figures $code $residual $readings]
     set after ""
