@@ -501,3 +501,10 @@ the clean-clone CI run named in the README's Results section.
        step in 2.6 to 3.4 mV. R10's aim holds: the half step uses whole
        units and is half an LSB by construction.
      - dac (trim_step), trim (trim_lsb).
+   * - Extracted rows
+     - bit_errors, decision_window and ripple_shift read met from the
+       core's schematic; the specification binds them on the extracted
+       core, which misses the capture at ss_cold and ss_hot.
+     - serious
+     - Listed open; cause under core_decisions.
+     - signoff/pending, the three _extracted rows.

@@ -79,17 +79,17 @@ Rows of the specification (the locked limits):
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
 | function_tt (sim) | 0 bit errors | 0 | | | schematic | met |
-| bit_errors (ber, gain 0 and 3) | 0 bit errors | 0, 0 | 0, 0 | 0, 0 | schematic | met |
-| decision_window (dt) | +-125 ps | 8.0 ps | -6.5 ps | 6.4 ps | schematic | met (stretch +-62.5 ps met) |
+| bit_errors (ber, gain 0 and 3) | 0 bit errors | 0, 0 | 0, 0 | 0, 0 | schematic | open: met on the schematic; on the extracted core, where the specification binds it, fails at ss_cold (data after the capture) |
+| decision_window (dt) | +-125 ps | 8.0 ps | -6.5 ps | 6.4 ps | schematic | open: met on the schematic (stretch +-62.5 ps met); on the extracted core, where the specification binds it, fails at ss_cold (data and late after the capture) |
 | trim_residual (trim, 10 samples) | +-2 mV | -1.27 to 1.45 mV | -1.22 to 0.80 mV | -1.62 to 1.52 mV | schematic | met |
 | trim_span (trim, 10 samples) | 40 mV or more | 46.6 to 47.6 mV | 42.0 to 43.1 mV | 51.2 to 52.1 mV | schematic | met |
 | vga_bandwidth (vga_ac, 24 dB) | 1.2 GHz or more | 1.30 GHz | 1.11 GHz | 1.47 GHz | schematic | open |
 | vga_gain_error (vga_ac, all codes) | 1 dB at most | 0.48 dB | 0.57 dB | 0.89 dB | schematic | met |
 | vga_peaking (vga_ac, all codes) | 1 dB at most | 0.06 dB | 0.12 dB | 0.02 dB | schematic | met |
-| ripple_shift (ripple) | 62.5 ps at most | 7.9 ps | 7.9 ps | 10.6 ps | schematic | met (stretch 31 ps met) |
+| ripple_shift (ripple) | 62.5 ps at most | 7.9 ps | 7.9 ps | 10.6 ps | schematic | open: met on the schematic (stretch 31 ps met); on the extracted core, where the specification binds it, fails at ss_cold (data and late after the capture) |
 | power (sim) | 4.4 mW at most | 3.64 mW | | | schematic | met |
 | buffer_phase_margin (ota_loop, both buffers) | 60 deg or more | 71.0 deg | 71.7 deg | 69.6 deg | schematic | met |
-| startup (startup) | 5 us at most | 2.94 us | 3.78 us | 2.19 us | schematic | met |
+| startup (startup: VDD ramped from 0 V over 1 us with the clocks held and the bias loop at zero current until the top, time from VDD at 90%; a faster ramp takes longer) | 5 us at most | 2.94 us | 3.78 us | 2.19 us | schematic | met |
 | model_slope (model) | 15% at most | not built | | | | open |
 
 The project's own rows, from the design review and the plan's budgets:
@@ -114,21 +114,23 @@ The project's own rows, from the design review and the plan's budgets:
 | gain_step (gain_step) | 50 ns at most | 4.88 ns | 4.88 ns | 4.87 ns | schematic | met |
 | core_decisions (core, signoff/core.toml) | 1 (all four decisions right) | 1 | 0 | 1 | extracted | open |
 
-The planted fault that removes the start-up device of refgen fails the startup row, and the planted layout
-fault fails LVS of the core (the faults checks of the same run). trim_lsb misses at ff_hot with
-mismatch: the supply spreads the step by 1.22 of the window's 1.31, and the kit's MIM matching
-spreads the local step at the carry into bit 4 by 2.4% (sigma), more than is left (failure notes, 'Trim LSB
-at the major carry with mismatch'). The trim search from a supply ramp (trim_ramp, `signoff sim signoff/novcorr.toml trim_ramp --corner tt` on
-commit 2d9f4d4, 106 minutes) chose code 15, as the searches from 0 V buses and after off-lock pulses did,
-with a residual of 0.98 mV. At tt the VGA
-draws 2.88 mW (vga_ac), the refgen 0.35 mW (ota_loop; the plan's budget for refgen and bias is 0.3 mW, and
-the wider vb divider added about 36 uW) and the data comparator 49 uW (cmp), printed by the same CI run
-(schematic). One femtofarad from eval_n to outa alone moves the data comparator's offset by -6.7, -3.3 and
--12.6 mV at tt, ss_cold and ff_hot (cmp, offset_kick_mv). The VGA noise figure is 4.2 dB at 24 dB and 14.4
-dB at 6 dB (vga_noise under `signoff sim`, an estimate from .noise, tt, schematic), from an earlier round's
-run that was not repeated in this one. The corr, vga_noise and trim_ramp benches carry no row, so `signoff
-run` leaves them out and they are run with `signoff sim`. The crossed corners are recorded in
-`doc/crossed_corners.md`, whose last section is this design's run.
+bit_errors, decision_window and ripple_shift hold on the schematic but fail on the extracted core, where the
+specification binds them, at ss_cold and at slow transistors with 1.08 V and 85 C, because data and late do
+not reach a valid level by the capture (signoff/pending). The planted fault that removes the start-up device
+of refgen fails the startup row, and the planted layout fault fails LVS of the core (the faults checks of the
+same run). trim_lsb misses at ff_hot with mismatch: the supply spreads the step by 1.22 of the window's 1.31,
+and the kit's MIM matching spreads the local step at the carry into bit 4 by 2.4% (sigma), more than is left
+(failure notes, 'Trim LSB at the major carry with mismatch'). The trim search from a supply ramp (trim_ramp,
+`signoff sim signoff/novcorr.toml trim_ramp --corner tt` on commit 2d9f4d4, 106 minutes) chose code 15, as the
+searches from 0 V buses and after off-lock pulses did, with a residual of 0.98 mV. At tt the VGA draws 2.88 mW
+(vga_ac), the refgen 0.35 mW (ota_loop; the plan's budget for refgen and bias is 0.3 mW, and the wider vb
+divider added about 36 uW) and the data comparator 49 uW (cmp), printed by the same CI run (schematic). One
+femtofarad from eval_n to outa alone moves the data comparator's offset by -6.7, -3.3 and -12.6 mV at tt,
+ss_cold and ff_hot (cmp, offset_kick_mv). The VGA noise figure is 4.2 dB at 24 dB and 14.4 dB at 6 dB
+(vga_noise under `signoff sim`, an estimate from .noise, tt, schematic), from an earlier round's run that was
+not repeated in this one. The corr, vga_noise and trim_ramp benches carry no row, so `signoff run` leaves them
+out and they are run with `signoff sim`. The crossed corners are recorded in `doc/crossed_corners.md`, whose
+last section is this design's run.
 
 The run takes 73 minutes against the aim of 45 (30 in the specification), with 31,340 bench seconds, of
 which the trim bench's 30 runs (ten samples at three corners, about 30 frames each of crosscorr,
@@ -167,12 +169,12 @@ core is 267.5 x 217.7 um, 5.76e4 um2 (core.area_um2 of the CI run named under Re
 um2 for the row-and-channel drawing it replaced; cin carries 117 fF of wiring and each sharing gate 52 fF
 (make wiring on that run's extracted core).
 
-The whole-macro benches of `signoff/novcorr.toml` still simulate the core from its schematic
-(`core_extracted` in `signoff/pending`). The core bench (known lock, late and early frames, trim code 16,
-bench `core` of `signoff/core.toml`) side by side: schematic from `signoff sim signoff/core.toml core
---corner tt,ss_cold,ff_hot --schematic` on commit 2d9f4d4 (the core's schematic has not changed since),
-extracted from the CI run named under Results. The Vcor figures are the difference of each correlator's two
-buses:
+The whole-macro benches of `signoff/novcorr.toml` simulate the core from its schematic, because the extracted
+core fails their rows bit_errors, decision_window and ripple_shift (`signoff/pending`). The core bench (known
+lock, late and early frames, trim code 16, bench `core` of `signoff/core.toml`) side by side: schematic from
+`signoff sim signoff/core.toml core --corner tt,ss_cold,ff_hot --schematic` on commit 2d9f4d4 (the core's
+schematic has not changed since), extracted from the CI run named under Results. The Vcor figures are the
+difference of each correlator's two buses:
 
 | Figure | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted |
 |---|---|---|---|---|---|---|
@@ -182,10 +184,11 @@ buses:
 | Vcor2 buses' common level when comparator_trim fires | 0.148 V | 0.234 V | 0.098 V | 0.187 V | 0.208 V | 0.294 V |
 | decisions right at the capture (data of a 1 and a 0 bit, late of a late and an early frame) | 4 of 4 | 4 of 4 | 4 of 4 | 1 of 4 | 4 of 4 | 4 of 4 |
 
-What the extracted core still misses: at ss_cold data and late come after the capture, and the trim DAC's
-plates are still stepping when comparator_trim fires (at tt they settle by 46.5 ns, and the comparator fires
-at 46.25 ns), which is the Vcor2 offset above. The whole-macro benches trim before they read late; the core
-bench does not.
+What the extracted core still misses: at ss_cold data and late come after the capture, and at slow transistors
+with 1.08 V and 85 C the whole macro's data is not yet a valid level at the capture; and the trim DAC's plates
+are still stepping when comparator_trim fires (at tt they settle by 46.5 ns, and the comparator fires at 46.25
+ns), which is the Vcor2 offset above. The whole-macro benches trim before they read late; the core bench does
+not.
 
 ## Set-up
 

@@ -14,7 +14,7 @@ supply. We also run each block's shortest bench at the corners that those pairs 
 The corners are defined in `corners/crossed.toml`, which includes the sign-off configuration, so the benches
 and rows are the same as in CI. `make crossed` runs vga_ac, ota_loop, startup, track, cmp and ber at the five
 corners and prints a table a column a corner, followed by signoff's own row table. It is not part of CI.
-Every figure below is from the schematic.
+Every figure below is from the schematic; the drawn core's miss at ss_hot is given in words.
 
 ## First cut
 
@@ -97,8 +97,8 @@ What still fails, each listed in `signoff/pending`:
 - VGA bandwidth, 1.06 GHz at ss_hot (the same load on cin that holds ss_cold to 1.11 GHz).
 - Tracking error, 3.0% at ss_hot and 1.1% at ss_bcs (tracking_error, open at ss_cold too).
 
-The comparator now decides in 1.94 ns at ss_bcs and 1.76 ns at ss_hot, and the pattern runs with no bit
-error at every crossed corner and both gains.
+The comparator now decides in 1.94 ns at ss_bcs and 1.76 ns at ss_hot, and with the core's schematic the
+pattern runs with no bit error at every crossed corner and both gains.
 
 ## After the trim DAC, input switch and comparator changes
 
@@ -157,6 +157,10 @@ What fails, each listed in `signoff/pending`:
   corners/crossed.toml startup --corner ss_hot,ss_bcs --samples 0` read 6.9% at ss_hot and 7.4% at
   ss_bcs (schematic); the other crossed corners were not run again.
 
-The pattern runs with no bit error at every crossed corner and both gains, the comparator decides in
-1.75 ns at ss_bcs, the reference buffers keep 68.8 degrees or more, and vref and vrefx stay within 0.44%
-of 0.3 VDD with the clocks running.
+- The drawn core misses the capture at ss_hot: with the extracted core in place of its schematic, the
+  whole macro's data is not a valid level at phir + 2 ns, so bits of the pattern are wrong at the capture
+  (bit_errors_extracted, decision_window_extracted and ripple_shift_extracted, as at ss_cold).
+
+With the core's schematic the pattern runs with no bit error at every crossed corner and both gains, the
+comparator decides in 1.75 ns at ss_bcs, the reference buffers keep 68.8 degrees or more, and vref and vrefx
+stay within 0.44% of 0.3 VDD with the clocks running.
