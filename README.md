@@ -169,12 +169,11 @@ core is 267.5 x 217.7 um, 5.76e4 um2 (core.area_um2 of the CI run named under Re
 um2 for the row-and-channel drawing it replaced; cin carries 117 fF of wiring and each sharing gate 52 fF
 (make wiring on that run's extracted core).
 
-The whole-macro benches of `signoff/novcorr.toml` simulate the core from its schematic, because the extracted
-core fails their rows bit_errors, decision_window and ripple_shift (`signoff/pending`). The core bench (known
-lock, late and early frames, trim code 16, bench `core` of `signoff/core.toml`) side by side: schematic from
-`signoff sim signoff/core.toml core --corner tt,ss_cold,ff_hot --schematic` on commit 2d9f4d4 (the core's
-schematic has not changed since), extracted from the CI run named under Results. The Vcor figures are the
-difference of each correlator's two buses:
+The whole-macro benches of `signoff/novcorr.toml` simulate the core from its schematic (`core_extracted` in
+`signoff/pending`). The core bench (known lock, late and early frames, trim code 16, bench `core` of
+`signoff/core.toml`) side by side: schematic from `signoff sim signoff/core.toml core --corner
+tt,ss_cold,ff_hot --schematic` on commit 2d9f4d4 (the core's schematic has not changed since), extracted from
+the CI run named under Results. The Vcor figures are the difference of each correlator's two buses:
 
 | Figure | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted |
 |---|---|---|---|---|---|---|
@@ -185,8 +184,8 @@ difference of each correlator's two buses:
 | decisions right at the capture (data of a 1 and a 0 bit, late of a late and an early frame) | 4 of 4 | 4 of 4 | 4 of 4 | 1 of 4 | 4 of 4 | 4 of 4 |
 
 What the extracted core still misses: at ss_cold data and late come after the capture, and at slow transistors
-with 1.08 V and 85 C the whole macro's data is not yet a valid level at the capture; and the trim DAC's plates
-are still stepping when comparator_trim fires (at tt they settle by 46.5 ns, and the comparator fires at 46.25
+with 1.08 V and 85 C the whole macro's data is not yet a valid level at the capture. The trim DAC's plates are
+still stepping when comparator_trim fires (at tt they settle by 46.5 ns, and the comparator fires at 46.25
 ns), which is the Vcor2 offset above. The whole-macro benches trim before they read late; the core bench does
 not.
 
